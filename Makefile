@@ -9,7 +9,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl test logic-test reading check clean
+.PHONY: all netlist rtl test logic-test reading mode-change core-ratio crossings check clean
 
 all: netlist rtl
 
@@ -36,9 +36,19 @@ logic-test:
 	iverilog -g2012 -o build/logic/tb_sequencer.vvp tests/logic/tb_sequencer.sv rtl/sequencer.sv
 	vvp -n build/logic/tb_sequencer.vvp
 
-# one reading of the macro at the typical corner
+# one reading of the macro at the typical corner and 27 C
 reading: all
-	signoff sim signoff/sensor.toml macro --corner tt
+	signoff sim signoff/sensor.toml macro --corner tt --at temp=27 --at vref=0.4 --out build/reading
+
+# records outside CI
+mode-change: all
+	signoff sim signoff/sensor.toml macro --corner tt --at temp=27 --at vref=0.4 --at dip=1 --out build/mode_change
+
+core-ratio: all
+	signoff sim signoff/sensor.toml core_ratio --corner tt,ss_cold,ff_hot --at temp=-40,125 --out build/core_ratio
+
+crossings: all
+	signoff sim signoff/crossings.toml shrink startup frontend pulse --corner sf,fs,ff_low,ss_bcs,ff_wcs --at temp=-40,125 --out build/crossings
 
 check: all test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \

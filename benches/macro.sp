@@ -2,6 +2,8 @@ whole thermometer macro, one reading from en
 
 .include ../spice/thermometer.spice
 .param vref=0.4 t_en=40n t_stop=2100n
+* dip=1 drops en for one clock period during the reference conversion
+.param dip=0 t_dip=240n
 
 * supplies
 * the macro's supply ramps up from zero, because the operating point of the
@@ -10,7 +12,7 @@ vsupply vdd 0 pwl(0 0 2n {vdd})
 vdriver vdrive 0 {vdd}
 
 * pin drivers on their own supply
-ven en_source 0 pwl(0 0 {t_en} 0 {t_en+0.1n} {vdd})
+ven en_source 0 pwl(0 0 {t_en} 0 {t_en+0.1n} {vdd} {t_dip} {vdd} {t_dip+0.1n} {vdd*(1-dip)} {t_dip+8n} {vdd*(1-dip)} {t_dip+8.1n} {vdd})
 xen en en_source vdrive 0 sg13g2_buf_2
 vclk clk_source 0 pulse(0 {vdd} 2n 0.1n 0.1n 3.9n 8n)
 xclk clk clk_source vdrive 0 sg13g2_buf_4
@@ -37,7 +39,7 @@ let last = length(time) - 1
 let t_valid = 1
 let pulse_end = 0
 let charge = -1
-meas tran t_enable when v(en)=half rise=1
+meas tran t_enable when v(en)=half rise=last
 meas tran t_valid when v(valid)=half rise=1
 * the pulse node can glitch while the supply ramps, so pulses are counted from en
 meas tran pulse_start when v(xdut.pulse)=half rise=2 from=$&t_enable

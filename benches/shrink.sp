@@ -60,7 +60,9 @@ let ratio_r = delay/shrink
 echo loop_ns = $&loop_ns
 echo ratio_r = $&ratio_r
 let gates_ps = (widths[16] - entry_fall + entry_rise)*1e12
+let gates_lsb = gates_ps/(shrink*1e12)
 echo gates_ps = $&gates_ps
+echo gates_lsb = $&gates_lsb
 
 * cells passed until the pulse died
 if lasts[16] > stop - 2*loop
@@ -75,6 +77,34 @@ end
 let w0_ps = (width - passed*shrink)*1e12
 let k0_residual_ps = k0*shrink*1e12 - w0_ps
 echo cells_passed = $&passed
+
+* mean shrink of cells a2 to b8 on each whole pass down to 1 ns, against the first pass
+let passes = 1 + floor((lasts[16] - rises[16])/loop + 0.5)
+let first = 0
+let worst = 0
+let j = 1
+while j le passes
+  meas tran in_rise when v(xtdc.tap1)=$&half rise=$&j from=$&settle
+  meas tran in_fall when v(xtdc.tap1)=$&half fall=$&j from=$&settle
+  meas tran out_rise when v(b8)=$&half rise=$&j from=$&settle
+  meas tran out_fall when v(b8)=$&half fall=$&j from=$&settle
+  let out_width = out_fall - out_rise
+  if out_width lt 1n
+    break
+  end
+  let pass_ps = (in_fall - in_rise - out_width)/15*1e12
+  echo pass_shrink_ps = $&pass_ps
+  if j eq 1
+    let first = pass_ps
+  end
+  let deviation = 100*abs(pass_ps - first)/first
+  if deviation gt worst
+    let worst = deviation
+  end
+  let j = j + 1
+end
+let shrink_flatness_pct = worst
+echo shrink_flatness_pct = $&shrink_flatness_pct
 echo w0_ps = $&w0_ps
 echo k0_residual_ps = $&k0_residual_ps
 .endc
