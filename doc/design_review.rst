@@ -3,6 +3,8 @@ Design review
 
 The plan was read for faults by readers who had no part in it, working from the specification, the plan and the locked limits, by hand calculation and without simulation. Each finding below was checked and the plan was changed before design work began. A second reading of the same kind added R15 and R16, and a later reading of the plan and the specification added S1 to S4. No limit of the specification was eased.
 
+Once the first cut worked at typical, the whole macro was reviewed again from its netlists, benches and configuration, with the shrink bench rerun at tt at both temperature ends and at the sf and fs process corners (F1 to F9). The budgets that followed were read once more by hand (V1 to V5).
+
 The last column names the test or run that covers each finding. Where that test comes with a part that is not built yet, it says so, and the part is listed in signoff/pending.
 
 Findings
@@ -36,7 +38,7 @@ Findings
      - A single low cycle of en while a pulse is in the loop lets a fragment re-enter beside the new reference pulse, so code_ref reads about 40% high with valid set.
      - serious
      - After en rises the sequencer holds clear and stops the loop for six cycles (48 ns), longer than the slowest loop plus the widest pulse.
-     - sequencer test case with en low for one cycle mid-conversion (exists, Icarus). A macro mode-change run outside CI is not made yet.
+     - sequencer test case with en low for one cycle mid-conversion (exists, Icarus), and the macro run with en low for one clock period during the reference conversion (make mode-change, outside CI).
    * - R5
      - A K0 tolerance of 25% allows a residual of W0/3, and the ratio row fails at the narrowest (3.8 ns) pulse for any W0 above about 0.3 ns.
      - serious
@@ -61,7 +63,7 @@ Findings
      - With a wide hysteresis the shrink follows the n/p strength ratio, reaching about 37 ps cold and near zero hot, where the pulse never dies.
      - serious
      - Narrow hysteresis and balanced internal and buffer edges, with t_fall (VSP - VSPL)/VDD under 1.5 times the shrink.
-     - shrink_per_cell row at -40 and 125 C at every corner. Exists. The sf and fs crossings are run outside CI, not made yet.
+     - shrink_per_cell row at -40 and 125 C at every corner, and the shrink_skew row of signoff/crossings.toml at sf and fs.
    * - R10
      - With every bias device in weak inversion at long L, the gate nodes carry 4 to 7 pF and settling to 0.1% takes about 0.8 us.
      - serious
@@ -81,7 +83,7 @@ Findings
      - The bias current was miscounted and the widest pulse could reach 12 ns.
      - minor
      - The ramp current is sized for a widest pulse of 10.5 ns at ss, -40 C, wcs resistor and capacitor, with the slope factor from the bias bench.
-     - macro bench at ss_cold prints pulse_ns, and the frontend bench prints it for the front end alone. Exists. The crossing of ff transistors with wcs passives is not run yet.
+     - macro bench at ss_cold prints pulse_ns, and the frontend bench prints it for the front end alone. Exists. The crossing of ff transistors with wcs passives is run by make crossings, outside CI.
    * - R14
      - The CPU budget of CI was optimistic.
      - minor
@@ -117,3 +119,73 @@ Findings
      - serious
      - A configuration of kind analog for tdc_core with DRC, LVS and the shrink row, whose extracted netlist the shrink, dnl, thermometer, agreement and macro benches use.
      - the drawn core and its configuration. Not built yet.
+   * - F1
+     - Narrow pulses shrink faster. At tt and 125 C a 5 ns pulse loses 25.4, 25.8, 27.0, 29.6 and then 44.4 ps a cell on successive passes, so the width at which it dies moves from 0.75 to 2.8 ns over the corners, and the ratio error reads 2.1 to 6.0%.
+     - serious
+     - The stack nodes of the Schmitt stage must settle within a small fraction of the narrowest converted pulse (1 ns). The shrink bench prints the mean shrink a cell pass by pass down to 1 ns.
+     - shrink bench figure shrink_flatness_pct (project row shrink_flatness, within 10%) and k0_residual_ps at every corner and temperature end, the ratio_error row, and the core ratio record (make core-ratio, outside CI).
+   * - F2
+     - The shrink follows the n/p skew in full. At sf and 1.2 V the cells read 4.75 to 8.41 ps at -40 C, at fs and 125 C up to 30.4 ps, and at ss_cold and -40 C cell A1 reads 7.3 ps.
+     - serious
+     - The cell is sized at sf and fs as well as at the three corners and both temperature ends, with the skew's movement of the thresholds set against the edge balance.
+     - project row shrink_skew of signoff/crossings.toml (sf and fs at both temperature ends, in CI), and the shrink_per_cell row.
+   * - F3
+     - At ss_cold and -40 C the 11.45 ns ramp pulse needs about 65 passes at 11 ps of shrink and reaches the 128-cycle deadline, so that reading ends with error.
+     - serious
+     - Follows from F2, with a shrink of at least about 14 ps at the slow corner, or a narrower widest pulse.
+     - the ratio_error and wake_time rows at ss_cold and -40 C.
+   * - F4
+     - loop_or and loop_and together shrink the pulse by -39 to +18 ps a pass, so every sixteenth code has a step of up to twice the LSB.
+     - serious
+     - The gates are sized so that together they shrink within 0.1 of the mean cell shrink a pass at every corner and temperature end.
+     - shrink bench figure gates_lsb (project row gates_lsb), then the dnl bench.
+   * - F5
+     - CI took 68 minutes against the 30 minutes aimed at, most of it the macro transient at ss_cold and -40 C (63 minutes).
+     - moderate
+     - Shorter conversions at the slow corner, only the nodes read saved, and the CPU time of every macro transient recorded.
+     - the CI log and the README's table of run times.
+   * - F6
+     - make reading ran the macro bench at every point of the tt corner, five transients, where one reading is promised.
+     - moderate
+     - make reading runs one transient, at tt, 27 C and vref of 0.4 V.
+     - make reading.
+   * - F7
+     - The comparator delay falls from 1.14 to 0.76 ns over temperature at tt while the pulse falls from 9.25 to 5.07 ns, so part of the delay is a nonlinear term that the two-point trim leaves.
+     - minor
+     - The model carries the comparator delay over temperature from the front-end bench, and the 0.5 ns budget row stays.
+     - frontend bench figure comp_delay_ns (project row comparator_delay) at every corner and temperature end, and the thermometer bench, which comes with the model.
+   * - F8
+     - The ramp reaches 0.6 V after about 11.5 ns, so the reading with vref at 0.6 V is valid and does not reach the stuck-loop path.
+     - minor
+     - The rows of that case stay as listed misses. The case of a vref above the ramp's reach is run with vref at the supply.
+     - rows vref_unreached_error and vref_unreached_valid, and the listed rows vref_0v6_error and vref_0v6_valid.
+   * - F9
+     - The estimated wire loads carried a board capacitor's footprint and device attributes, and the documents did not say how the 8-bit Johnson code is formed.
+     - minor
+     - The attributes are removed. The README and datasheet say that the Johnson code is A_i XOR B_i of sixteen toggle flip-flops, which keeps every tap's load equal.
+     - reading the schematics and the README.
+   * - V1
+     - A cell slow enough for a 12.5 ns loop at ff and -40 C takes about 1.6 ns at ss and 125 C, too slow to shrink a 1 ns pulse evenly, where every node must settle within about 0.4 ns.
+     - serious
+     - The cell is sized for the slow corner's 1 ns pulse first, and the shrink bench at both extremes is the evidence. The dnl row near 1 ns is where three recorded attempts may show it out of reach.
+     - shrink_flatness at ss_cold and 125 C, and the dnl row, which comes with the model.
+   * - V2
+     - A shrink that rises evenly by 20% from the widest pass to 1 ns passes a 25% flatness rule, yet the 3.8 ns pulse at ff_hot then reads 4.2% off.
+     - serious
+     - Flatness is held within 10% in CI, and the core's own ratio error is recorded outside CI at 3.8, 8 and 11.5 ns.
+     - project row shrink_flatness, the core ratio record (make core-ratio), and the ratio_error row.
+   * - V3
+     - A residual taken from the death width hides the tail that K0 must cancel, 403 ps at tt and 125 C in the first cut.
+     - serious
+     - K0 and its residual come from the intercept of the straight part of the conversion, 5 ns less the cells passed times the first pass's shrink, as the shrink bench already computes.
+     - project row k0_residual and the core ratio record.
+   * - V4
+     - Gates at 0.2 LSB, mismatch at 0.2 and tap loads at 0.05 leave nothing for the faster shrink of narrow pulses, and the bins at 1 to 1.5 ns reach 0.79 LSB.
+     - serious
+     - Gates within 0.1 LSB and a width line of 0.1 LSB, which is the 10% flatness.
+     - project rows gates_lsb and shrink_flatness, then the dnl row.
+   * - V5
+     - With R at most 80 the slowest corner needs about 23 ps of shrink, and a cell whose shrink does not track its delay cannot meet both ends.
+     - serious
+     - None in the budgets. The 12 ps floor is an aim and the row stays at 8 ps. The shrink must track the cell delay so that R stays nearly constant over the corners.
+     - project row cell_ratio and the shrink_per_cell row, at the crossings too.
