@@ -45,12 +45,12 @@ C {lab_pin.sym} 2080 0 0 0 {name=l_MB4_G lab=vpcr}
 C {lab_pin.sym} 2120 -30 0 1 {name=l_MB4_S lab=vdd}
 C {lab_pin.sym} 2120 0 0 1 {name=l_MB4_B lab=vdd}
 T {same density as M6D in the bias} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MR w=18u l=2u ng=6 model=sg13_lv_pmos spiceprefix=X m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 240 0 0 {name=MR w=19.92u l=2u ng=6 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 20 270 0 1 {name=l_MR_D lab=xr}
 C {lab_pin.sym} -20 240 0 0 {name=l_MR_G lab=vbp}
 C {lab_pin.sym} 20 210 0 1 {name=l_MR_S lab=vdd}
 C {lab_pin.sym} 20 240 0 1 {name=l_MR_B lab=vdd}
-T {six times M3, sets the pulse width} 40 280 0 0 0.2 0.2 {}
+T {6.64 times M3, widest pulse under 10.5 ns at ss_cold} 40 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 240 0 0 {name=MRC w=18u l=0.5u ng=6 model=sg13_lv_pmos spiceprefix=X m=1}
 C {lab_pin.sym} 440 270 0 1 {name=l_MRC_D lab=c}
 C {lab_pin.sym} 400 240 0 0 {name=l_MRC_G lab=vpcr}
