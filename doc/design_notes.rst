@@ -42,6 +42,15 @@ Comparator delay of 3.5 ns
 Comparator tail out of headroom
    With 0.4 V on the inputs, a series enable switch left too little voltage across the tail. The tail gate is switched instead, by an NMOS pass from vbp and a PMOS pull-up.
 
+Comparator delay, second round (open)
+   A tail boost mirrored from the second-stage side while the ramp crosses gave 1.07 to 1.17 ns at ss_cold and -40 C, and raised the idle current from 18.2 to 22.0 uA there. It adds current only in the last 50 mV of the ramp, so it helps little. A second stage that idles at twice its mirror ratio times the bleed current gave 1.32 ns at ss_cold and -40 C and 38.1 uA at tt and 27 C, because the gate-drain capacitance of the 4 um mirror device is multiplied onto the first-stage output. Cross-coupled loads and cascodes made it slower (1.7 to 2.5 ns). The delay is set by the discharge of the second stage's 2.7 fF gate node over 0.6 V from a current that grows with overdrive, so it goes about as 1/sqrt(current times slope), and 0.5 ns would need about 130 uA at ss_cold and -40 C. The comparator is unchanged. Meeting delay, current and offset together needs a regenerative stage or offset trim.
+
+Comparator offset of 18 mV
+   The offset bench gave one sigma of 18.2 mV at -40 C and 19.0 mV at 125 C over 30 samples at tt. The input pair alone gives about 2.5 mV. The NMOS diode loads and mirrors (0.25 um2) and the PMOS mirror (0.1 um2) pass their mismatch to the input almost one to one, because the load's gm is about 0.9 of the input pair's. A 3 mV sigma needs some 25 to 60 times their area, which slows the first stage, so it is left open. The offset is a gain error of the pulse that a two-point trim removes where it holds over temperature.
+
+Widest pulse of 11.3 ns
+   At ss_cold and -40 C the front end's pulse was 11.3 ns against the 10.5 ns budget. The ramp mirror was widened from 18 to 19.92 um (6.64 times M3), which gives 10.45 ns there and 3.77 ns at ff_hot and 125 C. The budget ratio of 10.5 to 3.8 ns is 2.76, while the ramp alone spreads by 2.94 over the corners, so only the comparator delay closes the gap and the narrow end lands 30 ps under 3.8 ns.
+
 Ramp start voltage of -1.9 mV
    Charge injection from a 1 um reset switch caused it. A 0.3 um switch gives -0.67 mV at tt.
 
