@@ -9,7 +9,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl test logic-test reading check clean
+.PHONY: all netlist rtl layout layout-png test logic-test reading check clean
 
 all: netlist rtl
 
@@ -23,6 +23,26 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/$*.raw.spice > $@
 	rm -f build/$*.raw.spice
+
+# drawn core
+CORE_LEAVES := build/ps_cell.spice build/loop_or.spice build/loop_and.spice
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/tdc_core.gds build/tdc_core_lvs.spice
+
+build/tdc_core.gds: layout/tdc_core.tcl $(CORE_LEAVES)
+	@mkdir -p build/magic
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tdc_core.tcl < /dev/null
+	@test -s $@
+
+# the drawn core replaces the estimated wire loads C1 and C2 of each leaf
+build/tdc_core_lvs.spice: $(CORE_LEAVES) spice/tdc_core.spice
+	sed -e '/^C[12] /d' $(CORE_LEAVES) spice/tdc_core.spice > $@
+
+layout-png: doc/tdc_core_layout.png
+
+doc/tdc_core_layout.png: build/tdc_core.gds layout/tdc_core_png.py
+	klayout -zz -rd gds=$< -rd png=$@ -r layout/tdc_core_png.py
 
 build/sequencer.vvp: $(RTL)
 	@mkdir -p build
