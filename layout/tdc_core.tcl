@@ -264,6 +264,11 @@ proc plan_leaf {name devices roles} {
             if {[dict exists $columns $net]} {lappend points [dict get $columns $net]}
             set low [expr {[tcl::mathfunc::min {*}$points] - $pad}]
             set high [expr {[tcl::mathfunc::max {*}$points] + $pad}]
+            if {$high - $low < 0.8} {
+                set middle [expr {($low + $high) / 2.0}]
+                set low [expr {$middle - 0.4}]
+                set high [expr {$middle + 0.4}]
+            }
             if {$type eq "p"} {
                 if {$net in [concat [dict get $roles io_left] [dict get $roles edge_left]]} {set low 0}
                 if {$net in [concat [dict get $roles io_right] [dict get $roles edge_right]]} {set high $width}
@@ -377,8 +382,18 @@ proc draw_leaf {plan frame cellname {dummy 0}} {
         lappend terminals [list $riser $gate_y [expr {$dummy ? $rail_net : [dict get $device g]}]]
 
         # gate strip to the riser
-        hwire metal1 [expr {$riser - 0.15}] [dict get $device gate_end] $gate_y 0.21
+        hwire metal1 [expr {$riser - 0.15}] [dict get $device gate_end] $gate_y 0.16
         via 1 $riser $gate_y
+
+        # narrow fingers leave too little metal1 on a contact, so it grows away from the gate
+        if {[dict get $device finger_w] < 0.45} {
+            set away [expr {$type eq "p" ? -1 : 1}]
+            foreach contact [dict get $device contacts] {
+                set x [lindex $contact 0]
+                rect metal1 [expr {$x - 0.15}] [expr {$contact_y - $away * 0.105}] \
+                    [expr {$x + 0.15}] [expr {$contact_y + $away * 0.205}]
+            }
+        }
 
         foreach terminal $terminals {
             lassign $terminal x y net
