@@ -11,16 +11,14 @@ set grid [magic::u2i 1.0]
 
 # rules and pitches in um
 set finger_max 4.5
-set track_pitch 0.5
+set track_pitch 0.7
 set track_width 0.2
 set rail_height 0.8
-set first_riser 2.0
+set first_riser 1.0
 set riser_to_contact 0.55
 set contact_to_riser 0.6
-set vss_column 0.8
-set vdd_column 1.4
-set right_margin 1.0
-set row_gap 0.9
+set right_margin 0.6
+set band_gap 0.8
 set line_gap 2.0
 set pad 0.145
 
@@ -132,17 +130,26 @@ proc label_point {name} {
     return [list [um $x] [um $y]]
 }
 
-proc make_device {type width length count} {
+proc via_end {type side width} {
+    if {$width < 0.8} {return 100}
+    if {($type eq "p") == ($side eq "rail")} {return -25}
+    return +25
+}
+
+# outer and inner contacts of wide fingers get vias on a quarter of their length, at
+# the end towards their own wire (band or rail), so that neighbouring straps stay short
+proc make_device {type width length count outer inner} {
     global device_cache
-    set key [list $type $width $length $count]
+    set key [list $type $width $length $count $outer $inner]
     if {[info exists device_cache($key)]} {return $device_cache($key)}
     if {$type eq "p"} {
-        set contacts {topc 1 botc 0}
+        set gates {topc 0 botc 1}
     } else {
-        set contacts {topc 0 botc 1}
+        set gates {topc 1 botc 0}
     }
     set cell [magic::gencell_makecell sg13g2::sg13_lv_${type}mos w $width l $length nf $count \
-        guard 0 {*}$contacts viagate 0 conn_gates 1 doports 1]
+        guard 0 {*}$gates viadrn [via_end $type $outer $width] viasrc [via_end $type $inner $width] \
+        viagate 0 conn_gates 1 doports 1]
     load $cell
     if {$count == 1} {
         lassign [label_point D] drain_x drain_y
@@ -160,35 +167,186 @@ proc make_device {type width length count} {
 
 # placement and net plan of one leaf
 
-proc rank {device roles} {
-    set left [concat [dict get $roles io_left] [dict get $roles edge_left]]
-    set right [concat [dict get $roles io_right] [dict get $roles edge_right]]
-    if {[dict get $device g] in $left} {return 0}
-    if {[dict get $device d] in $right || [dict get $device s] in $right} {return 2}
+proc weight {net signals} {
+    if {$net in {vdd vss}} {return 0}
+    if {$net in $signals} {return 2}
     return 1
+}
+
+proc ends {device flip signals} {
+    set outer [dict get $device d]
+    set inner [dict get $device s]
+    if {[weight $outer $signals] > [weight $inner $signals]} {
+        lassign [list $inner $outer] outer inner
+    }
+    if {$flip} {lassign [list $inner $outer] outer inner}
+    return [list $outer $inner]
+}
+
+proc permutations {items} {
+    if {[llength $items] <= 1} {return [list $items]}
+    set result {}
+    foreach item $items {
+        foreach rest [permutations [lsearch -all -inline -exact -not $items $item]] {
+            lappend result [list $item {*}$rest]
+        }
+    }
+    return $result
+}
+
+# gate and contact nets of a row along x, for a device order and finger flips
+proc sketch_row {row order flips signals} {
+    global first_riser riser_to_contact contact_to_riser
+    set riser $first_riser
+    set links {}
+    foreach index $order flip $flips {
+        set device [lindex $row $index]
+        lassign [ends $device $flip $signals] outer inner
+        lassign [fingers [dict get $device w]] count
+        set pitch [expr {[dict get $device l] + 0.38}]
+        lappend links [list $riser [dict get $device g]]
+        set first [expr {$riser + $riser_to_contact}]
+        for {set k 0} {$k <= $count} {incr k} {
+            lappend links [list [expr {$first + $k * $pitch}] [expr {$k % 2 ? $inner : $outer}]]
+        }
+        set riser [expr {$first + $count * $pitch + $contact_to_riser}]
+    }
+    return [list $links $riser]
+}
+
+# wire length of a row, with the nets that leave the cell or cross to the other band
+# held to their edge or to the other band's span, weighted by how much their load matters
+proc row_cost {links end type roles ports feedback other} {
+    set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+    set spans [dict create]
+    foreach link $links {
+        lassign $link x net
+        if {$net eq $rail} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set io_left [dict get $roles io_left]
+    set io_right [dict get $roles io_right]
+    if {$type eq "p" && $io_left ne "" && [dict exists $spans $io_left] && [dict exists $spans $io_right]} {
+        if {[lindex [dict get $spans $io_left] 1] + 1.2 > [lindex [dict get $spans $io_right] 0]} {
+            return 1e9
+        }
+    }
+    set cost 0.0
+    dict for {net span} $spans {
+        lassign $span low high
+        if {$net in [concat $io_left [dict get $roles edge_left]]} {set low 0}
+        if {$net in [concat $io_right [dict get $roles edge_right]]} {set high $end}
+        if {[dict exists $other $net]} {
+            lassign [dict get $other $net] other_low other_high
+            set low [expr {min($low, $other_high)}]
+            set high [expr {max($high, $other_low)}]
+        }
+        set factor [expr {$net in $ports ? 1 : ($net in $feedback ? 3 : 2)}]
+        set cost [expr {$cost + $factor * ($high - $low)}]
+    }
+    return $cost
+}
+
+proc spans_of {links type} {
+    set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+    set spans [dict create]
+    foreach link $links {
+        lassign $link x net
+        if {$net eq $rail} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    return $spans
+}
+
+# exhaustive search over orders and flips of odd finger counts, each row in turn
+proc arrange {rows roles signals} {
+    set ports [concat {*}[dict values $roles]]
+    set feedback {}
+    foreach type {p n} {
+        foreach device [dict get $rows $type] {
+            set gate [dict get $device g]
+            if {$gate ni $ports} {lappend feedback $gate}
+        }
+    }
+    set best [dict create]
+    set spans [dict create p {} n {}]
+    foreach type {p n p n} {
+        set other [dict get $spans [expr {$type eq "p" ? "n" : "p"}]]
+        set row [dict get $rows $type]
+        set indices {}
+        set odd {}
+        for {set k 0} {$k < [llength $row]} {incr k} {
+            lappend indices $k
+            lassign [fingers [dict get [lindex $row $k] w]] count
+            if {$count % 2} {lappend odd $k}
+        }
+        if {[llength $row] > 6} {
+            set orders [list $indices]
+            set odd {}
+        } else {
+            set orders [permutations $indices]
+        }
+        set lowest ""
+        foreach order $orders {
+            for {set mask 0} {$mask < (1 << [llength $odd])} {incr mask} {
+                set flips [lrepeat [llength $row] 0]
+                for {set bit 0} {$bit < [llength $odd]} {incr bit} {
+                    if {$mask & (1 << $bit)} {
+                        set position [lsearch -exact $order [lindex $odd $bit]]
+                        lset flips $position 1
+                    }
+                }
+                lassign [sketch_row $row $order $flips $signals] links end
+                set cost [row_cost $links $end $type $roles $ports $feedback $other]
+                if {$lowest eq "" || $cost < $lowest} {
+                    set lowest $cost
+                    dict set best $type [list $order $flips]
+                    dict set spans $type [spans_of $links $type]
+                }
+            }
+        }
+        if {$lowest >= 1e9} {error "no order of the $type row keeps the shared track apart"}
+    }
+    return $best
 }
 
 proc plan_leaf {name devices roles} {
     global first_riser riser_to_contact contact_to_riser right_margin
-    global vss_column vdd_column pad
+    global pad
+
+    # nets that drive gates or leave the cell go on the inner contacts of a finger row
+    set signals [concat {*}[dict values $roles]]
+    foreach device $devices {lappend signals [dict get $device g]}
+    set rows [dict create p {} n {}]
+    foreach device $devices {dict lappend rows [dict get $device type] $device}
+    set arrangement [arrange $rows $roles $signals]
     set placed {}
     set row_end 0
     foreach type {p n} {
-        set row {}
-        foreach device $devices {
-            if {[dict get $device type] eq $type} {
-                lappend row [list [rank $device $roles] [llength $row] $device]
-            }
-        }
         set riser $first_riser
-        foreach entry [lsort -integer -index 0 [lsort -integer -index 1 $row]] {
-            set device [lindex $entry 2]
+        lassign [dict get $arrangement $type] order flips
+        foreach index $order flip $flips {
+            set device [lindex [dict get $rows $type] $index]
             lassign [fingers [dict get $device w]] count width
-            set geometry [make_device $type $width [dict get $device l] $count]
             set first [expr {$riser + $riser_to_contact}]
+            lassign [ends $device $flip $signals] outer inner
+            set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+            set geometry [make_device $type $width [dict get $device l] $count \
+                [expr {$outer eq $rail ? "rail" : "band"}] [expr {$inner eq $rail ? "rail" : "band"}]]
+            set dummy_geometry [make_device $type $width [dict get $device l] $count rail rail]
             set contacts {}
             for {set k 0} {$k <= $count} {incr k} {
-                set net [expr {$k % 2 ? [dict get $device s] : [dict get $device d]}]
+                set net [expr {$k % 2 ? $inner : $outer}]
                 lappend contacts [list [expr {$first + $k * [dict get $geometry pitch]}] $net]
             }
             set last [lindex $contacts end 0]
@@ -197,6 +355,7 @@ proc plan_leaf {name devices roles} {
             dict set device fingers $count
             dict set device finger_w $width
             dict set device geometry $geometry
+            dict set device dummy_geometry $dummy_geometry
             dict set device gate_end [expr {$last - [dict get $geometry pitch] / 2.0}]
             lappend placed $device
             set riser [expr {$last + $contact_to_riser}]
@@ -225,29 +384,55 @@ proc plan_leaf {name devices roles} {
         if {![dict exists [dict get $links p] $net]} {dict set links p $net {}}
     }
 
-    # vertical metal4 between the bands
-    set columns [dict create]
-    set taken [list $vss_column $vdd_column]
-    if {[dict exists [dict get $links p] vss]} {dict set columns vss $vss_column}
-    if {[dict exists [dict get $links n] vdd]} {dict set columns vdd $vdd_column}
+    # vertical metal4 between the bands, and from a band to the far rail
+    set rail_points [dict create p {} n {}]
+    foreach device $placed {
+        set type [dict get $device type]
+        set rail [expr {$type eq "p" ? "vdd" : "vss"}]
+        foreach contact [dict get $device contacts] {
+            if {[lindex $contact 1] eq $rail} {dict lappend rail_points $type [lindex $contact 0]}
+        }
+        if {[dict get $device g] eq $rail} {dict lappend rail_points $type [dict get $device riser]}
+    }
+    set needs {}
     foreach net [dict keys [dict get $links p]] {
-        if {$net eq "vss" || ![dict exists [dict get $links n] $net]} continue
-        set points [lsort -real [concat [dict get $links p $net] [dict get $links n $net]]]
+        if {$net ne "vss" && [dict exists [dict get $links n] $net]} {
+            lappend needs [list $net [concat [dict get $links p $net] [dict get $links n $net]] {}]
+        }
+    }
+    if {[dict exists [dict get $links p] vss]} {
+        lappend needs [list vss [dict get $links p vss] [dict get $rail_points n]]
+    }
+    if {[dict exists [dict get $links n] vdd]} {
+        lappend needs [list vdd [dict get $links n vdd] [dict get $rail_points p]]
+    }
+    set columns [dict create]
+    set taken {}
+    foreach need $needs {
+        lassign $need net points avoid
+        set points [lsort -real $points]
         set candidates {}
         for {set k 1} {$k < [llength $points]} {incr k} {
             lappend candidates [expr {([lindex $points $k-1] + [lindex $points $k]) / 2.0}]
         }
-        foreach x $points {lappend candidates [expr {$x + 0.35}] [expr {$x - 0.35}]}
+        foreach x $points {
+            foreach step {0.35 0.7 1.05 1.4} {
+                lappend candidates [expr {$x + $step}] [expr {$x - $step}]
+            }
+        }
         set chosen ""
         foreach x $candidates {
             set x [expr {round($x * 100.0) / 100.0}]
-            if {$x < $first_riser || $x > $width - 0.7} continue
+            if {$x < 0.7 || $x > $width - 0.7} continue
             set clear 1
             foreach other $taken {
                 if {abs($other - $x) < 0.5} {set clear 0}
             }
             foreach point $points {
                 if {abs($point - $x) < 0.3} {set clear 0}
+            }
+            foreach point $avoid {
+                if {abs($point - $x) < 0.6} {set clear 0}
             }
             if {$clear} {set chosen $x; break}
         }
@@ -306,7 +491,7 @@ proc plan_leaf {name devices roles} {
 # common vertical frame of every leaf
 
 proc make_frame {plans} {
-    global track_pitch rail_height row_gap
+    global track_pitch rail_height band_gap
     set reach [dict create p 0 n 0]
     set counts [dict create p 1 n 1]
     foreach plan $plans {
@@ -322,31 +507,36 @@ proc make_frame {plans} {
         }
     }
     set bottom_rail [expr {$rail_height / 2.0}]
-    set n_track0 [expr {$rail_height + 0.5 + ([dict get $counts n] - 1) * $track_pitch}]
-    set n_gate [expr {$n_track0 + 0.6}]
-    set p_bottom [expr {$n_gate + [dict get $reach n] + $row_gap}]
-    set p_gate [expr {$p_bottom + [dict get $reach p]}]
-    set p_track0 [expr {$p_gate + 0.6}]
-    set top_rail [expr {$p_track0 + ([dict get $counts p] - 1) * $track_pitch + 0.9}]
+    set n_gate [expr {$rail_height + 0.6 + [dict get $reach n]}]
+    set n_track0 [expr {$n_gate + 0.6}]
+    set p_track0 [expr {$n_track0 + ([dict get $counts n] + [dict get $counts p] - 2) * $track_pitch + $band_gap}]
+    set p_gate [expr {$p_track0 + 0.6}]
+    set top_rail [expr {$p_gate + [dict get $reach p] + 0.6 + $rail_height / 2.0}]
     set height [expr {$top_rail + $rail_height / 2.0}]
     return [dict create bottom_rail $bottom_rail top_rail $top_rail height $height \
         gate_p $p_gate gate_n $n_gate track0_p $p_track0 track0_n $n_track0 \
-        well_bottom [expr {$p_bottom - 0.4}]]
+        well_bottom [expr {$p_gate - 0.3}]]
 }
 
 proc track_y {frame type index} {
     global track_pitch
     if {$type eq "p"} {
-        return [expr {[dict get $frame track0_p] + $index * $track_pitch}]
+        return [expr {[dict get $frame track0_p] - $index * $track_pitch}]
     }
-    return [expr {[dict get $frame track0_n] - $index * $track_pitch}]
+    return [expr {[dict get $frame track0_n] + $index * $track_pitch}]
 }
 
 # drawing of one leaf; a dummy ties every terminal to its own rail
 
 proc draw_leaf {plan frame cellname {dummy 0}} {
-    global track_width rail_height
+    global track_width rail_height track_pitch band_gap
     load $cellname
+
+    # the nmos half moves up against the pmos band, so that the wires between the bands stay short
+    set lowest_p [track_y $frame p [expr {[dict get $plan counts p] - 1}]]
+    set n_track0 [expr {$lowest_p - $band_gap - ([dict get $plan counts n] - 1) * $track_pitch}]
+    dict set frame track0_n $n_track0
+    dict set frame gate_n [expr {$n_track0 - 0.6}]
     set width [dict get $plan width]
     set height [dict get $frame height]
     set top [dict get $frame top_rail]
@@ -363,7 +553,7 @@ proc draw_leaf {plan frame cellname {dummy 0}} {
 
     foreach device [dict get $plan devices] {
         set type [dict get $device type]
-        set geometry [dict get $device geometry]
+        set geometry [dict get $device [expr {$dummy ? "dummy_geometry" : "geometry"}]]
         set gate_y [dict get $frame gate_$type]
         set shift_x [expr {[lindex [dict get $device contacts] 0 0] - [dict get $geometry first_x]}]
         set shift_y [expr {$gate_y - [dict get $geometry gate_y]}]
@@ -372,11 +562,16 @@ proc draw_leaf {plan frame cellname {dummy 0}} {
         getcell [dict get $geometry cell] child 0 0 parent [u $shift_x] [u $shift_y]
 
         set rail [expr {$type eq "p" ? $top : $bottom}]
+        set to_rail [expr {$type eq "p" ? 1 : -1}]
         set rail_net [expr {$type eq "p" ? "vdd" : "vss"}]
         set terminals {}
         foreach contact [dict get $device contacts] {
             lassign $contact x net
-            lappend terminals [list $x $contact_y [expr {$dummy ? $rail_net : $net}]]
+            if {$dummy} {set net $rail_net}
+            set toward [expr {$net eq $rail_net ? $to_rail : -$to_rail}]
+            set start [expr {[dict get $device finger_w] > 0.8 ?
+                $contact_y + $toward * ([dict get $device finger_w] / 2.0 - 0.4) : $contact_y}]
+            lappend terminals [list $x $start $net]
         }
         set riser [dict get $device riser]
         lappend terminals [list $riser $gate_y [expr {$dummy ? $rail_net : [dict get $device g]}]]
@@ -387,7 +582,7 @@ proc draw_leaf {plan frame cellname {dummy 0}} {
 
         # narrow fingers leave too little metal1 on a contact, so it grows away from the gate
         if {[dict get $device finger_w] < 0.45} {
-            set away [expr {$type eq "p" ? -1 : 1}]
+            set away [expr {$type eq "p" ? 1 : -1}]
             foreach contact [dict get $device contacts] {
                 set x [lindex $contact 0]
                 rect metal1 [expr {$x - 0.15}] [expr {$contact_y - $away * 0.105}] \
