@@ -1,9 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-if {[info exists env(TDC_BUILD)]} {
-    set build $env(TDC_BUILD)
-} else {
-    set build [file join $root build]
-}
+set build [file join $root build]
 
 drc off
 units internal
@@ -92,14 +88,14 @@ proc read_leaf {name} {
             if {![regexp {^sg13_lv_([np])mos$} $model -> type]} {
                 error "$name: $instance is a $model"
             }
-            set params [dict create m 1]
+            set params [dict create m 1 ng 1]
             foreach field [lrange $fields 6 end] {
                 lassign [split $field =] key value
                 dict set params [string tolower $key] $value
             }
             for {set copy 0} {$copy < [dict get $params m]} {incr copy} {
                 lappend devices [dict create name $instance type $type \
-                    d $drain g $gate s $source \
+                    d $drain g $gate s $source ng [dict get $params ng] \
                     w [spice_um [dict get $params w]] l [spice_um [dict get $params l]]]
             }
         }
@@ -108,10 +104,16 @@ proc read_leaf {name} {
     return $devices
 }
 
-# finger count whose width falls on the 10 nm grid, else the nearest
+# the schematic's finger count where it gives one, else the fewest fingers under
+# finger_max whose width falls on the 10 nm grid
 
-proc fingers {width} {
+proc fingers {device} {
     global finger_max
+    set width [dict get $device w]
+    if {[dict get $device ng] > 1} {
+        set count [dict get $device ng]
+        return [list $count [expr {round($width * 100.0 / $count) / 100.0}]]
+    }
     set first [expr {max(1, int(ceil($width / $finger_max - 1e-9)))}]
     for {set count $first} {$count <= $first + 2} {incr count} {
         set steps [expr {$width * 100.0 / $count}]
@@ -202,7 +204,7 @@ proc sketch_row {row order flips signals} {
     foreach index $order flip $flips {
         set device [lindex $row $index]
         lassign [ends $device $flip $signals] outer inner
-        lassign [fingers [dict get $device w]] count
+        lassign [fingers $device] count
         set pitch [expr {[dict get $device l] + 0.38}]
         lappend links [list $riser [dict get $device g]]
         set first [expr {$riser + $riser_to_contact}]
@@ -287,7 +289,7 @@ proc arrange {rows roles signals} {
         set odd {}
         for {set k 0} {$k < [llength $row]} {incr k} {
             lappend indices $k
-            lassign [fingers [dict get [lindex $row $k] w]] count
+            lassign [fingers [lindex $row $k]] count
             if {$count % 2} {lappend odd $k}
         }
         if {[llength $row] > 6} {
@@ -337,7 +339,7 @@ proc plan_leaf {name devices roles} {
         lassign [dict get $arrangement $type] order flips
         foreach index $order flip $flips {
             set device [lindex [dict get $rows $type] $index]
-            lassign [fingers [dict get $device w]] count width
+            lassign [fingers $device] count width
             set first [expr {$riser + $riser_to_contact}]
             lassign [ends $device $flip $signals] outer inner
             set rail [expr {$type eq "p" ? "vdd" : "vss"}]
