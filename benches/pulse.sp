@@ -1,6 +1,7 @@
 reference pulse width at the loop input
 
 .include ../spice/pulse_former.spice
+.include ../spice/tdc_core.spice
 
 vsupply vdd 0 {vdd}
 
@@ -16,9 +17,8 @@ xtrip trip 0 vdd 0 sg13g2_buf_1
 
 xdut clk rst_n go_ref go_ramp trip pulse ramp_rst vdd 0 pulse_former
 
-* loop input and first cell
-xload pulse 0 loop vdd 0 loop_or
-xnext loop next vdd 0 ps_cell
+* the core as load, run low so that the pulse passes once
+xcore pulse 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vdd 0 tdc_core
 
 .tran 10p 90n
 .save v(pulse)
