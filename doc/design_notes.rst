@@ -33,6 +33,30 @@ Loop too fast at ff and -40 C
 First cell reads a low shrink
    A1 follows loop_or, whose output edges differ from a cell's, so A1 reads 20.3 ps against 23.6 to 24.4 ps for the other cells at tt and 27 C, and 7.3 ps at ss_cold and -40 C, under the 8 ps minimum. The loop gates' own buffers are not trimmed yet.
 
+Drawn core
+----------
+
+N-well short of the tap ends (NW.e)
+   The n-well ended exactly at the ends of the n-tap strip at each line end, so it did not enclose the tap by 0.24 um there (12 errors). The top cell extends the n-well 0.5 um past each line end.
+
+Stacked via pads too small (M2.d, M3.d)
+   Where a supply column meets its rail the stacked vias had pads of 0.06 um2 against the 0.144 um2 minimum (36 errors each). The pads are 0.4 by 0.4 um on metal2 and metal3, and every track is at least 0.8 um long.
+
+Narrow fingers on the size sweep (M1.d, M1.b)
+   With 0.3 um fingers a contact kept only 0.063 um2 of metal1, and a 0.21 um gate strip came 0.16 um from that metal. Metal1 on narrow contacts grows 0.1 um away from the gate, the strip is 0.16 um as the kit draws it, and fingers under 0.8 um keep the generator's centred via.
+
+LVS of 313 nets against 78
+   Tcl's expr turned the generator's "+25" via setting into 25, so the band-side vias were centred and the metal2 straps missed them. The script passes the setting on as a literal string.
+
+Wire load of the first layout
+   y carried 23 fF and each tap 15.8 fF. Placing the track bands between the device rows, the vias at the contact ends and the device order with the shortest weighted wiring brought them to 13.6 and 13.1 fF, and moved the tt, 125 C mean shrink from 46.6 to 40.0 ps.
+
+Turn and return wires
+   No cell is mirrored, so tap8 (A8 to B1) and the return wire run the whole line in the gap between the two lines, 42.1 and 45.3 fF against 13.1 fF on the other taps. At tt and -40 C A8 shrinks 35.4 ps against about 31.7 ps for its neighbours (first cut's sizes). This is left as drawn and shows in the spread of the sixteen cells.
+
+Extracted shrink far above the schematic's
+   With the first cut's sizes the extracted core read 25.3 to 45.8 ps against 16 to 25 ps on the schematic. Without any wiring the extracted transistors already read 29.2 ps at tt and -40 C against 18.5 ps, because the drawn fingers and the extracted device settings (pre_layout=0, shared junctions) are other devices than the schematic's single fingers. The cell is therefore sized with ng equal to the drawn fingers and judged on the extraction.
+
 Ramp and comparator
 -------------------
 
