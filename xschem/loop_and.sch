@@ -11,7 +11,7 @@ C {iopin.sym} -200 -80 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M1
 l=0.56u
-w=17.92u
+w=16.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -21,10 +21,10 @@ C {lab_pin.sym} 120 -170 2 0 {name=l1 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 120 -230 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -200 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {W*L=10um2 for vspl matching} 40 -155 0 0 0.2 0.2 {}
+T {as ps_cell M1} 40 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=M2
 l=0.34u
-w=16.54u
+w=15.47u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -34,7 +34,7 @@ C {lab_pin.sym} 380 -170 2 0 {name=l5 sig_type=std_logic lab=y}
 C {lab_pin.sym} 340 -200 0 0 {name=l6 sig_type=std_logic lab=a}
 C {lab_pin.sym} 380 -230 0 0 {name=l7 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 380 -200 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {w balances the rising edge of y} 300 -155 0 0 0.2 0.2 {}
+T {as ps_cell M2} 300 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -200 0 0 {name=M3
 l=8u
 w=1u
@@ -50,7 +50,7 @@ C {lab_pin.sym} 640 -200 2 0 {name=l12 sig_type=std_logic lab=vdd}
 T {l=8u keeps the hysteresis narrow} 560 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -200 0 0 {name=M4
 l=0.34u
-w=4.48u
+w=4.56u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -60,10 +60,10 @@ C {lab_pin.sym} 900 -230 2 0 {name=l13 sig_type=std_logic lab=y}
 C {lab_pin.sym} 860 -200 0 0 {name=l14 sig_type=std_logic lab=a}
 C {lab_pin.sym} 900 -170 0 0 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 900 -200 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {w balances the falling edge of y} 820 -155 0 0 0.2 0.2 {}
+T {as ps_cell M4} 820 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M5
 l=1.57u
-w=6.72u
+w=6.85u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -73,7 +73,7 @@ C {lab_pin.sym} 120 -30 2 0 {name=l17 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 80 0 0 0 {name=l18 sig_type=std_logic lab=a}
 C {lab_pin.sym} 120 30 0 0 {name=l19 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 120 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {W*L=10um2 for vsph matching} 40 45 0 0 0.2 0.2 {}
+T {as ps_cell M5} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M6
 l=8u
 w=1u
@@ -89,7 +89,7 @@ C {lab_pin.sym} 380 0 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {l=8u keeps the hysteresis narrow} 300 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=M7
 l=0.39u
-w=8.37u
+w=8.19u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -99,10 +99,10 @@ C {lab_pin.sym} 640 30 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 600 0 0 0 {name=l26 sig_type=std_logic lab=y}
 C {lab_pin.sym} 640 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 0 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {w sets the rise edge against M2} 560 45 0 0 0.2 0.2 {}
+T {as ps_cell M7} 560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M8
 l=0.62u
-w=2.73u
+w=2.83u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -112,7 +112,7 @@ C {lab_pin.sym} 900 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 860 0 0 0 {name=l30 sig_type=std_logic lab=y}
 C {lab_pin.sym} 900 30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {w sets the fall edge and the shrink} 820 45 0 0 0.2 0.2 {}
+T {w trims the gate shrink against loop_or} 820 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M9
 l=0.13u
 w=16u

@@ -24,7 +24,7 @@ C {lab_pin.sym} 120 -200 2 0 {name=l4 sig_type=std_logic lab=vdd}
 T {wide so that the stack keeps the cell edges} 40 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=M1
 l=0.56u
-w=17.92u
+w=16.76u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -34,10 +34,10 @@ C {lab_pin.sym} 380 -170 2 0 {name=l5 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 340 -200 0 0 {name=l6 sig_type=std_logic lab=b}
 C {lab_pin.sym} 380 -230 0 0 {name=l7 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 380 -200 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {W*L=10um2 for vspl matching} 300 -155 0 0 0.2 0.2 {}
+T {as ps_cell M1} 300 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -200 0 0 {name=M2
 l=0.34u
-w=16.54u
+w=15.47u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -47,7 +47,7 @@ C {lab_pin.sym} 640 -170 2 0 {name=l9 sig_type=std_logic lab=y}
 C {lab_pin.sym} 600 -200 0 0 {name=l10 sig_type=std_logic lab=b}
 C {lab_pin.sym} 640 -230 0 0 {name=l11 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 640 -200 2 0 {name=l12 sig_type=std_logic lab=vdd}
-T {w balances the rising edge of y} 560 -155 0 0 0.2 0.2 {}
+T {as ps_cell M2} 560 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 -200 0 0 {name=M3
 l=8u
 w=1u
@@ -63,7 +63,7 @@ C {lab_pin.sym} 900 -200 2 0 {name=l16 sig_type=std_logic lab=vdd}
 T {l=8u keeps the hysteresis narrow} 820 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M4
 l=0.34u
-w=4.48u
+w=4.56u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -73,10 +73,10 @@ C {lab_pin.sym} 120 -30 2 0 {name=l17 sig_type=std_logic lab=y}
 C {lab_pin.sym} 80 0 0 0 {name=l18 sig_type=std_logic lab=b}
 C {lab_pin.sym} 120 30 0 0 {name=l19 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 120 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {w balances the falling edge of y} 40 45 0 0 0.2 0.2 {}
+T {as ps_cell M4} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M5
 l=1.57u
-w=6.72u
+w=6.85u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -86,7 +86,7 @@ C {lab_pin.sym} 380 -30 2 0 {name=l21 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 340 0 0 0 {name=l22 sig_type=std_logic lab=b}
 C {lab_pin.sym} 380 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 0 2 0 {name=l24 sig_type=std_logic lab=vss}
-T {W*L=10um2 for vsph matching} 300 45 0 0 0.2 0.2 {}
+T {as ps_cell M5} 300 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=M6
 l=8u
 w=1u
@@ -102,7 +102,7 @@ C {lab_pin.sym} 640 0 2 0 {name=l28 sig_type=std_logic lab=vss}
 T {l=8u keeps the hysteresis narrow} 560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=M7
 l=0.39u
-w=8.37u
+w=8.19u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -112,10 +112,10 @@ C {lab_pin.sym} 900 30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 860 0 0 0 {name=l30 sig_type=std_logic lab=y}
 C {lab_pin.sym} 900 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 0 2 0 {name=l32 sig_type=std_logic lab=vdd}
-T {w sets the rise edge against M2} 820 45 0 0 0.2 0.2 {}
+T {as ps_cell M7} 820 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M8
 l=0.62u
-w=2.73u
+w=2.85u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -125,7 +125,7 @@ C {lab_pin.sym} 120 170 2 0 {name=l33 sig_type=std_logic lab=out}
 C {lab_pin.sym} 80 200 0 0 {name=l34 sig_type=std_logic lab=y}
 C {lab_pin.sym} 120 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 200 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {w sets the fall edge and the shrink} 40 245 0 0 0.2 0.2 {}
+T {as ps_cell M8} 40 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=M10
 l=0.13u
 w=1u
