@@ -27,6 +27,18 @@ Shrink followed temperature
 Narrow pulses shrink faster (open)
    On the chain at tt and 27 C a 3 ns pulse loses 25 ps a cell, a 1.8 ns pulse 55 ps and a 1.4 ns pulse about 95 ps. The node between M1 and M2 recovers only through the weak M3 during the pulse, and likewise the node between M4 and M5 through M6. The pulse therefore dies at 0.7 to 2.9 ns over the corners, and the K0 residual misses 60 ps at most corners. Stronger, short feedback devices or less capacitance on those two nodes, followed by a new temperature solve, are the expected fix.
 
+Short feedback devices did not settle the stack (attempt 1 of the corner round)
+   M3 and M6 at 0.3 to 0.5 um wide and 0.13 to 0.5 um long, with M2 and M4 shortened, moved the shrink from 4.8 ps at tt and 27 C to -30 ps at ss and 125 C, or to 92 ps with the smaller M2 and M4, and a 2 ns pulse still shrank up to 20 ps more than a 5 ns one. p1 settles as the tail of a source follower (0.37, 0.45 and 0.69 V before the trailing edge for 5, 3 and 2 ns pulses at ss and 125 C), and the edges of a 1.2 to 1.6 ns cell are about 1 ns long, so a narrow pulse turns triangular. The l=8u feedback devices were kept.
+
+Balanced n and p parts at one point (attempt 2)
+   A Newton solve of the Schmitt stage's and the buffer's n and p edge differences (9 and 10 ps) at tt and 27 C with short feedback gave 18.6 ps there and R of 58.6, but -68 to +56 ps over the corners and crossings. With short feedback the term of slow input edges times the threshold offset dominates, and it follows the threshold voltage rather than the delay.
+
+One move against the n/p skew (attempt 3)
+   Scaling M1 and M2 by 0.8, M7 by 1.07, M8 by 1.15 and M4 and M5 by 0.88 removed the skew at -40 C (14.1 ps at sf, 13.1 ps at fs) but gave 56.9 ps at tt and 125 C against 14.3 ps cold, so R fell from 57 to 23. Taking 55% of the move with a temperature trim brought the cold skew back (7.2 ps at sf and -40 C, R of 118). The shrink moves about 4 ps for 1% of any stack or buffer width, which broke two least-squares searches. The cell kept 30% of the move with a trim that lowers the hot shrink (M1 16.76u, M2 15.47u, M4 4.56u, M5 6.85u, M7 8.19u, M8 2.85u). On the schematic it reads 11.4 to 28.0 ps at the three corners with R of 38 to 67, but sf at -40 C gives 7.81 ps in A1 and R of 81.4, and fs at 125 C gives 32.95 ps. Both crossings cannot be met together with the n/p skew that is left.
+
+Flatness down to 1 ns out of reach with two stages a cell
+   A loop of at least 13 ns at ff and -40 C needs about 0.75 ns a cell, which becomes about 1.55 ns at ss and 125 C. Two stages of that delay have edges too slow for a 1 to 2 ns pulse to settle, as the design review foresaw, so the shrink of the last passes rises at every corner.
+
 Loop too fast at ff and -40 C
    The first sizing gave 0.655 ns a cell at ff, 1.26 V and -40 C, so sixteen cells made only about 10.5 ns, under the 13 ns that the widest pulse needs. Every W and L was scaled by 1.12, which made the cells about 1.25 times slower, and the sizes were solved again.
 
