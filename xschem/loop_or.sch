@@ -12,7 +12,7 @@ C {iopin.sym} -200 -40 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M9
 l=0.13u
 w=16u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -21,11 +21,11 @@ C {lab_pin.sym} 120 -170 2 0 {name=l1 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=a}
 C {lab_pin.sym} 120 -230 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -200 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {wide so that the stack keeps the cell edges} 40 -155 0 0 0.2 0.2 {}
+T {wide so that the stack keeps the cell edges, 4 fingers} 40 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=M1
 l=0.56u
 w=16.76u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -37,8 +37,8 @@ C {lab_pin.sym} 380 -200 2 0 {name=l8 sig_type=std_logic lab=vdd}
 T {as ps_cell M1} 300 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -200 0 0 {name=M2
 l=0.34u
-w=15.47u
-ng=1
+w=15.48u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -64,7 +64,7 @@ T {l=8u keeps the hysteresis narrow} 820 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M4
 l=0.34u
 w=4.56u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -76,8 +76,8 @@ C {lab_pin.sym} 120 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {as ps_cell M4} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M5
 l=1.57u
-w=6.85u
-ng=1
+w=6.86u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -102,8 +102,8 @@ C {lab_pin.sym} 640 0 2 0 {name=l28 sig_type=std_logic lab=vss}
 T {l=8u keeps the hysteresis narrow} 560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 880 0 0 0 {name=M7
 l=0.39u
-w=8.19u
-ng=1
+w=8.79u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -115,7 +115,7 @@ C {lab_pin.sym} 900 0 2 0 {name=l32 sig_type=std_logic lab=vdd}
 T {as ps_cell M7} 820 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=M8
 l=0.62u
-w=2.85u
+w=2.99u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -125,7 +125,7 @@ C {lab_pin.sym} 120 170 2 0 {name=l33 sig_type=std_logic lab=out}
 C {lab_pin.sym} 80 200 0 0 {name=l34 sig_type=std_logic lab=y}
 C {lab_pin.sym} 120 230 0 0 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 200 2 0 {name=l36 sig_type=std_logic lab=vss}
-T {as ps_cell M8} 40 245 0 0 0.2 0.2 {}
+T {2% over the cell so that head edges match a tap and a1 reads as a cell} 40 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 200 0 0 {name=M10
 l=0.13u
 w=1u
@@ -141,17 +141,13 @@ C {lab_pin.sym} 380 200 2 0 {name=l40 sig_type=std_logic lab=vss}
 T {injection only, small to keep y light} 300 245 0 0 0.2 0.2 {}
 C {capa.sym} 100 400 0 0 {name=C1
 m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
+value=1f}
 C {lab_pin.sym} 100 370 2 0 {name=l41 sig_type=std_logic lab=y}
 C {lab_pin.sym} 100 430 2 0 {name=l42 sig_type=std_logic lab=vss}
 T {wire estimate} 40 445 0 0 0.2 0.2 {}
 C {capa.sym} 360 400 0 0 {name=C2
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {lab_pin.sym} 360 370 2 0 {name=l43 sig_type=std_logic lab=out}
 C {lab_pin.sym} 360 430 2 0 {name=l44 sig_type=std_logic lab=vss}
 T {wire estimate, next cell and tap} 300 445 0 0 0.2 0.2 {}

@@ -11,7 +11,7 @@ C {iopin.sym} -200 -80 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M1
 l=0.56u
 w=16.76u
-ng=1
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -20,11 +20,11 @@ C {lab_pin.sym} 120 -170 2 0 {name=l1 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 80 -200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 120 -230 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -200 2 0 {name=l4 sig_type=std_logic lab=vdd}
-T {W*L=9.4um2 for vspl matching} 40 -155 0 0 0.2 0.2 {}
+T {W*L=9.4um2 for vspl matching, 4 fingers} 40 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -200 0 0 {name=M2
 l=0.34u
-w=15.47u
-ng=1
+w=15.48u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -33,7 +33,7 @@ C {lab_pin.sym} 380 -170 2 0 {name=l5 sig_type=std_logic lab=y}
 C {lab_pin.sym} 340 -200 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 380 -230 0 0 {name=l7 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 380 -200 2 0 {name=l8 sig_type=std_logic lab=vdd}
-T {w with M1 sets the rise of y} 300 -155 0 0 0.2 0.2 {}
+T {w with M1 sets the rise of y, 4 fingers} 300 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 -200 0 0 {name=M3
 l=8u
 w=1u
@@ -50,7 +50,7 @@ T {l=8u keeps the hysteresis narrow} 560 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 -200 0 0 {name=M4
 l=0.34u
 w=4.56u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -59,11 +59,11 @@ C {lab_pin.sym} 900 -230 2 0 {name=l13 sig_type=std_logic lab=y}
 C {lab_pin.sym} 860 -200 0 0 {name=l14 sig_type=std_logic lab=in}
 C {lab_pin.sym} 900 -170 0 0 {name=l15 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 900 -200 2 0 {name=l16 sig_type=std_logic lab=vss}
-T {w with M5 sets the fall of y} 820 -155 0 0 0.2 0.2 {}
+T {w with M5 sets the fall of y, 2 fingers} 820 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 0 {name=M5
 l=1.57u
-w=6.85u
-ng=1
+w=6.86u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -72,7 +72,7 @@ C {lab_pin.sym} 120 -30 2 0 {name=l17 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 80 0 0 0 {name=l18 sig_type=std_logic lab=in}
 C {lab_pin.sym} 120 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-T {W*L=10.8um2 for vsph matching} 40 45 0 0 0.2 0.2 {}
+T {W*L=10.8um2 for vsph matching, 2 fingers} 40 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 0 0 0 {name=M6
 l=8u
 w=1u
@@ -88,8 +88,8 @@ C {lab_pin.sym} 380 0 2 0 {name=l24 sig_type=std_logic lab=vss}
 T {l=8u keeps the hysteresis narrow} 300 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 620 0 0 0 {name=M7
 l=0.39u
-w=8.19u
-ng=1
+w=8.79u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -98,10 +98,10 @@ C {lab_pin.sym} 640 30 2 0 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 600 0 0 0 {name=l26 sig_type=std_logic lab=y}
 C {lab_pin.sym} 640 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 0 2 0 {name=l28 sig_type=std_logic lab=vdd}
-T {w sets the rise of out against the skew of M2} 560 45 0 0 0.2 0.2 {}
+T {w with M8 sets the temperature slope of the shrink} 560 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=M8
 l=0.62u
-w=2.85u
+w=2.93u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -111,20 +111,16 @@ C {lab_pin.sym} 900 -30 2 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 860 0 0 0 {name=l30 sig_type=std_logic lab=y}
 C {lab_pin.sym} 900 30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {w sets the fall of out and the shrink level} 820 45 0 0 0.2 0.2 {}
+T {w sets the shrink level, 1% moves it 5 to 8 ps} 820 45 0 0 0.2 0.2 {}
 C {capa.sym} 100 200 0 0 {name=C1
 m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
+value=1f}
 C {lab_pin.sym} 100 170 2 0 {name=l33 sig_type=std_logic lab=y}
 C {lab_pin.sym} 100 230 2 0 {name=l34 sig_type=std_logic lab=vss}
 T {wire estimate} 40 245 0 0 0.2 0.2 {}
 C {capa.sym} 360 200 0 0 {name=C2
 m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
+value=5f}
 C {lab_pin.sym} 360 170 2 0 {name=l35 sig_type=std_logic lab=out}
 C {lab_pin.sym} 360 230 2 0 {name=l36 sig_type=std_logic lab=vss}
 T {wire estimate, next cell and tap} 300 245 0 0 0.2 0.2 {}
