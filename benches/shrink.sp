@@ -1,7 +1,7 @@
 shrink of each cell at a 5 ns input
 
 .include ../spice/tdc.spice
-.param width=5n k0=74
+.param width=5n k0=80
 .csparam k0={k0} width={width} half={vdd/2} settle=29n stop=600n
 
 * supply ramped from zero, because the operating point of the closed loop fails to converge cold.
