@@ -1,7 +1,7 @@
 code ratio of the core at 3.8, 8 and 11.5 ns against the width ratio
 
 .include ../spice/tdc.spice
-.param width=8n k0=80
+.param width=8n k0=78
 .csparam k0={k0} half={vdd/2} settle=29n
 
 * supply ramped from zero, because the operating point of the closed loop fails to converge cold

@@ -1,7 +1,7 @@
 shrink of each cell at a 5 ns input
 
 .include ../spice/tdc.spice
-.param width=5n k0=80
+.param width=5n k0=78
 .csparam k0={k0} width={width} half={vdd/2} settle=29n stop=600n
 
 * supply ramped from zero, because the operating point of the closed loop fails to converge cold.
@@ -21,7 +21,7 @@ xsense sense b8 vdd 0 sg13g2_buf_1
 
 .control
 save v(xtdc.xcore.head) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(b8)
-tran 100p $&stop
+tran 20p $&stop
 
 * edges at the loop entry and every tap
 let rises = vector(17)

@@ -1,5 +1,5 @@
 // k0 is w0 over the mean shrink at tt and 27 C, from the shrink bench
-module sequencer #(parameter int K0 = 80) (
+module sequencer #(parameter int K0 = 78) (
   input  logic        clk,
   input  logic        en,
   input  logic [15:0] tap,

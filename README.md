@@ -28,7 +28,7 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 | valid | output | High from the capture of code_temp until en falls |
 | error | output | High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip |
 
-m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 74 restores proportionality for the width at which a pulse dies (the shrink bench's w0 over the mean shrink at tt and 27 C).
+m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read as the Johnson code A_i XOR B_i of sixteen toggle flip-flops, one on every tap, which keeps every tap's load equal.
 
 ## Results
 
@@ -72,12 +72,19 @@ The macro transient at tt and 27 C stops at valid (866 ns after en) and took 15 
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with its d_cosim bridge to Icarus (`ivlng.so`), xschem, Icarus Verilog, GNU make and Python 3, and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages and stops with a message where one of the other tools is missing.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with its d_cosim bridge to Icarus (`ivlng.so`), xschem, Magic, Netgen, KLayout, Icarus Verilog, GNU make and Python 3, and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages and stops with a message where one of the other tools is missing.
 
 | Command | What it does |
 |---|---|
-| `make reading` | Netlists the leaves, compiles the sequencer and simulates one reading of the whole macro at the typical corner (27 C, 1.2 V, tt), printing code_ref, code_temp, their ratio and the ramp pulse width |
+| `make reading` | Netlists the leaves, draws the core, compiles the sequencer and simulates one reading of the whole macro at tt, 27 C and 1.2 V (one transient), printing code_ref, code_temp, their ratio and the ramp pulse width |
 | `make check` | Builds everything from source, runs the sequencer's Icarus testbench, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make layout` | Draws the TDC core with Magic into build/tdc_core.gds and writes the netlist that LVS compares it with |
+| `make layout-png` | Writes doc/tdc_core_layout.png from the GDS with KLayout |
+| `make mode-change` | One reading at tt and 27 C with en low for one clock period during the reference conversion |
+| `make core-ratio` | Converts 3.8, 8 and 11.5 ns on the core alone at the three corners and both temperature ends and prints core_ratio_error_pct |
+| `make crossings` | Runs the shrink, startup, frontend and pulse benches at every crossing of signoff/crossings.toml and both temperature ends |
+
+The last three are records outside CI.
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, which is the state of this macro until every row of the specification is met.
 
@@ -86,9 +93,10 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | Folder | Content |
 |---|---|
 | xschem/ | Leaf cells as xschem schematics: ps_cell, loop_or, loop_and, bias, ramp, comparator |
+| layout/ | The Magic Tcl script that draws tdc_core with the kit's device generators, reading every size from the netlisted leaves, and the script of its picture |
 | spice/ | Hand-written levels above the leaves: tdc_core, tdc, pulse_former, sequencer (the co-simulation wrapper) and thermometer, the top |
 | rtl/ | The sequencer in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a bench of signoff/sensor.toml |
-| signoff/ | The configuration, the locked limits (a copy, never edited) and the pending list |
+| benches/ | ngspice testbenches of the signoff configurations |
+| signoff/ | The configurations (sensor, the macro; tdc_core, the drawn core; crossings, the process, supply and passive crossings), the locked limits (a copy, never edited) and the pending list |
 | tests/ | The sequencer's Icarus testbench and the planted faults |
-| doc/ | The design review of the plan and the design notes |
+| doc/ | The design review, the design notes and the layout picture |
