@@ -39,6 +39,18 @@ One move against the n/p skew (attempt 3)
 Flatness down to 1 ns out of reach with two stages a cell
    A loop of at least 13 ns at ff and -40 C needs about 0.75 ns a cell, which becomes about 1.55 ns at ss and 125 C. Two stages of that delay have edges too slow for a 1 to 2 ns pulse to settle, as the design review foresaw, so the shrink of the last passes rises at every corner.
 
+Sizes from the schematic did not hold on the extraction
+   The cell sized on the schematic read 25.7 to 52.8 ps on the extracted core over the three corners, against 11.4 to 28.0 ps on the schematic. The cell was sized again with every wide device at the drawn finger count (ng of 4 for M1 and M2, 2 for M4 and M5, 3 for M7), judged only on the extraction. M8 sets the level of the shrink (about 4.6 ps cold and 8 ps hot for 1% of its width) and M7 against it the temperature slope (about -4.1 and -5.5 ps for 1%). loop_or's M8 is 2% wider than the cell's, so that A1 reads like its neighbours.
+
+Longer input devices for the loop (attempt 1 of the extraction round)
+   M1 at 17.96/0.60 and M5 at 7.42/1.70 in every cell and gate slowed the sixteen cells by 7%, enough for a 13.5 ns loop at ff_hot and -40 C, but the shrink fell to 9.4 to 14.1 ps cold and -1.2 to 4.3 ps hot. The longer devices move the thresholds with temperature, and M7 and M8 cannot restore both ends, so the change was dropped and the loop stays at 12.64 ns there.
+
+Loop delay from loop_and alone (attempt 2 of the extraction round)
+   Halving loop_and's buffer (M7 4.40/0.39, M8 1.43/0.62) lengthened the loop only to 12.95 ns at ff_hot and -40 C, and moved gates_lsb from -0.11 to +1.84. The return wire's 45.7 fF makes the buffer's imbalance count double, so the change was dropped.
+
+Shrink bench step too coarse
+   With a 100 ps step the shrink bench read the worst cell at ss_cold and 125 C as 30.43 ps, while the one-pass bench at a 20 ps step read 28.94 ps for the same cell and layout. The first-pass edges of neighbouring cells were placed within about 1.5 ps only. Both benches now run at a 20 ps step, and K0 was set from that run (w0_ps of 1640.5 over 21.0 ps at tt and 27 C, K0 of 78).
+
 Loop too fast at ff and -40 C
    The first sizing gave 0.655 ns a cell at ff, 1.26 V and -40 C, so sixteen cells made only about 10.5 ns, under the 13 ns that the widest pulse needs. Every W and L was scaled by 1.12, which made the cells about 1.25 times slower, and the sizes were solved again.
 
