@@ -219,18 +219,7 @@ proc sketch_row {row order flips signals} {
 # wire length of a row, with the nets that leave the cell or cross to the other band
 # held to their edge or to the other band's span, weighted by how much their load matters
 proc row_cost {links end type roles ports feedback other} {
-    set rail [expr {$type eq "p" ? "vdd" : "vss"}]
-    set spans [dict create]
-    foreach link $links {
-        lassign $link x net
-        if {$net eq $rail} continue
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
-    }
+    set spans [spans_of $links $type]
     set io_left [dict get $roles io_left]
     set io_right [dict get $roles io_right]
     if {$type eq "p" && $io_left ne "" && [dict exists $spans $io_left] && [dict exists $spans $io_right]} {
