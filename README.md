@@ -32,43 +32,93 @@ m is the number of whole passes of the loop, p the number of cells passed after 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/sensor.toml` as `make check` runs it, in a clean clone of commit 16699f7 and again in the CI run of commit 0bc625e, which gave the same figures. Both simulate the schematic of every block with estimated wire loads, since no block is drawn yet. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
+Every figure below comes from one run of `.ci/run` (which runs `make check`) in a clean clone of commit ff4f77e on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl), and every bench that holds it simulates its C-only extraction, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
 
-| Row | Limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Source | Met |
-|---|---|---|---|---|---|---|---|
-| function_typical (ratio error, %) | ≤ 2 | 0.98 | | | | schematic, macro bench | yes |
-| ratio_error (%) | ≤ 2 | | 2.12 / 2.42 | error, no code_temp / 6.02 | 0.80 / 1.06 | schematic, macro bench | no |
-| shrink_per_cell (ps, worst cell) | 8 to 30 | | 16.4 to 20.0 / 18.7 to 24.9 | 7.3 to 12.2 / 11.6 to 19.1 | 17.7 to 20.0 / 19.1 to 23.7 | schematic, shrink bench | no |
-| wake_time (ns) | ≤ 2000 | | 1002 / 818 | never valid / 1154 | 866 / 722 | schematic, macro bench | no |
-| active_current (uA) | ≤ 500 | 456.7 | | | | schematic, macro bench | yes |
-| powerdown_current (uA) | ≤ 1 | 0.146 | | | | schematic, powerdown bench | yes |
-| bias_startup (ns) | ≤ 500 | | 316 / 224 | 333 / 246 | 294 / 235 | schematic, startup bench | yes |
-| bias_loop_gain | ≤ 0.8 | | 0.45 / 0.61 | 0.30 / 0.57 | 0.55 / 0.64 | schematic, bias_loop bench | yes |
-| logic_failures, logic_checks, logic_reset | 0, ≥ 100, 0 | 0, 392, 0 | | | | Icarus, logic bench | yes |
-| dnl (LSB) | ≤ 0.5 | | | | | model, not built | no |
-| temp_error (C) | ≤ 3 | | | | | model, not built | no |
-| model_agreement (LSB) | ≤ 2 | | | | | model, not built | no |
-| flow_setup_slack, flow_hold_slack (ns), flow_violations | ≥ 0, ≥ 0, 0 | | | | | flow, not built | no |
-| wake_time_stretch (ns) | ≤ 1000 | | 1002 / 818 | never valid / 1154 | 866 / 722 | schematic, macro bench | stretch, printed |
-| temp_error_stretch (C) | ≤ 1.5 | | | | | model, not built | stretch, printed |
+### Rows of the specification
 
-The project's own rows hold the plan's budgets. They are judged in the same run.
+| Row | Limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Met |
+|---|---|---|---|---|---|---|
+| function_typical (ratio error, %) | ≤ 2 | 1.87 | | | | yes |
+| ratio_error (%) | ≤ 2 | | 0.90 / 0.41 | 4.10 / 0.19 | 2.13 / 4.25 | no |
+| shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.3 / 18.3 to 22.8 | 16.1 to 21.0 / 22.6 to 28.9 | 10.9 to 15.6 / 10.5 to 15.7 | yes |
+| wake_time (ns) | ≤ 2000 | 858 | 994 / 762 | 1226 / 802 | 1010 / 810 | yes |
+| active_current (uA) | ≤ 500 | 472 | | | | yes |
+| powerdown_current (uA) | ≤ 1 | 0.133 | | | | yes |
+| bias_startup (ns) | ≤ 500 | | 328 / 228 | 346 / 248 | 307 / 241 | yes |
+| bias_loop_gain | ≤ 0.8 | | 0.45 / 0.61 | 0.30 / 0.57 | 0.55 / 0.64 | yes |
+| logic_failures, logic_checks, logic_reset | 0, ≥ 100, 0 | 0, 392, 0 | | | | yes |
+| dnl, temp_error, model_agreement | | | | | | not built (the model) |
+| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | not built (the flow) |
+
+shrink_per_cell is met on the extracted core in both configurations: in signoff/sensor.toml by the shrink bench and in signoff/tdc_core.toml (kind analog, with DRC, LVS and extraction) by the one-pass bench. The codes of the readings are in the table below.
+
+| Reading | code_ref | code_temp | ramp pulse (ns) | wake (ns) |
+|---|---|---|---|---|
+| tt 27 C | 364 | 307 | 6.624 | 858 |
+| tt -40 C | 462 | 493 | 8.614 | 994 |
+| tt 125 C | 318 | 189 | 4.735 | 762 |
+| ss_cold -40 C | 464 | 590 | 10.608 | 1226 | |
+| ss_cold 125 C | 268 | 198 | 5.899 | 802 |
+| ff_hot -40 C | 578 | 512 | 6.939 | 1010 | |
+| ff_hot 125 C | 411 | 187 | 3.802 | 810 |
+
+The ratio error misses at ss_cold and -40 C (4.10%, the widest pulse), ff_hot and -40 C (2.13%) and ff_hot and 125 C (4.25%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 30% to 260% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The stretch row wake_time_stretch (1 us) is missed at ss_cold and -40 C (1226 ns) and ff_hot and -40 C (1010 ns).
+
+### Rows of the project
 
 | Row | Limit | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Met |
 |---|---|---|---|---|---|
-| ref_pulse (ps) | -20 to 20 | -5.6 / 8.0 | -14.5 / -2.7 | 2.0 / 16.0 | yes |
-| k0_residual (ps) | -60 to 60 | 78.6 / -772 | 66.9 / -1607 | 43.8 / -727 | no |
-| cell_ratio | ≤ 80 | 46.0 / 59.8 | 95.1 / 91.7 | 39.8 / 55.9 | no |
-| loop_delay (ns) | 13 to 32 | 16.0 / 25.4 | 18.6 / 29.2 | 14.1 / 22.5 | yes |
-| widest_pulse (ns) | ≤ 10.5 | 9.25 / 5.07 | 11.30 / 6.27 | 7.47 / 4.08 | no |
-| comparator_delay (ns) | ≤ 0.5 | 1.14 / 0.76 | 1.34 / 0.86 | 1.03 / 0.69 | no |
-| ramp_start (mV, frontend bench) | -1 to 1 | -0.70 / -0.62 | -0.62 / -0.57 | -0.80 / -0.69 | yes |
-| vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 | | | yes |
-| vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (an 11.6 ns pulse, read as code_temp 454) | | | no |
+| shrink_flatness (%) | ≤ 10 | 18.9 / 82.2 | 84.3 / 77.1 | 29.5 / 260 | no |
+| k0_residual (ps) | -60 to 60 | 48.0 / -638 | 79.8 / -345 | -321 / -1218 | no |
+| gates_lsb | -0.1 to 0.1 | -0.36 / -0.15 | -1.18 / -0.25 | -0.11 / -0.17 | no |
+| cell_ratio | ≤ 80 | 47.8 / 58.0 | 54.0 / 52.5 | 56.9 / 74.9 | yes |
+| loop_delay (ns) | 13 to 32 | 14.4 / 23.0 | 16.9 / 26.6 | 12.64 / 20.3 | no |
+| ref_pulse (ps) | -20 to 20 | 2.9 / 14.2 | -2.0 / 8.2 | 6.5 / 19.3 | yes |
+| widest_pulse (ns, front end) | ≤ 10.5 | 8.53 / 4.68 | 10.45 / 5.80 | 6.89 / 3.77 | yes |
+| comparator_delay (ns) | ≤ 0.5 | 1.12 / 0.75 | 1.33 / 0.86 | 1.00 / 0.67 | no |
+| ramp_start (mV) | -1 to 1 | -0.70 / -0.62 | -0.62 / -0.57 | -0.80 / -0.69 | yes |
+| vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 (code_ref 364) | | | yes |
+| vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.85 ns pulse, code_temp 470, ratio error 4.8%) | | | no |
 
-One reading at tt and 27 C gives code_ref = 326 and code_temp = 295, a ratio of 0.905 against a ramp pulse of 7.169 ns (7.169/8 = 0.896). The ramp starts at -0.69 mV.
+The k0_residual figure takes the shrink of a 5 ns pulse's first pass as the slope of the conversion. At 125 C the shrink keeps rising as the pulse narrows, so the codes of the macro follow a steeper mean slope than that figure assumes, and the ratio error at tt and 125 C is 0.41% although the residual reads -638 ps.
 
-The macro transient at tt and 27 C stops at valid (866 ns after en) and took 15 minutes of wall time with all eight cores busy. The longest run is ss_cold at -40 C. It had not finished after 60 minutes in the first run and finished in 63 minutes of wall time in the CI run, where its limit is 90. There the shrink falls to 11 ps, so the 11.45 ns ramp pulse needs about 60 passes, the ramp conversion reaches the 128-cycle deadline, and the reading ends with error high and valid low (code_ref 786). The whole of `.ci/run` took 68 minutes on eight cores, against the plan's 45 minutes.
+Mismatch rows, with fixed seeds at tt:
+
+| Row | Limit | Samples | -40 C | 125 C | Met |
+|---|---|---|---|---|---|
+| shrink_mismatch (ps, every cell of every sample) | 8 to 30 | 5 | 10.2 to 24.1 | 12.8 to 35.4 | no |
+| shrink_spread (%, one sigma of sixteen cells over their mean) | ≤ 8 | 5 | 14.6 to 20.9 | 18.5 to 26.6 | no |
+| ref_pulse_mismatch (ps) | -20 to 20 | 5 | -9.2 to 4.3 | 2.8 to 16.1 | yes |
+| bias_startup_mismatch (ns) | ≤ 500 | 5 | 303 to 332 | 228 to 243 | yes |
+| comparator_offset (mV, one sigma) | ≤ 3 | 30 | 18.2 | 19.0 | no |
+
+### Crossings
+
+signoff/crossings.toml runs the one-pass shrink bench at sf and fs (1.2 V) at both temperature ends, where the first cut's shrink followed the n/p skew. The cells read 9.31 to 10.98 ps at sf and -40 C, 9.72 to 19.15 ps at sf and 125 C, 17.88 to 26.59 ps at fs and -40 C and 18.43 to 23.80 ps at fs and 125 C, so the row shrink_skew (8 to 30 ps) is met. The first cut read 4.75 to 8.41 ps at sf and -40 C on the schematic.
+
+### Drawn core
+
+The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.4 to 20.3 / 18.5 to 23.0 ps at tt, 16.1 to 20.9 / 22.8 to 29.1 ps at ss_cold and 10.8 to 15.6 / 10.8 to 16.0 ps at ff_hot (-40 / 125 C), so signoff/tdc_core.toml ends SIGNOFF PASS.
+
+### Run times
+
+The CI run of commit ff4f77e took 68 minutes of wall time on eight cores and 378 CPU minutes (user time of the whole `.ci/run`), against the plan's 45 minutes and 200 CPU minutes. The excess is open. On a machine with two cores the same run would take about three hours and miss CI's limit of two hours. The table gives each bench's runs in that CI run, with the wall time of each run, which is close to its CPU time because every run is single-threaded (other runs shared the machine, so the figures are upper bounds).
+
+| Configuration and bench | Runs | Minutes, all runs | Longest run |
+|---|---|---|---|
+| sensor macro (tt 27 C, six corner points, two vref cases) | 9 | 240 | 50.7 (ss_cold, -40 C) |
+| sensor shrink (20 ps step) | 6 | 51.6 | 11.4 |
+| sensor fault ps_cell_buffer_length (shrink bench at six points) | 6 | about 7 of wall time on six cores | |
+| sensor pulse (nominal and 5 samples at tt) | 16 | 18.8 | 1.3 |
+| sensor shrink_pass (5 samples at tt) | 10 | 14.7 | 1.8 |
+| sensor frontend | 6 | 6.5 | 1.2 |
+| sensor powerdown | 1 | 6.0 | 6.0 |
+| sensor offset (30 samples at tt) | 60 | 3.7 | 0.1 |
+| sensor startup, bias_loop, logic | 23 | under 1 | |
+| tdc_core shrink (one pass, extracted), DRC, LVS, extraction and its fault | 6 | 8.5, and about 1 for the checks | 1.7 |
+| crossings shrink_pass | 4 | 6.6 | 2.0 |
+
+The macro runs are most of it. Each PSP device is evaluated at every time step, and a loop pulse is always in flight during a conversion, so a run costs about the device count times the simulated time of the two conversions. The macro at tt and 27 C took 13.5 CPU minutes alone on an idle core in a run outside CI.
 
 ## Use
 
