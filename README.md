@@ -28,7 +28,7 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 | valid | output | High from the capture of code_temp until en falls |
 | error | output | High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip |
 
-m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read as the Johnson code A_i XOR B_i of sixteen toggle flip-flops, one on every tap, which keeps every tap's load equal.
+m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read as the Johnson code A_i XOR B_i of sixteen toggle flip-flops, one on every tap, which keeps every tap's load equal.
 
 ## Results
 
@@ -118,7 +118,7 @@ The CI run of commit ff4f77e took 68 minutes of wall time on eight cores and 378
 | tdc_core shrink (one pass, extracted), DRC, LVS, extraction and its fault | 6 | 8.5, and about 1 for the checks | 1.7 |
 | crossings shrink_pass | 4 | 6.6 | 2.0 |
 
-The macro runs are most of it. Each PSP device is evaluated at every time step, and a loop pulse is always in flight during a conversion, so a run costs about the device count times the simulated time of the two conversions. The macro at tt and 27 C took 13.5 CPU minutes alone on an idle core in a run outside CI.
+The macro runs are most of it. Each PSP device is evaluated at every time step, and a loop pulse is always in flight during a conversion, so a run costs about the device count times the simulated time of the two conversions. A macro run at tt and 27 C outside CI, with the earlier sizing of the cell from the schematic round, took 13.5 CPU minutes.
 
 ## Use
 
