@@ -96,6 +96,18 @@ Mismatch rows, with fixed seeds at tt:
 
 signoff/crossings.toml runs the one-pass shrink bench at sf and fs (1.2 V) at both temperature ends, where the first cut's shrink followed the n/p skew. The cells read 9.31 to 10.98 ps at sf and -40 C, 9.72 to 19.15 ps at sf and 125 C, 17.88 to 26.59 ps at fs and -40 C and 18.43 to 23.80 ps at fs and 125 C, so the row shrink_skew (8 to 30 ps) is met. The first cut read 4.75 to 8.41 ps at sf and -40 C on the schematic.
 
+`make crossings` ran every short bench at every crossing and both temperature ends once, outside CI, on commit b8a9fa0 (the same circuits as ff4f77e). The core's figures are from its extraction, the rest from schematics.
+
+| Crossing, -40 / 125 C | Shrink (ps) | R | Loop (ns) | gates_lsb | Front-end pulse (ns) | Comparator delay (ns) | Bias settle (ns) | Reference pulse error (ps) |
+|---|---|---|---|---|---|---|---|---|
+| sf, 1.2 V | 9.31-10.98 / 9.72-19.15 | 80.2 / 70.2 | 14.42 / 22.88 | -1.63 / -0.35 | 8.51 / 4.71 | 1.10 / 0.73 | 439 / 261 | 15.9 / **32.2** |
+| fs, 1.2 V | 17.88-26.59 / 18.43-23.80 | 39.8 / 55.2 | 14.43 / 23.09 | -0.09 / -0.20 | 8.55 / 4.67 | 1.14 / 0.77 | 312 / 194 | -8.3 / -0.7 |
+| ff, 1.14 V | 16.53-22.21 / 14.60-19.82 | 43.7 / 66.4 | 14.32 / 22.63 | 0.29 / 0.02 | 8.43 / 4.62 | 1.08 / 0.72 | 319 / 256 | 5.9 / **20.4** |
+| ss, 1.14 V, bcs R and C | 16.05-21.00 / 22.55-28.94 | 54.0 / 52.5 | 16.88 / 26.58 | -1.18 / -0.25 | 7.17 / 3.98 | 1.10 / 0.72 | 300 / 308 | -2.0 / 8.2 |
+| ff, 1.26 V, wcs R and C | 10.88-15.58 / 10.51-15.74 | 56.9 / 74.9 | 12.64 / 20.28 | -0.11 / -0.17 | 10.24 / 5.60 | 1.28 / 0.87 | 355 / 152 | 6.5 / 19.3 |
+
+The passives do not reach the core, so its figures at the last two crossings equal those of ss_cold and ff_hot. The reference pulse misses its 20 ps budget at sf and 125 C (32.2 ps) and at ff, 1.14 V and 125 C (20.4 ps), and the narrowest front-end pulse falls to 3.98 ns at ss with bcs passives. At ff with wcs passives and -40 C the widest pulse (10.24 ns) and the loop (12.64 ns) leave 2.4 ns. R reaches 80.2 at sf and -40 C. These misses are listed in signoff/pending and are not yet rows of signoff/crossings.toml.
+
 ### Drawn core
 
 The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.4 to 20.3 / 18.5 to 23.0 ps at tt, 16.1 to 20.9 / 22.8 to 29.1 ps at ss_cold and 10.8 to 15.6 / 10.8 to 16.0 ps at ff_hot (-40 / 125 C), so signoff/tdc_core.toml ends SIGNOFF PASS.
