@@ -108,6 +108,19 @@ signoff/crossings.toml runs the one-pass shrink bench at sf and fs (1.2 V) at bo
 
 The passives do not reach the core, so its figures at the last two crossings equal those of ss_cold and ff_hot. The reference pulse misses its 20 ps budget at sf and 125 C (32.2 ps) and at ff, 1.14 V and 125 C (20.4 ps), and the narrowest front-end pulse falls to 3.98 ns at ss with bcs passives. At ff with wcs passives and -40 C the widest pulse (10.24 ns) and the loop (12.64 ns) leave 2.4 ns. R reaches 80.2 at sf and -40 C. These misses are listed in signoff/pending and are not yet rows of signoff/crossings.toml.
 
+### Core ratio record
+
+`make core-ratio` (commit b8a9fa0, outside CI) converts 3.8, 8 and 11.5 ns on the extracted core alone, with K0 = 78, and compares each code ratio with the width ratio. Four of its six points finished before this record was written. The two ss_cold and ff_hot points at -40 C were still running and have no figure.
+
+| Point | Codes 8 / 3.8 / 11.5 ns | Error at 3.8 ns (%) | Error at 11.5 ns (%) |
+|---|---|---|---|
+| tt -40 C | 462 / 236 / 616 | 7.54 | -7.25 |
+| tt 125 C | 317 / 150 / 439 | -0.38 | -3.66 |
+| ss_cold 125 C | 268 / 126 / 374 | -1.02 | -2.92 |
+| ff_hot 125 C | 410 / 187 / 571 | -3.98 | -3.12 |
+
+Every point misses the 1% aimed at. The core's own conversion is not proportional over 3.8 to 11.5 ns, for the reason given under shrink_flatness, and the macro's ratio rows pass at some points only because each reading converts a pulse near the 8 ns reference.
+
 ### Drawn core
 
 The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.4 to 20.3 / 18.5 to 23.0 ps at tt, 16.1 to 20.9 / 22.8 to 29.1 ps at ss_cold and 10.8 to 15.6 / 10.8 to 16.0 ps at ff_hot (-40 / 125 C), so signoff/tdc_core.toml ends SIGNOFF PASS.
