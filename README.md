@@ -119,7 +119,7 @@ The passives do not reach the core, so its figures at the last two crossings equ
 | ss_cold 125 C | 268 / 126 / 374 | -1.02 | -2.92 |
 | ff_hot 125 C | 410 / 187 / 571 | -3.98 | -3.12 |
 
-Every point misses the 1% aimed at. The core's own conversion is not proportional over 3.8 to 11.5 ns, for the reason given under shrink_flatness, and the macro's ratio rows pass at some points only because each reading converts a pulse near the 8 ns reference.
+Every point misses the 1% aimed at. The core's own conversion is not proportional over 3.8 to 11.5 ns, for the reason given under shrink_flatness.
 
 ### Drawn core
 
