@@ -671,29 +671,28 @@ place ps_dummy xdummy_b [expr {-$cell_w}] 0
 place loop_and xclose [expr {8 * $cell_w}] 0
 select clear
 
+# metal4 down from y_from at x_from, metal3 across the gap, metal4 to y_to at x_to
+proc jog {x_from y_from x_to y_to gap} {
+    via 3 $x_from $y_from
+    vwire metal4 $x_from $gap $y_from 0.2
+    via 3 $x_from $gap
+    hwire metal3 $x_from $x_to $gap 0.2
+    via 3 $x_to $gap
+    vwire metal4 $x_to $y_to $gap 0.2
+    via 3 $x_to $y_to
+}
+
 # tap8 from the end of line A to the start of line B
 set turn_a [expr {8 * $cell_w - 0.2}]
 set turn_b 0.2
-via 3 $turn_a $io_a
-vwire metal4 $turn_a $upper_gap $io_a 0.2
-via 3 $turn_a $upper_gap
-hwire metal3 $turn_a $turn_b $upper_gap 0.2
-via 3 $turn_b $upper_gap
-vwire metal4 $turn_b $io_b $upper_gap 0.2
-via 3 $turn_b $io_b
+jog $turn_a $io_a $turn_b $io_b $upper_gap
 
 # return from loop_and to loop_or
 set end_b [expr {8 * $cell_w + $and_w}]
 set return_b [expr {$end_b + 0.5}]
 set return_a [expr {-$or_w - 0.7}]
 hwire metal3 [expr {$end_b - 0.3}] [expr {$return_b + 0.145}] $io_b 0.2
-via 3 $return_b $io_b
-vwire metal4 $return_b $io_b $lower_gap 0.2
-via 3 $return_b $lower_gap
-hwire metal3 $return_a $return_b $lower_gap 0.2
-via 3 $return_a $lower_gap
-vwire metal4 $return_a $lower_gap $io_a 0.2
-via 3 $return_a $io_a
+jog $return_b $io_b $return_a $io_a $lower_gap
 hwire metal3 [expr {$return_a - 0.145}] [expr {-$or_w + 0.3}] $io_a 0.2
 
 # well past the ties at the line ends
