@@ -28,7 +28,7 @@ build/%.spice: xschem/%.sch
 CORE_LEAVES := build/ps_cell.spice build/loop_or.spice build/loop_and.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/tdc_core.gds build/tdc_core_lvs.spice
+layout: build/tdc_core.gds build/tdc_core_lvs.spice build/tdc_core_pex.spice
 
 build/tdc_core.gds: layout/tdc_core.tcl $(CORE_LEAVES)
 	@mkdir -p build/magic
@@ -38,6 +38,11 @@ build/tdc_core.gds: layout/tdc_core.tcl $(CORE_LEAVES)
 # the drawn core replaces the estimated wire loads C1 and C2 of each leaf
 build/tdc_core_lvs.spice: $(CORE_LEAVES) spice/tdc_core.spice
 	sed -e '/^C[12] /d' $(CORE_LEAVES) spice/tdc_core.spice > $@
+
+# the benches of the macro simulate this extraction, with the fingers merged
+build/tdc_core_pex.spice: build/tdc_core.gds build/tdc_core_lvs.spice layout/extract.tcl layout/merge_fingers.py
+	cd build/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log
+	python3 layout/merge_fingers.py build/magic/tdc_core_flat.spice build/tdc_core_lvs.spice tdc_core $@
 
 layout-png: doc/tdc_core_layout.png
 

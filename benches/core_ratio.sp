@@ -14,11 +14,10 @@ xrun run hold vdd 0 sg13g2_buf_1
 vclear clear 0 pwl(0 0 25n 0 25.1n {vdd})
 xclear clear_n clear vdd 0 sg13g2_buf_1
 
-xtdc pulse run clear_n q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 b8 vdd 0 tdc
-xsense sense b8 vdd 0 sg13g2_buf_1
+xtdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd 0 tdc
 
 .control
-save v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(b8)
+save v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16)
 let widths = vector(3)
 let widths[0] = 8n
 let widths[1] = 3.8n
@@ -33,11 +32,11 @@ while n lt 3
   reset
   let stop = 130n + 100*width
   tran 100p $&stop
-  meas tran first when v(b8)=$&half rise=1 from=$&settle
-  meas tran again when v(b8)=$&half rise=2 from=$&settle
+  meas tran first when v(xtdc.tap16)=$&half rise=1 from=$&settle
+  meas tran again when v(xtdc.tap16)=$&half rise=2 from=$&settle
   let loop = again - first
   let passed = 0
-  foreach node xtdc.tap1 xtdc.tap2 xtdc.tap3 xtdc.tap4 xtdc.tap5 xtdc.tap6 xtdc.tap7 xtdc.tap8 xtdc.tap9 xtdc.tap10 xtdc.tap11 xtdc.tap12 xtdc.tap13 xtdc.tap14 xtdc.tap15 b8
+  foreach node xtdc.tap1 xtdc.tap2 xtdc.tap3 xtdc.tap4 xtdc.tap5 xtdc.tap6 xtdc.tap7 xtdc.tap8 xtdc.tap9 xtdc.tap10 xtdc.tap11 xtdc.tap12 xtdc.tap13 xtdc.tap14 xtdc.tap15 xtdc.tap16
     meas tran rise_first when v($node)=$&half rise=1 from=$&settle
     meas tran rise_last when v($node)=$&half rise=last from=$&settle
     let passed = passed + 1 + floor((rise_last - rise_first)/loop + 0.5)

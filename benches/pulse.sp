@@ -18,7 +18,7 @@ xtrip trip 0 vdd 0 sg13g2_buf_1
 xdut clk rst_n go_ref go_ramp trip pulse ramp_rst vdd 0 pulse_former
 
 * the core as load, run low so that the pulse passes once
-xcore pulse 0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vdd 0 tdc_core
+xcore pulse 0 head tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vdd 0 tdc_core
 
 .tran 10p 90n
 .save v(pulse)

@@ -16,19 +16,28 @@ xrun run hold vdd 0 sg13g2_buf_1
 vclear clear 0 pwl(0 0 25n 0 25.1n {vdd})
 xclear clear_n clear vdd 0 sg13g2_buf_1
 
-xtdc pulse run clear_n q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 b8 vdd 0 tdc
-xsense sense b8 vdd 0 sg13g2_buf_1
+xtdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd 0 tdc
+
+* death watch
+* charges at 0.1 V/ns from the pulse on and is emptied while busy (B8) is high, so
+* it passes 6 V only when no pulse has reached B8 for 60 ns, over two loops
+iwatch 0 watch pwl(0 0 30n 0 30.1n 1u)
+cwatch watch 0 10f
+swatch watch 0 busy 0 emptied
+.model emptied sw vt=0.6 vh=0.1 ron=10 roff=1e12
 
 .control
-save v(xtdc.xcore.head) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(b8)
+save v(xtdc.head) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(watch)
+stop when v(watch) > 6
 tran 20p $&stop
+let finish = time[length(time) - 1]
 
 * edges at the loop entry and every tap
 let rises = vector(17)
 let falls = vector(17)
 let lasts = vector(17)
 let k = 0
-foreach node xtdc.xcore.head xtdc.tap1 xtdc.tap2 xtdc.tap3 xtdc.tap4 xtdc.tap5 xtdc.tap6 xtdc.tap7 xtdc.tap8 xtdc.tap9 xtdc.tap10 xtdc.tap11 xtdc.tap12 xtdc.tap13 xtdc.tap14 xtdc.tap15 b8
+foreach node xtdc.head xtdc.tap1 xtdc.tap2 xtdc.tap3 xtdc.tap4 xtdc.tap5 xtdc.tap6 xtdc.tap7 xtdc.tap8 xtdc.tap9 xtdc.tap10 xtdc.tap11 xtdc.tap12 xtdc.tap13 xtdc.tap14 xtdc.tap15 xtdc.tap16
   unlet edge
   meas tran edge when v($node)=$&half rise=1 from=$&settle
   let rises[k] = edge
@@ -40,10 +49,10 @@ foreach node xtdc.xcore.head xtdc.tap1 xtdc.tap2 xtdc.tap3 xtdc.tap4 xtdc.tap5 x
   let lasts[k] = edge
   let k = k + 1
 end
-meas tran again when v(b8)=$&half rise=2 from=$&settle
+meas tran again when v(xtdc.tap16)=$&half rise=2 from=$&settle
 let loop = again - rises[16]
-meas tran entry_rise when v(xtdc.xcore.head)=$&half rise=2 from=$&settle
-meas tran entry_fall when v(xtdc.xcore.head)=$&half fall=2 from=$&settle
+meas tran entry_rise when v(xtdc.head)=$&half rise=2 from=$&settle
+meas tran entry_fall when v(xtdc.head)=$&half fall=2 from=$&settle
 
 * first pass
 let widths = falls - rises
@@ -65,7 +74,7 @@ echo gates_ps = $&gates_ps
 echo gates_lsb = $&gates_lsb
 
 * cells passed until the pulse died
-if lasts[16] > stop - 2*loop
+if finish > stop - 1n
   echo Error: the pulse still circulates at the end of the run
 end
 let passed = 0
@@ -86,8 +95,8 @@ let j = 1
 while j le passes
   meas tran in_rise when v(xtdc.tap1)=$&half rise=$&j from=$&settle
   meas tran in_fall when v(xtdc.tap1)=$&half fall=$&j from=$&settle
-  meas tran out_rise when v(b8)=$&half rise=$&j from=$&settle
-  meas tran out_fall when v(b8)=$&half fall=$&j from=$&settle
+  meas tran out_rise when v(xtdc.tap16)=$&half rise=$&j from=$&settle
+  meas tran out_fall when v(xtdc.tap16)=$&half fall=$&j from=$&settle
   let out_width = out_fall - out_rise
   if out_width lt 1n
     break

@@ -129,6 +129,12 @@ Operating point of the closed loop did not converge
 Macro transient too slow for CI
    The first macro run had not reached valid after 30 minutes. ngspice drops trtol to 1 wherever an XSPICE device is present, and the d_cosim bridge is one, so the analog time step was about half of what it needs. The option xtrtol=7 restores the default for the analog part (272 s instead of 480 s of CPU for the first 300 ns at tt), and the run now stops when valid or error rises instead of running a fixed 2.1 us.
 
+Macro transient over the CPU budget of CI
+   The CI run of commit ff4f77e took 378 CPU minutes against the budget of 200, 240 of them in the macro. Runs of the first 400 ns of a reading at tt and 27 C (outside CI, from commit 93390c0) took 693 s as built, 498 s with the fingers of each extracted device merged, and 246 s with the sixteen toggle flip-flops left out, so the flip-flops were about two thirds of the cost. The benches of the macro now simulate Magic's extraction with the fingers merged (156 devices in place of 370, with the same 584 fF of wiring and the kit's post-layout setting), and the Johnson code comes from eight flip-flops and one pass flip-flop. A whole reading at tt and 27 C then took 12 minutes in place of 23.5, with code_ref 363 and code_temp 307 in place of 364 and 307. A reltol of 1e-3 halved the time again but moved code_ref to 353, so reltol stays at 1e-4.
+
+Shrink bench ran on after the pulse died
+   The shrink bench ran to 600 ns at a 20 ps step, while at tt and 27 C the pulse dies near 210 ns. An ideal watch capacitor, emptied while B8 is high, now stops the run 60 ns after the last pass reached B8, which is over two loops at every corner. At tt and 27 C the run took 2.0 minutes instead of 4.3, with the same figures.
+
 Codes read out of interval
    The first codes were read with a measure at the last time point, which its printed form placed just past the end of the data, so every bit failed to measure. The bits are now read by index at the last point.
 

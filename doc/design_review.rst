@@ -162,7 +162,7 @@ Findings
    * - F9
      - The estimated wire loads carried a board capacitor's footprint and device attributes, and the documents did not say how the 8-bit Johnson code is formed.
      - minor
-     - The attributes are removed. The README and datasheet say that the Johnson code is A_i XOR B_i of sixteen toggle flip-flops, which keeps every tap's load equal.
+     - The attributes are removed. The README says how the Johnson code is formed: eight flip-flops set by the A taps and held reset by the B taps, with one flip-flop toggled at B8 for the passes. It replaced sixteen toggle flip-flops to halve the macro's simulation time.
      - reading the schematics and the README.
    * - V1
      - A cell slow enough for a 12.5 ns loop at ff and -40 C takes about 1.6 ns at ss and 125 C, too slow to shrink a 1 ns pulse evenly, where every node must settle within about 0.4 ns.

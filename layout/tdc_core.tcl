@@ -724,6 +724,8 @@ hwire metal3 [expr {-$or_w - 0.3}] [expr {-$or_w + 0.3}] $pulse_y 0.2
 hwire metal3 [expr {$end_b - 0.3}] [expr {$end_b + 0.3}] $run_y 0.2
 pin pulse metal3 [expr {-$or_w - 0.2}] $pulse_y
 pin run metal3 [expr {$end_b + 0.2}] $run_y
+hwire metal3 -0.3 0.3 $io_a 0.2
+pin head metal3 0 $io_a
 for {set k 1} {$k <= 16} {incr k} {
     set x [expr {(($k - 1) % 8 + 1) * $cell_w}]
     set y [expr {$k <= 8 ? $io_a : $io_b}]

@@ -2,8 +2,9 @@
 module sequencer #(parameter int K0 = 78) (
   input  logic        clk,
   input  logic        en,
-  input  logic [15:0] tap,
-  input  logic        b8,
+  input  logic [7:0]  johnson,
+  input  logic        passes,
+  input  logic        busy,
   input  logic        trip,
   output logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error,
   output logic [11:0] code_ref, code_temp);
@@ -19,16 +20,16 @@ module sequencer #(parameter int K0 = 78) (
   state_t     state;
   logic [1:0] wake;
   logic       rst_n;
-  logic [1:0] tap_sync, b8_sync, trip_sync;
-  logic       tap_last;
+  logic [1:0] passes_sync, busy_sync, trip_sync;
+  logic       passes_last;
   logic       pass;
   logic [6:0] age;
   logic [6:0] count;
   logic [2:0] idle;
   logic       armed, trip_seen;
-  logic [7:0] passes;
+  logic [7:0] pass_count;
   logic       load_ref, load_temp;
-  logic [14:0] ahead;
+  logic [3:0] ones;
   logic [3:0] cells;
   logic [11:0] code;
 
@@ -42,34 +43,36 @@ module sequencer #(parameter int K0 = 78) (
   // input synchronisers
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      tap_sync  <= '0;
-      b8_sync   <= '0;
-      trip_sync <= '0;
-      tap_last  <= 1'b0;
+      passes_sync <= '0;
+      busy_sync   <= '0;
+      trip_sync   <= '0;
+      passes_last <= 1'b0;
     end else begin
-      tap_sync  <= {tap_sync[0], tap[15]};
-      b8_sync   <= {b8_sync[0], b8};
-      trip_sync <= {trip_sync[0], trip};
-      tap_last  <= tap_sync[1];
+      passes_sync <= {passes_sync[0], passes};
+      busy_sync   <= {busy_sync[0], busy};
+      trip_sync   <= {trip_sync[0], trip};
+      passes_last <= passes_sync[1];
     end
 
-  assign pass = tap_sync[1] ^ tap_last;
+  assign pass = passes_sync[1] ^ passes_last;
 
   // cycles since wake, saturating
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)                        age <= '0;
     else if (age != 7'(BIAS_CYCLES))   age <= age + 1'b1;
 
-  // cells past the last whole pass
-  assign ahead = tap[14:0] ^ {15{tap[15]}};
-
+  // cells past the last whole pass, from the johnson code
+  // the A taps set the chain and the B taps clear it, so 11100000 is three cells
+  // into line A and 00011111 three cells into line B
   always_comb begin
-    cells = '0;
-    for (int i = 0; i < 15; i++)
-      cells = cells + 4'(ahead[i]);
+    ones = '0;
+    for (int i = 0; i < 8; i++)
+      ones = ones + 4'(johnson[i]);
   end
 
-  assign code = {passes, 4'b0} + {8'b0, cells} + 12'(K0);
+  assign cells = johnson[0] ? ones : (ones == 0 ? 4'd0 : 4'(16 - ones));
+
+  assign code = {pass_count, 4'b0} + {8'b0, cells} + 12'(K0);
 
   // conversion control
   always_ff @(posedge clk or negedge rst_n)
@@ -79,7 +82,7 @@ module sequencer #(parameter int K0 = 78) (
       idle      <= '0;
       armed     <= 1'b0;
       trip_seen <= 1'b0;
-      passes    <= '0;
+      pass_count <= '0;
       load_ref  <= 1'b0;
       load_temp <= 1'b0;
       bias_en   <= 1'b0;
@@ -106,16 +109,16 @@ module sequencer #(parameter int K0 = 78) (
           if (trip_sync[1]) trip_seen <= 1'b1;
 
           if (pass) begin
-            passes <= passes + 1'b1;
+            pass_count <= pass_count + 1'b1;
             armed  <= 1'b1;
             idle   <= '0;
-          end else if (armed && !b8_sync[1] && idle != 3'(IDLE_CYCLES)) begin
+          end else if (armed && !busy_sync[1] && idle != 3'(IDLE_CYCLES)) begin
             idle <= idle + 1'b1;
-          end else if (b8_sync[1]) begin
+          end else if (busy_sync[1]) begin
             idle <= '0;
           end
 
-          if (armed && idle == 3'(IDLE_CYCLES) && !pass && !b8_sync[1] &&
+          if (armed && idle == 3'(IDLE_CYCLES) && !pass && !busy_sync[1] &&
               (state == REF || trip_seen)) begin
             if (state == REF) begin
               state    <= CAPTURE_REF;
@@ -143,8 +146,8 @@ module sequencer #(parameter int K0 = 78) (
         end
 
         // clear is asserted one cycle after the code latch closes, to keep its hold time,
-        // and kept until the synchroniser and edge detector have settled with B8's
-        // flip-flop low, so that clearing a set B8 flip-flop is never counted as a pass
+        // and kept until the synchroniser and edge detector have settled with the pass
+        // flip-flop low, so that clearing a set pass flip-flop is never counted as a pass
         GAP: begin
           if (count != 7'd7) count <= count + 1'b1;
           clear_n <= 1'b0;
@@ -154,7 +157,7 @@ module sequencer #(parameter int K0 = 78) (
             idle      <= '0;
             armed     <= 1'b0;
             trip_seen <= 1'b0;
-            passes    <= '0;
+            pass_count <= '0;
             go_ramp   <= 1'b1;
             run       <= 1'b1;
             clear_n   <= 1'b1;

@@ -2,19 +2,20 @@
 
 // d_cosim maps the first node of each list in spice/sequencer.spice to the top bit
 module sequencer_cosim (
-  input  logic [19:0] inputs,
+  input  logic [12:0] inputs,
   output logic [30:0] outputs);
 
-  logic [15:0] tap;
+  logic [7:0]  johnson;
   logic [11:0] code_ref, code_temp;
   logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error;
 
-  for (genvar i = 0; i < 16; i++) begin : g_tap
-    assign tap[i] = inputs[17 - i];
+  for (genvar i = 0; i < 8; i++) begin : g_johnson
+    assign johnson[i] = inputs[10 - i];
   end
 
   sequencer core (
-    .clk(inputs[19]), .en(inputs[18]), .tap, .b8(inputs[1]), .trip(inputs[0]),
+    .clk(inputs[12]), .en(inputs[11]), .johnson, .passes(inputs[2]), .busy(inputs[1]),
+    .trip(inputs[0]),
     .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error,
     .code_ref, .code_temp);
 

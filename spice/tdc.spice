@@ -1,23 +1,32 @@
 .include tdc_core.spice
 
-.subckt tdc pulse run clear_n q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 b8 vdd vss
-xcore pulse run tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 b8 vdd vss tdc_core
+.subckt tdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd vss
+xcore pulse run head tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vdd vss tdc_core
 
-* toggle flip-flops
-xtoggle1 q1 qn1 tap1 qn1 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle2 q2 qn2 tap2 qn2 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle3 q3 qn3 tap3 qn3 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle4 q4 qn4 tap4 qn4 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle5 q5 qn5 tap5 qn5 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle6 q6 qn6 tap6 qn6 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle7 q7 qn7 tap7 qn7 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle8 q8 qn8 tap8 qn8 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle9 q9 qn9 tap9 qn9 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle10 q10 qn10 tap10 qn10 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle11 q11 qn11 tap11 qn11 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle12 q12 qn12 tap12 qn12 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle13 q13 qn13 tap13 qn13 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle14 q14 qn14 tap14 qn14 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle15 q15 qn15 tap15 qn15 clear_n vdd vss sg13g2_dfrbp_1
-xtoggle16 q16 qn16 b8 qn16 clear_n vdd vss sg13g2_dfrbp_1
+* johnson chain, set by the A taps and reset by the B taps
+* a flip-flop's clock pin and a nor2 input load a tap alike (0.74 um n, 1.12 um p)
+xclear clear clear_n vdd vss sg13g2_inv_1
+xset1 johnson1 tap1 vdd reset1 vdd vss sg13g2_dfrbpq_1
+xset2 johnson2 tap2 vdd reset2 vdd vss sg13g2_dfrbpq_1
+xset3 johnson3 tap3 vdd reset3 vdd vss sg13g2_dfrbpq_1
+xset4 johnson4 tap4 vdd reset4 vdd vss sg13g2_dfrbpq_1
+xset5 johnson5 tap5 vdd reset5 vdd vss sg13g2_dfrbpq_1
+xset6 johnson6 tap6 vdd reset6 vdd vss sg13g2_dfrbpq_1
+xset7 johnson7 tap7 vdd reset7 vdd vss sg13g2_dfrbpq_1
+xset8 johnson8 tap8 vdd reset8 vdd vss sg13g2_dfrbpq_1
+xreset1 reset1 tap9 clear vdd vss sg13g2_nor2_1
+xreset2 reset2 tap10 clear vdd vss sg13g2_nor2_1
+xreset3 reset3 tap11 clear vdd vss sg13g2_nor2_1
+xreset4 reset4 tap12 clear vdd vss sg13g2_nor2_1
+xreset5 reset5 tap13 clear vdd vss sg13g2_nor2_1
+xreset6 reset6 tap14 clear vdd vss sg13g2_nor2_1
+xreset7 reset7 tap15 clear vdd vss sg13g2_nor2_1
+xreset8 reset8 tap16 clear vdd vss sg13g2_nor2_1
+
+* pass counter
+xpass passes passes_n tap16 passes_n clear_n vdd vss sg13g2_dfrbp_1
+
+* busy is high while the pulse is at B8 or the chain is cleared. it is taken from
+* reset8, so that B8 carries no third gate
+xbusy busy reset8 vdd vss sg13g2_inv_1
 .ends

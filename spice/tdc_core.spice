@@ -1,4 +1,4 @@
-.subckt tdc_core pulse run tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vdd vss
+.subckt tdc_core pulse run head tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vdd vss
 xentry pulse return head vdd vss loop_or
 
 * line a

@@ -12,15 +12,15 @@ module tb_sequencer;
   integer fall_delay = 980;
   integer shrink = 20;
   integer ramp_width = 6000;
-  integer tap15_late = 0;
+  integer pass_late = 0;
   bit     trip_enabled = 1;
   bit     trip_to_sequencer = 1;
 
   logic        clk_free = 0;
   logic        en;
   logic        clk;
-  logic [15:0] tap;
-  logic        b8, trip;
+  logic [7:0]  johnson;
+  logic        passes, busy, trip;
   logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error;
   logic [11:0] code_ref, code_temp;
 
@@ -37,7 +37,7 @@ module tb_sequencer;
   assign clk = clk_free & en;
 
   sequencer #(.K0(K0)) dut (
-    .clk, .en, .tap, .b8, .trip,
+    .clk, .en, .johnson, .passes, .busy, .trip,
     .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error,
     .code_ref, .code_temp);
 
@@ -79,18 +79,20 @@ module tb_sequencer;
     assign #(cell_delay, fall_delay) stage[i] = stage[i - 1];
   end
 
-  assign b8 = stage[15];
+  assign busy = stage[15] | ~clear_n;
 
-  // toggle flip-flops
-  for (genvar i = 0; i < 15; i++) begin : g_toggle
-    always_ff @(posedge stage[i] or negedge clear_n)
-      if (!clear_n) tap[i] <= 1'b0;
-      else          tap[i] <= ~tap[i];
+  // johnson chain, set by the A taps and held reset while a B tap is high
+  for (genvar i = 0; i < 8; i++) begin : g_johnson
+    wire reset = stage[i + 8] | ~clear_n;
+    always @(posedge stage[i] or posedge reset)
+      if (reset) johnson[i] <= 1'b0;
+      else       johnson[i] <= 1'b1;
   end
 
+  // pass flip-flop
   always @(posedge stage[15] or negedge clear_n)
-    if (!clear_n) tap[15] <= 1'b0;
-    else          tap[15] <= #(tap15_late) ~tap[15];
+    if (!clear_n) passes <= 1'b0;
+    else          passes <= #(pass_late) ~passes;
 
   // reference counts
   integer ref_pulses, ramp_pulses;
@@ -148,7 +150,7 @@ module tb_sequencer;
     shrink = cell_shrink;
     fall_delay = delay - cell_shrink;
     ramp_width = width;
-    tap15_late = 0;
+    pass_late = 0;
     trip_enabled = 1;
     trip_to_sequencer = 1;
   endtask
@@ -203,7 +205,7 @@ module tb_sequencer;
                          input integer width, input integer late = 0);
     integer expect_ref, expect_temp;
     start_case(delay, cell_shrink, width);
-    tap15_late = late;
+    pass_late = late;
     expect_ref = cells_crossed(PERIOD) + K0;
     expect_temp = cells_crossed(width) + K0;
     wake();
@@ -257,7 +259,7 @@ module tb_sequencer;
     // normal readings
     reading("normal reading", 1000, 21, 6000);
     // reference conversions that outlast the bias wait, so that the clear gap is
-    // at its shortest when B8's flip-flop is cleared from 1 and from 0
+    // at its shortest when the pass flip-flop is cleared from 1 and from 0
     reading("odd m reference", 1000, 16, 5010);
     reading("even m reference", 1100, 14, 5010);
 

@@ -28,7 +28,7 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 | valid | output | High from the capture of code_temp until en falls |
 | error | output | High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip |
 
-m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read as the Johnson code A_i XOR B_i of sixteen toggle flip-flops, one on every tap, which keeps every tap's load equal.
+m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read from the 8-bit Johnson code of a chain of eight flip-flops: the rising edge at A_i sets flip-flop i, and B_i holds it reset while the pulse is there, so a pulse that died three cells into line A leaves 11100000 and one that died three cells into line B leaves 00011111. A ninth flip-flop toggles at B8 and gives the sequencer the passes. Every tap carries one gate of the same input size (a flip-flop's clock pin on line A, a nor2 input on line B), and B8 carries the pass flip-flop's clock pin as well.
 
 ## Results
 
