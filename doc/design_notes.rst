@@ -96,6 +96,28 @@ Comparator delay, second round (open)
 Comparator offset of 18 mV
    The offset bench gave one sigma of 18.2 mV at -40 C and 19.0 mV at 125 C over 30 samples at tt. The input pair alone gives about 2.5 mV. The NMOS diode loads and mirrors (0.25 um2) and the PMOS mirror (0.1 um2) pass their mismatch to the input almost one to one, because the load's gm is about 0.9 of the input pair's. A 3 mV sigma needs some 25 to 60 times their area, which slows the first stage, so it is left open. The offset is a gain error of the pulse that a two-point trim removes where it holds over temperature.
 
+Comparator offset by device pair (open)
+   With mismatch left on one device pair at a time, the 30 seeds of the offset bench give the shares below at tt. They come from DC sweeps of the bench's circuit, which repeat its samples to within 0.01 mV. The input pair alone uses almost all of the 3 mV limit on these seeds, so about 0.6 mV is left for the rest of the comparator.
+
+   ==========================  ==========  ==========
+   Pair                        -40 C (mV)  125 C (mV)
+   ==========================  ==========  ==========
+   MIP, MIN                    2.88        2.93
+   MDA, MDB                    8.40        8.45
+   MNA, MNB                    8.94        9.19
+   MPA, MPB                    4.57        5.22
+   MBA, MBB                    0.27        0.31
+   tail, switches and bias     0.18        0.23
+   ==========================  ==========  ==========
+
+Larger loads and mirrors (attempt 1 of the offset round)
+   The input pair at 12u/0.5u, the diode loads and NMOS mirrors at 2u/2u and the PMOS mirror at 2u/1u gave 3.76 mV at -40 C and 3.57 mV at 125 C. The delay rose to 2.42 to 3.62 ns over the corners and the widest pulse to 13.14 ns at ss_cold and -40 C. The loads' share falls only as the square root of their gate area, while the time constant of d1 and d2 grows with it. The larger input pair also loads the ramp, which took 0.40 ns longer to reach vref at tt and at ss_cold, both at -40 C.
+
+Resistor loads and a second pair (attempt 2 of the offset round)
+   Loads of rppd (0.4u/40u) on the first stage and a PMOS pair with an NMOS mirror as the second stage, with tails of four and three times M3, divide the second stage's mismatch by the first stage's gain of 3 to 4. This gave 4.64 mV at -40 C and 2.50 mV at 125 C. The off-side d node starts from 0 V and settles through the load resistance, so the delay read 1.76 ns at ss_cold and -40 C and the widest pulse 11.17 ns. The second stage idles close to the output inverter's threshold, which moved the mean offset to -26.6 mV at -40 C and made the comparator trip 0.55 ns before the crossing at ff_hot and -40 C. The power-down current also rose to between 33 and 75 uA, and its cause was not traced.
+
+   The comparator is unchanged. With diode loads, the share of the loads and mirrors times the time constant of d1 and d2 is set by the capacitance on those nodes, so 3 mV is out of reach at the present delay. A larger input pair also costs about 0.4 ns of the widest pulse, which only a faster ramp can win back. Offset trim or a latched stage remain. The figures of both attempts are from signoff sim of the offset bench (30 samples at tt) and of the frontend bench at tt, ss_cold and ff_hot on each attempt's netlist, outside CI, at commit 93390c0.
+
 Widest pulse of 11.3 ns
    At ss_cold and -40 C the front end's pulse was 11.3 ns against the 10.5 ns budget. The ramp mirror was widened from 18 to 19.92 um (6.64 times M3), which gives 10.45 ns there and 3.77 ns at ff_hot and 125 C. The budget ratio of 10.5 to 3.8 ns is 2.76, while the ramp alone spreads by 2.94 over the corners, so only the comparator delay closes the gap and the narrow end lands 30 ps under 3.8 ns.
 
