@@ -130,6 +130,13 @@ Pulse former
 Reference pulse 18 ps short
    With the opening edge on the nand3 pin nearest ground, the fall through the three-high stack took 77 ps against 65 ps for the inverter and nand3 rise of the closing edge, so the pulse came out 18.2 ps short at tt. The opening edge now enters at pin A, with rst_n on pin C, which gives -0.85 ps.
 
+Reference pulse followed the n/p skew (open)
+   The pulse bench read -2.0 to 19.3 ps at tt, ss_cold and ff_hot, but 32.2 ps at sf and 125 C, 20.4 ps at ff, 1.14 V and 125 C and -8.3 ps at fs and -40 C. The closing edge passes one inverter more than the opening edge. Stage delays at sf and at fs, both at 125 C, showed that most of the skew sits in the merge nand2, whose fall into the core input is 39 ps slower than its rise at sf and 4 ps faster at fs, and the lightly loaded combiner does not cancel it.
+
+   The closing flip-flop was made to sample first_n, so that the pulse closes on a falling edge and both edges pass the same cells in the same number of stages. A nand2 combiner with first on A, a nand2_2 merge and a dfrbp_2 for the closing flip-flop gave 1.8 to 18.5 ps at every point where the bench converged (signoff sim of the pulse bench, extracted core, outside CI, on commit 93390c0 with that netlist). The operating point failed at -40 C for ss, sf and fs. The former and the extracted core each converge alone there, and the core alone already takes about 1600 iterations. Other pin orders, a nand3 combiner and a clock buffer inside the former failed at one or more of those points in a copy of the bench deck. The one arrangement that converged everywhere, a nand3 combiner with rst_n on A and first on B, read -55 to -16 ps. The netlist is therefore unchanged.
+
+   In the same copy with the supply ramped over 2 ns and the edges measured after 15 ns, the symmetric netlist reads -4.5 ps at ss, 9.7 ps at sf and -4.6 ps at fs, at -40 C, and the same figures as the bench at tt and -40 C and at sf and 125 C. The pulse bench needs such a start before this fix can go in.
+
 Sequencer
 ---------
 
