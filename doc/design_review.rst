@@ -142,7 +142,7 @@ Findings
    * - F5
      - CI took 68 minutes against the 30 minutes aimed at, most of it the macro transient at ss_cold and -40 C (63 minutes).
      - moderate
-     - Shorter conversions at the slow corner, only the nodes read saved, and the CPU time of every macro transient recorded.
+     - The Johnson code comes from eight flip-flops and a pass flip-flop in place of sixteen toggle flip-flops, the macro's benches simulate the extraction with each device's fingers merged, the shrink bench stops 60 ns after the pulse has died, and the planted cell fault is caught on the one-pass bench of the drawn core. A reading at tt and 27 C takes 12 minutes in place of 23.5, and the longest (ss_cold, -40 C) 24 in place of 51. The CPU time of every bench is recorded.
      - the CI log and the README's table of run times.
    * - F6
      - make reading ran the macro bench at every point of the tt corner, five transients, where one reading is promised.

@@ -123,7 +123,7 @@ Every point misses the 1% aimed at. The core's own conversion is not proportiona
 
 ### Drawn core
 
-The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.4 to 20.3 / 18.5 to 23.0 ps at tt, 16.1 to 20.9 / 22.8 to 29.1 ps at ss_cold and 10.8 to 15.6 / 10.8 to 16.0 ps at ff_hot (-40 / 125 C), so signoff/tdc_core.toml ends SIGNOFF PASS.
+The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The loop entry (head) is a port as well, so that the benches can probe it on any extraction. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.4 to 20.3 / 18.5 to 23.0 ps at tt, 16.1 to 20.9 / 22.8 to 29.1 ps at ss_cold and 10.8 to 15.6 / 10.8 to 16.0 ps at ff_hot (-40 / 125 C), so signoff/tdc_core.toml ends SIGNOFF PASS.
 
 ### Run times
 
@@ -168,7 +168,7 @@ The last three are records outside CI.
 | Folder | Content |
 |---|---|
 | xschem/ | Leaf cells as xschem schematics: ps_cell, loop_or, loop_and, bias, ramp, comparator |
-| layout/ | The Magic Tcl script that draws tdc_core with the kit's device generators, reading every size from the netlisted leaves, and the script of its picture |
+| layout/ | The Magic Tcl script that draws tdc_core with the kit's device generators, reading every size from the netlisted leaves, the script of its picture, and the extraction for simulation (Magic's C-only extraction with each device's fingers merged by merge_fingers.py) |
 | spice/ | Hand-written levels above the leaves: tdc_core, tdc, pulse_former, sequencer (the co-simulation wrapper) and thermometer, the top |
 | rtl/ | The sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches of the signoff configurations |
