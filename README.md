@@ -110,16 +110,18 @@ The passives do not reach the core, so its figures at the last two crossings equ
 
 ### Core ratio record
 
-`make core-ratio` (commit b8a9fa0, outside CI) converts 3.8, 8 and 11.5 ns on the extracted core alone, with K0 = 78, and compares each code ratio with the width ratio. Four of its six points finished before this record was written. The two ss_cold and ff_hot points at -40 C were still running and have no figure.
+`make core-ratio` (commit aca23e8, outside CI, 82 CPU minutes for its six runs) converts 3.8, 8 and 11.5 ns on the extracted core alone, with K0 = 78, and compares each code ratio with the width ratio.
 
 | Point | Codes 8 / 3.8 / 11.5 ns | Error at 3.8 ns (%) | Error at 11.5 ns (%) |
 |---|---|---|---|
 | tt -40 C | 462 / 236 / 616 | 7.54 | -7.25 |
-| tt 125 C | 317 / 150 / 439 | -0.38 | -3.66 |
-| ss_cold 125 C | 268 / 126 / 374 | -1.02 | -2.92 |
-| ff_hot 125 C | 410 / 187 / 571 | -3.98 | -3.12 |
+| tt 125 C | 316 / 150 / 437 | -0.07 | -3.80 |
+| ss_cold -40 C | 464 / 222 / 629 | 0.73 | -5.70 |
+| ss_cold 125 C | 267 / 126 / 373 | -0.65 | -2.82 |
+| ff_hot -40 C | 578 / 296 / 756 | 7.81 | -9.01 |
+| ff_hot 125 C | 408 / 186 / 569 | -4.02 | -2.98 |
 
-Every point misses the 1% aimed at. The core's own conversion is not proportional over 3.8 to 11.5 ns, for the reason given under shrink_flatness.
+Every point misses the 1% aimed at in one of its two widths. The core's own conversion is not proportional over 3.8 to 11.5 ns, for the reason given under shrink_flatness. At -40 C the 11.5 ns pulse reads low and the 3.8 ns pulse high, so the shrink a cell is larger for wide pulses than the first pass of the 5 ns pulse shows.
 
 ### Drawn core
 
