@@ -3,7 +3,8 @@ reference pulse width at the loop input
 .include ../spice/pulse_former.spice
 .include ../spice/tdc_core.spice
 
-vsupply vdd 0 {vdd}
+* supply ramped from zero, because the operating point fails at -40 C for ss, sf and fs
+vsupply vdd 0 pwl(0 0 2n {vdd})
 
 * clock and controls through kit buffers, go_ref 0.3 ns after a rising clock edge
 vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p 3.9n 8n)
@@ -23,10 +24,11 @@ xcore pulse 0 head tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap1
 .tran 10p 90n
 .save v(pulse)
 
+* edges after 15 ns, past the glitch of the supply ramp
 * go_ref falls at 34 ns, and rst_n at 78 ns while a second reference is held,
 * and neither may open a pulse
-.meas tran ref_open when v(pulse)={vdd/2} rise=1
-.meas tran ref_close when v(pulse)={vdd/2} fall=1
+.meas tran ref_open when v(pulse)={vdd/2} rise=1 td=15n
+.meas tran ref_close when v(pulse)={vdd/2} fall=1 td=15n
 .meas tran ref_error_ps param='(ref_close - ref_open - 8n)*1e12'
 .meas tran after_fall max v(pulse) from=30n to=64n
 .meas tran after_reset max v(pulse) from=76n to=90n
