@@ -130,12 +130,31 @@ Pulse former
 Reference pulse 18 ps short
    With the opening edge on the nand3 pin nearest ground, the fall through the three-high stack took 77 ps against 65 ps for the inverter and nand3 rise of the closing edge, so the pulse came out 18.2 ps short at tt. The opening edge now enters at pin A, with rst_n on pin C, which gives -0.85 ps.
 
-Reference pulse followed the n/p skew (open)
-   The pulse bench read -2.0 to 19.3 ps at tt, ss_cold and ff_hot, but 32.2 ps at sf and 125 C, 20.4 ps at ff, 1.14 V and 125 C and -8.3 ps at fs and -40 C. The closing edge passes one inverter more than the opening edge. Stage delays at sf and at fs, both at 125 C, showed that most of the skew sits in the merge nand2, whose fall into the core input is 39 ps slower than its rise at sf and 4 ps faster at fs, and the lightly loaded combiner does not cancel it.
+Reference pulse followed the n/p skew
+   The pulse bench read -2.0 to 19.3 ps at tt, ss_cold and ff_hot, but 32.2 ps at sf and 125 C, 20.4 ps at ff, 1.14 V and 125 C and -8.3 ps at fs and -40 C, with a closing edge that passed one inverter more than the opening edge. Stage delays at sf and at fs, both at 125 C, showed that most of the skew sits in the merge nand2, whose fall into the core input is 39 ps slower than its rise at sf and 4 ps faster at fs, and the lightly loaded combiner does not cancel it.
 
-   The closing flip-flop was made to sample first_n, so that the pulse closes on a falling edge and both edges pass the same cells in the same number of stages. A nand2 combiner with first on A, a nand2_2 merge and a dfrbp_2 for the closing flip-flop gave 1.8 to 18.5 ps at every point where the bench converged (signoff sim of the pulse bench, extracted core, outside CI, on commit 93390c0 with that netlist). The operating point failed at -40 C for ss, sf and fs. The former and the extracted core each converge alone there, and the core alone already takes about 1600 iterations. Other pin orders, a nand3 combiner and a clock buffer inside the former failed at one or more of those points in a copy of the bench deck. The one arrangement that converged everywhere, a nand3 combiner with rst_n on A and first on B, read -55 to -16 ps. The netlist is therefore unchanged.
+   The closing flip-flop (armed, a dfrbp_2) now samples first_n, so the pulse closes on a falling edge and both edges pass a flip-flop, the nand2 combiner (first on A) and the nand2_2 merge in the same number of stages. A reset clears first and armed together, which holds ref_n high, so the reference combiner needs no rst_n.
 
-   In the same copy with the supply ramped over 2 ns and the edges measured after 15 ns, the symmetric netlist reads -4.5 ps at ss, 9.7 ps at sf and -4.6 ps at fs, at -40 C, and the same figures as the bench at tt and -40 C and at sf and 125 C. The pulse bench needs such a start before this fix can go in.
+   With this netlist the operating point of the pulse bench failed at -40 C for ss, sf and fs, although the former and the extracted core each converge alone there. The pulse bench therefore ramps its supply from zero over 2 ns, as the shrink and macro benches do, and measures the edges after 15 ns, past the glitch of the ramp. The reference still opens near 18.4 ns. The stray_mv windows (30 to 64 ns after the go_ref fall, 76 to 90 ns after the reset) are unchanged.
+
+   The figures below are from signoff sim of the pulse bench on commit c44f936, with the extracted core, outside CI (signoff/sensor.toml at tt, ss_cold and ff_hot, signoff/crossings.toml at the other five corners).
+
+   ========  ======================  =======================  ==============
+   Corner    ref_error_ps at -40 C   ref_error_ps at 125 C    stray_mv
+   ========  ======================  =======================  ==============
+   tt        1.6                     10.9                     1.85 to 1.90
+   ss_cold   -4.5                    5.7                      1.77 to 1.84
+   ff_hot    6.9                     15.4                     1.92 to 1.94
+   sf        9.4                     18.3                     1.67 to 1.78
+   fs        -4.9                    5.9                      1.98 to 2.11
+   ff_low    7.7                     17.4                     1.74 to 1.79
+   ss_bcs    -4.5                    5.7                      1.77 to 1.84
+   ff_wcs    6.9                     15.4                     1.92 to 1.94
+   ========  ======================  =======================  ==============
+
+   The five mismatch samples at tt read -9.3, 2.5, -1.9, -4.7 and -2.0 ps at -40 C and 1.9, 12.6, 7.7, 3.7 and 7.4 ps at 125 C. signoff sim with --corner also drew samples at ss_cold and ff_hot, where they read -20.4 to 17.1 ps, and sample 1 at ss_cold and -40 C (-20.4 ps) is 0.4 ps outside the band. The row itself names tt only, where every sample holds.
+
+   A change of one cell was sought to make the width about 5 ps shorter and leave room for mismatch. At ff_hot the combiner with first on B read -0.9 and 6.2 ps (8.4 and 9.6 ps shorter), a nand2_2 combiner read 8.3 and 17.5 ps, and a nand2_1 merge read 20.6 and 39.0 ps. In the earlier round, with a nand2_2 combiner, a dfrbp_1 for armed made the width about 21 ps shorter and a dfrbp_2 for first about 33 ps shorter. None of these moves it by about 5 ps, and any shorter width would also push the low ss_cold sample further out, so the netlist stays as described.
 
 Sequencer
 ---------
