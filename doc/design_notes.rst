@@ -178,7 +178,7 @@ Macro transient too slow for CI
    The first macro run had not reached valid after 30 minutes. ngspice drops trtol to 1 wherever an XSPICE device is present, and the d_cosim bridge is one, so the analog time step was about half of what it needs. The option xtrtol=7 restores the default for the analog part (272 s instead of 480 s of CPU for the first 300 ns at tt), and the run now stops when valid or error rises instead of running a fixed 2.1 us.
 
 Macro transient over the CPU budget of CI
-   The CI run of commit ff4f77e took 378 CPU minutes against the budget of 200, 240 of them in the macro. Runs of the first 400 ns of a reading at tt and 27 C (outside CI, from commit 93390c0) took 693 s as built, 498 s with the fingers of each extracted device merged, and 246 s with the sixteen toggle flip-flops left out, so the flip-flops were about two thirds of the cost. The benches of the macro now simulate Magic's extraction with the fingers merged (156 devices in place of 370, with the same 584 fF of wiring and the kit's post-layout setting), and the Johnson code comes from eight flip-flops and one pass flip-flop. A whole reading at tt and 27 C then took 12 minutes in place of 23.5, with code_ref 363 and code_temp 307 in place of 364 and 307. A reltol of 1e-3 halved the time again but moved code_ref to 353, so reltol stays at 1e-4.
+   The CI run of commit ff4f77e took 378 CPU minutes against the budget of 200, 240 of them in the macro. Runs of the first 400 ns of a reading at tt and 27 C (outside CI, from commit 93390c0) took 693 s as built, 498 s with the fingers of each extracted device merged, and 246 s with the sixteen toggle flip-flops left out, so the flip-flops were about two thirds of the cost. The benches of the macro now simulate Magic's extraction with the fingers merged (156 devices in place of 370, with the same 584 fF of wiring and the kit's post-layout setting), and the Johnson code comes from eight flip-flops and one pass flip-flop. A whole reading at tt and 27 C then took 12 minutes in place of 23.5, with code_ref 363 and code_temp 307 in place of 364 and 307. A reltol of 1e-3 halved the time again but moved code_ref to 353, so reltol stays at 1e-4. A largest step of 400 ps in place of 100 ps saved nothing (15.3 against 14.8 minutes at tt and 27 C, side by side, at commit bc5b906) and moved code_temp by 1 LSB, so the step stays at 100 ps.
 
 Merged fingers share one draw of mismatch
    The kit's mismatch model draws w and l once for each device, and only its threshold term scales with m. A device written with m=4 therefore gets the w and l error of a single finger on all four, twice the sigma of four fingers drawn apart. The rows shrink_mismatch and shrink_spread are judged in the drawn core's configuration, on Magic's finger-by-finger extraction, while the benches of the macro keep the merged netlist. Of those, only the pulse bench draws mismatch, and there the core is just the load of the pulse former.
