@@ -94,19 +94,23 @@ Mismatch rows, with fixed seeds at tt:
 
 ### Crossings
 
-signoff/crossings.toml runs the one-pass shrink bench at sf and fs (1.2 V) at both temperature ends, where the first cut's shrink followed the n/p skew. The cells read 9.31 to 10.98 ps at sf and -40 C, 9.72 to 19.15 ps at sf and 125 C, 17.88 to 26.59 ps at fs and -40 C and 18.43 to 23.80 ps at fs and 125 C, so the row shrink_skew (8 to 30 ps) is met. The first cut read 4.75 to 8.41 ps at sf and -40 C on the schematic.
+signoff/crossings.toml holds two rows. shrink_skew runs the one-pass shrink bench at sf and fs (1.2 V) at both temperature ends, where the first cut's shrink followed the n/p skew. ref_pulse_skew runs the pulse bench at sf and at ff with 1.14 V, both at -40 and 125 C, where the reference pulse was 32.2 and 20.4 ps long before the pulse former was made symmetric.
 
-`make crossings` ran every short bench at every crossing and both temperature ends once, outside CI, on commit b8a9fa0 (the same circuits as ff4f77e). The core's figures are from its extraction, the rest from schematics.
+`make crossings` ran every short bench at every crossing and both temperature ends once, outside CI, on commit bc5b906 (56 CPU minutes). The core's figures are from its extraction with merged fingers, the rest from schematics.
 
 | Crossing, -40 / 125 C | Shrink (ps) | R | Loop (ns) | gates_lsb | Front-end pulse (ns) | Comparator delay (ns) | Bias settle (ns) | Reference pulse error (ps) |
 |---|---|---|---|---|---|---|---|---|
-| sf, 1.2 V | 9.31-10.98 / 9.72-19.15 | 80.2 / 70.2 | 14.42 / 22.88 | -1.63 / -0.35 | 8.51 / 4.71 | 1.10 / 0.73 | 439 / 261 | 15.9 / **32.2** |
-| fs, 1.2 V | 17.88-26.59 / 18.43-23.80 | 39.8 / 55.2 | 14.43 / 23.09 | -0.09 / -0.20 | 8.55 / 4.67 | 1.14 / 0.77 | 312 / 194 | -8.3 / -0.7 |
-| ff, 1.14 V | 16.53-22.21 / 14.60-19.82 | 43.7 / 66.4 | 14.32 / 22.63 | 0.29 / 0.02 | 8.43 / 4.62 | 1.08 / 0.72 | 319 / 256 | 5.9 / **20.4** |
-| ss, 1.14 V, bcs R and C | 16.05-21.00 / 22.55-28.94 | 54.0 / 52.5 | 16.88 / 26.58 | -1.18 / -0.25 | 7.17 / 3.98 | 1.10 / 0.72 | 300 / 308 | -2.0 / 8.2 |
-| ff, 1.26 V, wcs R and C | 10.88-15.58 / 10.51-15.74 | 56.9 / 74.9 | 12.64 / 20.28 | -0.11 / -0.17 | 10.24 / 5.60 | 1.28 / 0.87 | 355 / 152 | 6.5 / 19.3 |
+| sf, 1.2 V | 9.10-10.90 / 9.83-19.16 | **80.3** / 70.2 | 14.42 / 22.88 | -1.64 / -0.34 | 8.51 / 4.71 | 1.10 / 0.73 | 439 / 261 | 9.4 / 18.3 |
+| fs, 1.2 V | 18.03-26.45 / 18.00-23.90 | 39.8 / 55.3 | 14.42 / 23.08 | -0.10 / -0.19 | 8.55 / 4.67 | 1.14 / 0.77 | 312 / 194 | -4.9 / 5.9 |
+| ff, 1.14 V | 16.60-22.10 / 14.72-19.87 | 43.7 / 66.5 | 14.32 / 22.63 | 0.28 / 0.03 | 8.43 / 4.62 | 1.08 / 0.72 | 319 / 256 | 7.7 / 17.4 |
+| ss, 1.14 V, bcs R and C | 16.14-20.96 / 22.29-28.92 | 54.0 / 52.5 | 16.88 / 26.57 | -1.20 / -0.25 | 7.17 / 3.98 | 1.10 / 0.72 | 300 / 308 | -4.5 / 5.7 |
+| ff, 1.26 V, wcs R and C | 10.64-15.57 / 10.58-15.88 | 56.9 / 75.1 | 12.63 / 20.27 | -0.11 / -0.16 | 10.24 / 5.60 | 1.28 / 0.87 | 355 / 152 | 6.9 / 15.4 |
 
-The passives do not reach the core, so its figures at the last two crossings equal those of ss_cold and ff_hot. The reference pulse misses its 20 ps budget at sf and 125 C (32.2 ps) and at ff, 1.14 V and 125 C (20.4 ps), and the narrowest front-end pulse falls to 3.98 ns at ss with bcs passives. At ff with wcs passives and -40 C the widest pulse (10.24 ns) and the loop (12.64 ns) leave 2.4 ns. R reaches 80.2 at sf and -40 C. These misses are listed in signoff/pending and are not yet rows of signoff/crossings.toml.
+The passives do not reach the core or the pulse former, so their figures at the last two crossings equal those of ss_cold and ff_hot. Every reference pulse is now within 20 ps. R reaches 80.3 at sf and -40 C, over the 80 of cell_ratio, which is listed in signoff/pending. The narrowest front-end pulse falls to 3.98 ns at ss with bcs passives, and at ff with wcs passives and -40 C the widest pulse (10.24 ns) and the loop (12.63 ns) leave 2.4 ns.
+
+### Mode change record
+
+`make mode-change` (commit bc5b906, outside CI, 20 minutes) runs one reading at tt and 27 C in which en falls for one clock period at 240 ns, during the reference conversion, and rises again. The reading that follows is valid with error low, code_ref 364 and code_temp 306 as in the undisturbed reading, a 6.607 ns ramp pulse and a ratio error of 1.79%, within the 2% asked.
 
 ### Core ratio record
 
