@@ -180,6 +180,9 @@ Macro transient too slow for CI
 Macro transient over the CPU budget of CI
    The CI run of commit ff4f77e took 378 CPU minutes against the budget of 200, 240 of them in the macro. Runs of the first 400 ns of a reading at tt and 27 C (outside CI, from commit 93390c0) took 693 s as built, 498 s with the fingers of each extracted device merged, and 246 s with the sixteen toggle flip-flops left out, so the flip-flops were about two thirds of the cost. The benches of the macro now simulate Magic's extraction with the fingers merged (156 devices in place of 370, with the same 584 fF of wiring and the kit's post-layout setting), and the Johnson code comes from eight flip-flops and one pass flip-flop. A whole reading at tt and 27 C then took 12 minutes in place of 23.5, with code_ref 363 and code_temp 307 in place of 364 and 307. A reltol of 1e-3 halved the time again but moved code_ref to 353, so reltol stays at 1e-4. A largest step of 400 ps in place of 100 ps saved nothing (15.3 against 14.8 minutes at tt and 27 C, side by side, at commit bc5b906) and moved code_temp by 1 LSB, so the step stays at 100 ps.
 
+Netlist order moved a code by 1 LSB
+   Two builds of the same layout gave extracted netlists that differ only in the order of their devices and capacitors, because Magic's order changes from build to build. With one, the reading at tt and 27 C gave code_temp 306 (ratio error 1.79%, commit bc5b906, outside CI). With the other, in the CI-style run of commit 66b0c89, it gave 307 (2.12%). The reading sits within 1 LSB of the 2% limit, where rounding alone decides it. merge_fingers.py now writes devices and capacitors in sorted order, so every build simulates the same netlist.
+
 Merged fingers share one draw of mismatch
    The kit's mismatch model draws w and l once for each device, and only its threshold term scales with m. A device written with m=4 therefore gets the w and l error of a single finger on all four, twice the sigma of four fingers drawn apart. The rows shrink_mismatch and shrink_spread are judged in the drawn core's configuration, on Magic's finger-by-finger extraction, while the benches of the macro keep the merged netlist. Of those, only the pulse bench draws mismatch, and there the core is just the load of the pulse former.
 
