@@ -32,18 +32,18 @@ m is the number of whole passes of the loop, p the number of cells passed after 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which runs `make check`) in a clean clone of commit ff4f77e on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl), and every bench that holds it simulates its C-only extraction, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
+Every figure below comes from one CI-style run of `.ci/run` (which runs `make check`) in a clean clone of commit beb02db on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
 
 ### Rows of the specification
 
 | Row | Limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Met |
 |---|---|---|---|---|---|---|
-| function_typical (ratio error, %) | ≤ 2 | 1.87 | | | | yes |
-| ratio_error (%) | ≤ 2 | | 0.90 / 0.41 | 4.10 / 0.19 | 2.13 / 4.25 | no |
-| shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.3 / 18.3 to 22.8 | 16.1 to 21.0 / 22.6 to 28.9 | 10.9 to 15.6 / 10.5 to 15.7 | yes |
+| function_typical (ratio error, %) | ≤ 2 | 1.79 | | | | yes |
+| ratio_error (%) | ≤ 2 | | 0.71 / 0.92 | 3.73 / 0.08 | 1.79 / 4.13 | no |
+| shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.3 / 18.3 to 22.8 | 16.1 to 21.0 / 22.3 to 28.9 | 10.6 to 15.6 / 10.6 to 15.9 | yes |
 | wake_time (ns) | ≤ 2000 | 858 | 994 / 762 | 1226 / 802 | 1010 / 810 | yes |
-| active_current (uA) | ≤ 500 | 472 | | | | yes |
-| powerdown_current (uA) | ≤ 1 | 0.133 | | | | yes |
+| active_current (uA) | ≤ 500 | 469 | | | | yes |
+| powerdown_current (uA) | ≤ 1 | 0.130 | | | | yes |
 | bias_startup (ns) | ≤ 500 | | 328 / 228 | 346 / 248 | 307 / 241 | yes |
 | bias_loop_gain | ≤ 0.8 | | 0.45 / 0.61 | 0.30 / 0.57 | 0.55 / 0.64 | yes |
 | logic_failures, logic_checks, logic_reset | 0, ≥ 100, 0 | 0, 392, 0 | | | | yes |
@@ -54,43 +54,45 @@ shrink_per_cell is met on the extracted core in both configurations: in signoff/
 
 | Reading | code_ref | code_temp | ramp pulse (ns) | wake (ns) |
 |---|---|---|---|---|
-| tt 27 C | 364 | 307 | 6.624 | 858 |
-| tt -40 C | 462 | 493 | 8.614 | 994 |
-| tt 125 C | 318 | 189 | 4.735 | 762 |
-| ss_cold -40 C | 464 | 590 | 10.608 | 1226 | |
-| ss_cold 125 C | 268 | 198 | 5.899 | 802 |
-| ff_hot -40 C | 578 | 512 | 6.939 | 1010 | |
-| ff_hot 125 C | 411 | 187 | 3.802 | 810 |
+| tt 27 C | 364 | 306 | 6.607 | 858 |
+| tt -40 C | 462 | 493 | 8.598 | 994 |
+| tt 125 C | 318 | 189 | 4.711 | 762 |
+| ss_cold -40 C | 463 | 590 | 10.589 | 1226 |
+| ss_cold 125 C | 268 | 197 | 5.876 | 802 |
+| ff_hot -40 C | 579 | 510 | 6.923 | 1010 |
+| ff_hot 125 C | 411 | 186 | 3.776 | 810 |
 
-The ratio error misses at ss_cold and -40 C (4.10%, the widest pulse), ff_hot and -40 C (2.13%) and ff_hot and 125 C (4.25%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 30% to 260% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The stretch row wake_time_stretch (1 us) is missed at ss_cold and -40 C (1226 ns) and ff_hot and -40 C (1010 ns).
+The ratio error misses at ss_cold and -40 C (3.73%, the widest pulse) and ff_hot and 125 C (4.13%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 250% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The reading at tt and 27 C sits within 1 LSB of its limit: code_temp 307 would read 2.12% (design notes). The stretch row wake_time_stretch (1 us) is missed at ss_cold and -40 C (1226 ns) and ff_hot and -40 C (1010 ns).
 
 ### Rows of the project
 
 | Row | Limit | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Met |
 |---|---|---|---|---|---|
-| shrink_flatness (%) | ≤ 10 | 18.9 / 82.2 | 84.3 / 77.1 | 29.5 / 260 | no |
-| k0_residual (ps) | -60 to 60 | 48.0 / -638 | 79.8 / -345 | -321 / -1218 | no |
-| gates_lsb | -0.1 to 0.1 | -0.36 / -0.15 | -1.18 / -0.25 | -0.11 / -0.17 | no |
-| cell_ratio | ≤ 80 | 47.8 / 58.0 | 54.0 / 52.5 | 56.9 / 74.9 | yes |
-| loop_delay (ns) | 13 to 32 | 14.4 / 23.0 | 16.9 / 26.6 | 12.64 / 20.3 | no |
-| ref_pulse (ps) | -20 to 20 | 2.9 / 14.2 | -2.0 / 8.2 | 6.5 / 19.3 | yes |
+| shrink_flatness (%) | ≤ 10 | 18.8 / 81.6 | 81.7 / 77.2 | 29.7 / 252 | no |
+| k0_residual (ps) | -60 to 60 | 49.6 / -643 | 98.8 / -346 | -321 / -1208 | no |
+| gates_lsb | -0.1 to 0.1 | -0.37 / -0.15 | -1.20 / -0.25 | -0.11 / -0.16 | no |
+| cell_ratio | ≤ 80 | 47.8 / 58.0 | 54.0 / 52.5 | 56.9 / 75.1 | yes |
+| loop_delay (ns) | 13 to 32 | 14.4 / 23.0 | 16.9 / 26.6 | 12.63 / 20.3 | no |
+| ref_pulse (ps) | -20 to 20 | 1.6 / 10.9 | -4.5 / 5.7 | 6.9 / 15.4 | yes |
 | widest_pulse (ns, front end) | ≤ 10.5 | 8.53 / 4.68 | 10.45 / 5.80 | 6.89 / 3.77 | yes |
 | comparator_delay (ns) | ≤ 0.5 | 1.12 / 0.75 | 1.33 / 0.86 | 1.00 / 0.67 | no |
 | ramp_start (mV) | -1 to 1 | -0.70 / -0.62 | -0.62 / -0.57 | -0.80 / -0.69 | yes |
 | vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 (code_ref 364) | | | yes |
-| vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.85 ns pulse, code_temp 470, ratio error 4.8%) | | | no |
+| vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.84 ns pulse, code_temp 469, ratio error 4.9%) | | | no |
 
-The k0_residual figure takes the shrink of a 5 ns pulse's first pass as the slope of the conversion. At 125 C the shrink keeps rising as the pulse narrows, so the codes of the macro follow a steeper mean slope than that figure assumes, and the ratio error at tt and 125 C is 0.41% although the residual reads -638 ps.
+The k0_residual figure takes the shrink of a 5 ns pulse's first pass as the slope of the conversion. At 125 C the shrink keeps rising as the pulse narrows, so the codes of the macro follow a steeper mean slope than that figure assumes, and the ratio error at tt and 125 C is 0.92% although the residual reads -643 ps.
 
-Mismatch rows, with fixed seeds at tt:
+Mismatch rows, with fixed seeds at tt. The core's rows are judged in signoff/tdc_core.toml on the finger-by-finger extraction, because merged fingers share one draw of w and l (design notes).
 
 | Row | Limit | Samples | -40 C | 125 C | Met |
 |---|---|---|---|---|---|
-| shrink_mismatch (ps, every cell of every sample) | 8 to 30 | 5 | 10.2 to 24.1 | 12.8 to 35.4 | no |
-| shrink_spread (%, one sigma of sixteen cells over their mean) | ≤ 8 | 5 | 14.6 to 20.9 | 18.5 to 26.6 | no |
-| ref_pulse_mismatch (ps) | -20 to 20 | 5 | -9.2 to 4.3 | 2.8 to 16.1 | yes |
+| shrink_mismatch (ps, every cell of every sample) | 8 to 30 | 5 | 7.91 to 24.53 | 6.57 to 35.66 | no |
+| shrink_spread (%, one sigma of sixteen cells over their mean) | ≤ 8 | 5 | 19.4 to 22.5 | 19.6 to 29.7 | no |
+| ref_pulse_mismatch (ps) | -20 to 20 | 5 | -8.9 to 2.0 | 2.3 to 12.1 | yes |
 | bias_startup_mismatch (ns) | ≤ 500 | 5 | 303 to 332 | 228 to 243 | yes |
 | comparator_offset (mV, one sigma) | ≤ 3 | 30 | 18.2 | 19.0 | no |
+
+The shrink mismatch figures are from a signoff run of signoff/tdc_core.toml outside CI at commit f65b12e, whose core and benches are those of beb02db.
 
 ### Crossings
 
@@ -133,23 +135,21 @@ The core is 16 ps_cell instances in two lines of eight, identically oriented, wi
 
 ### Run times
 
-The CI run of commit ff4f77e took 68 minutes of wall time on eight cores and 378 CPU minutes (user time of the whole `.ci/run`), against the plan's 45 minutes and 200 CPU minutes. The excess is open. On a machine with two cores the same run would take about three hours and miss CI's limit of two hours. The table gives each bench's runs in that CI run, with the wall time of each run, which is close to its CPU time because every run is single-threaded (other runs shared the machine, so the figures are upper bounds).
+In the CI-style run of commit beb02db, crossings and sensor took 37 minutes of wall time on eight cores and 203 CPU minutes (user time of `.ci/run`, with a ninth simulation beside it for part of the time). The drawn core's configuration, rerun alone in the same clone because a stray process had written into its folder, adds about 30 CPU minutes, so the whole of `make check` is about 230 CPU minutes, against the plan's 200. The excess of about 30 minutes is open. The macro is most of it: every reading runs two whole conversions of the transistor-level macro, and each run is listed below. The table gives the wall time of each run, which is close to its CPU time because every run is single-threaded (the machine was loaded beyond its eight cores, so the figures are upper bounds).
 
 | Configuration and bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
-| sensor macro (tt 27 C, six corner points, two vref cases) | 9 | 240 | 50.7 (ss_cold, -40 C) |
-| sensor shrink (20 ps step) | 6 | 51.6 | 11.4 |
-| sensor fault ps_cell_buffer_length (shrink bench at six points) | 6 | about 7 of wall time on six cores | |
-| sensor pulse (nominal and 5 samples at tt) | 16 | 18.8 | 1.3 |
-| sensor shrink_pass (5 samples at tt) | 10 | 14.7 | 1.8 |
-| sensor frontend | 6 | 6.5 | 1.2 |
-| sensor powerdown | 1 | 6.0 | 6.0 |
-| sensor offset (30 samples at tt) | 60 | 3.7 | 0.1 |
+| sensor macro: tt 27 C 15.5, tt -40 / 125 C 24.2 / 12.6, ss_cold 28.0 / 11.5, ff_hot 24.3 / 13.4, vref 0.6 and 1.2 V 14.6 and 11.3 | 9 | 155 | 28.0 (ss_cold, -40 C) |
+| sensor shrink (20 ps step, stops 60 ns after the pulse dies) | 6 | 25.9 | 6.5 |
+| sensor pulse (nominal and 5 samples at tt) | 16 | 11.6 | 1.0 |
+| sensor frontend | 6 | 6.8 | 1.2 |
+| sensor powerdown | 1 | 4.7 | 4.7 |
+| sensor offset (30 samples at tt) | 60 | 4.2 | 0.1 |
 | sensor startup, bias_loop, logic | 23 | under 1 | |
-| tdc_core shrink (one pass, extracted), DRC, LVS, extraction and its fault | 6 | 8.5, and about 1 for the checks | 1.7 |
-| crossings shrink_pass | 4 | 6.6 | 2.0 |
+| tdc_core shrink (one pass, finger-by-finger extraction; nominal, 5 samples at tt, and the planted cell fault), DRC, LVS and extraction | 22 | about 30 | 1.5 |
+| crossings shrink_pass and pulse | 8 | 18.9 | 2.8 |
 
-The macro runs are most of it. Each PSP device is evaluated at every time step, and a loop pulse is always in flight during a conversion, so a run costs about the device count times the simulated time of the two conversions. A macro run at tt and 27 C outside CI, with the earlier sizing of the cell from the schematic round, took 13.5 CPU minutes.
+A reading at tt and 27 C took 23.5 minutes alone before this revision and about 12 minutes after it (design notes). Sixteen toggle flip-flops were about two thirds of the macro's cost, and they are now a chain of eight flip-flops and one pass flip-flop. The fingers of the extracted devices are merged for the macro's benches, and the shrink bench stops once the pulse has died.
 
 ## Use
 
