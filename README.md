@@ -135,7 +135,7 @@ The core is 16 ps_cell instances in two lines of eight, identically oriented, wi
 
 ### Run times
 
-In the CI-style run of commit beb02db, crossings and sensor took 37 minutes of wall time on eight cores and 203 CPU minutes (user time of `.ci/run`, with a ninth simulation beside it for part of the time). The drawn core's configuration, rerun alone in the same clone because a stray process had written into its folder, adds about 30 CPU minutes, so the whole of `make check` is about 230 CPU minutes, against the plan's 200. The excess of about 30 minutes is open. The macro is most of it: every reading runs two whole conversions of the transistor-level macro, and each run is listed below. The table gives the wall time of each run, which is close to its CPU time because every run is single-threaded (the machine was loaded beyond its eight cores, so the figures are upper bounds).
+In the CI-style run of commit beb02db, the build, crossings and sensor took 34 minutes of wall time on eight cores and 203 CPU minutes (user time of `.ci/run`, with a ninth simulation beside it for part of the time). The drawn core's configuration, rerun alone in the same clone because a stray process had written into its folder, adds about 30 CPU minutes, so the whole of `make check` is about 230 CPU minutes, against the plan's 200. The excess of about 30 minutes is open. The macro is most of it: every reading runs two whole conversions of the transistor-level macro, and each run is listed below. The table gives the wall time of each run, which is close to its CPU time because every run is single-threaded (the machine was loaded beyond its eight cores, so the figures are upper bounds).
 
 | Configuration and bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
