@@ -131,7 +131,7 @@ Every point misses the 1% aimed at in one of its two widths. The core's own conv
 
 ### Drawn core
 
-The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The loop entry (head) is a port as well, so that the benches can probe it on any extraction. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.4 to 20.3 / 18.5 to 23.0 ps at tt, 16.1 to 20.9 / 22.8 to 29.1 ps at ss_cold and 10.8 to 15.6 / 10.8 to 16.0 ps at ff_hot (-40 / 125 C), so signoff/tdc_core.toml ends SIGNOFF PASS.
+The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The loop entry (head) is a port as well, so that the benches can probe it on any extraction. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.3 to 20.2 / 18.5 to 22.9 ps at tt, 16.1 to 21.0 / 22.3 to 28.9 ps at ss_cold and 10.6 to 15.6 / 10.7 to 15.9 ps at ff_hot (-40 / 125 C, signoff/tdc_core.toml in the clean clone of commit beb02db). The planted cell fault (a shorter buffer NMOS) is caught there too. The configuration ends SIGNOFF OPEN only for the two mismatch rows of the core.
 
 ### Run times
 
