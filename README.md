@@ -135,7 +135,7 @@ The core is 16 ps_cell instances in two lines of eight, identically oriented, wi
 
 ### Run times
 
-In the CI-style run of commit beb02db, the build, crossings and sensor took 34 minutes of wall time on eight cores and 203 CPU minutes (user time of `.ci/run`, with a ninth simulation beside it for part of the time). The drawn core's configuration, rerun alone in the same clone because a stray process had written into its folder, adds about 30 CPU minutes, so the whole of `make check` is about 230 CPU minutes, against the plan's 200. The excess of about 30 minutes is open. The macro is most of it: every reading runs two whole conversions of the transistor-level macro, and each run is listed below. The table gives the wall time of each run, which is close to its CPU time because every run is single-threaded (the machine was loaded beyond its eight cores, so the figures are upper bounds).
+In the CI-style run of commit beb02db, the build, crossings and sensor took 34 minutes of wall time on eight cores and 203 CPU minutes (user time of `.ci/run`, with a ninth simulation beside it for part of the time). The drawn core's configuration, rerun alone in the same clone because a stray process had written into its folder, took 16 minutes of wall time and 22 CPU minutes on two cores, so the whole of `make check` is about 225 CPU minutes, against the plan's 200. The excess of about 25 minutes is open. The macro is most of it: every reading runs two whole conversions of the transistor-level macro, and each run is listed below. The table gives the wall time of each run, which is close to its CPU time because every run is single-threaded (the machine was loaded beyond its eight cores, so the figures are upper bounds).
 
 | Configuration and bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
@@ -146,7 +146,7 @@ In the CI-style run of commit beb02db, the build, crossings and sensor took 34 m
 | sensor powerdown | 1 | 4.7 | 4.7 |
 | sensor offset (30 samples at tt) | 60 | 4.2 | 0.1 |
 | sensor startup, bias_loop, logic | 23 | under 1 | |
-| tdc_core shrink (one pass, finger-by-finger extraction; nominal, 5 samples at tt, and the planted cell fault), DRC, LVS and extraction | 22 | about 30 | 1.5 |
+| tdc_core shrink (one pass, finger-by-finger extraction; nominal, 5 samples at tt, and the planted cell fault), DRC, LVS and extraction | 22 | 22 (user time) | 1.7 |
 | crossings shrink_pass and pulse | 8 | 18.9 | 2.8 |
 
 A reading at tt and 27 C took 23.5 minutes alone before this revision and about 12 minutes after it (design notes). Sixteen toggle flip-flops were about two thirds of the macro's cost, and they are now a chain of eight flip-flops and one pass flip-flop. The fingers of the extracted devices are merged for the macro's benches, and the shrink bench stops once the pulse has died.
