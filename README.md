@@ -135,7 +135,7 @@ The core is 16 ps_cell instances in two lines of eight, identically oriented, wi
 
 ### Run times
 
-In the CI-style run of commit beb02db, the build, crossings and sensor took 34 minutes of wall time on eight cores and 203 CPU minutes (user time of `.ci/run`, with a ninth simulation beside it for part of the time). The drawn core's configuration, rerun alone in the same clone because a stray process had written into its folder, took 16 minutes of wall time and 22 CPU minutes on two cores, so the whole of `make check` is about 225 CPU minutes, against the plan's 200. The excess of about 25 minutes is open. The macro is most of it: every reading runs two whole conversions of the transistor-level macro, and each run is listed below. The table gives the wall time of each run, which is close to its CPU time because every run is single-threaded (the machine was loaded beyond its eight cores, so the figures are upper bounds).
+A second clean-clone run of `.ci/run` on commit beb02db, alone on the eight-core machine, passed in 31.5 minutes of wall time with 173 CPU minutes (user time), within the plan's 45 and 200 minutes. In it the macro's nine runs took 124 minutes (longest 22.7, ss_cold and -40 C), the shrink bench 18.7, the pulse bench 9.1 and the crossings 6.3. The table below is from the earlier CI-style run of the same commit, with a ninth simulation beside it, so its figures are upper bounds. Every run is single-threaded, so its wall time is close to its CPU time.
 
 | Configuration and bench | Runs | Minutes, all runs | Longest run |
 |---|---|---|---|
