@@ -194,3 +194,41 @@ Codes read out of interval
 
 Reference pulse taken for the ramp pulse
    The pulse node glitches once while the supply ramps up, so the second rising edge of the run was the reference pulse, not the ramp pulse. Pulses are counted from the rise of en.
+
+Jitter estimate
+---------------
+
+No noise in a transient
+   ngspice has no periodic noise analysis and its devices make no noise in a transient, so model/jitter.py estimates the jitter from .noise at operating points that stand in for the edges. Each stage of ps_cell is biased where its output sits at the switching level of the stage after it (where that stage's output equals its input), and its output noise, integrated from 1/(2 pi^2 T) to 10 GHz, is divided by the node's slope at that level. T is the time from the stage's input leaving its rail (10% of the supply) to that crossing. T and the slope come from a 10 ns transient of one cell between a driver cell and a load cell, each output carrying a tap load of one nor2 input and 13 fF. A white current on a node's capacitance gathers over T the variance of its 1/f^2 spectrum above 1/(2 pi^2 T). The two stages of one output edge add in power, and cell_edge_s is the worse of the rising and the falling output edge.
+
+   The comparator's input-referred noise at its trip point is integrated from 1 MHz to 1/(2 t_d), t_d being its delay from the ramp crossing vref, and divided by the ramp slope there. The ramp current's noise, with the ramp output held at vref, is integrated from 1 MHz to 1/(2 W), taken relative to the current and multiplied by the ramp time W. The reset switch leaves kT/C on the ramp capacitance, with C taken as the current over the slope, and this is added to the pulse as reset_s, so pulse_s is the root sum of squares of comparator_s, bias_s and reset_s. The pulse is that of the corner, supply and temperature of the call, from the release of rst to the crossing of 0.4 V.
+
+   The figure is an estimate because the edges are replaced by fixed operating points and the band limits by brick walls. Flicker noise below 1 MHz is left out, since it moves from one reading to the next like a slow offset. Noise on the supply and on vref is left out, and so are the loop gates and the pulse former. The cell is the schematic with its estimated wire loads C1 and C2, while y carries about 13.6 fF as drawn. With a mismatch header every instance in the decks draws its own sample. One call runs four decks in about 5 CPU seconds.
+
+   The figures below are from the schematic netlists of commit 0639906.
+
+   =========================  ========  ==============  =============
+   Figure                     tt, 27 C  ss_cold, -40 C  ff_hot, 125 C
+   =========================  ========  ==============  =============
+   cell_edge_s (ps)           0.266     0.186           0.390
+   trigger part (ps)          0.19      0.13            0.31
+   inverter part (ps)         0.19      0.13            0.24
+   pulse_s (ps)               15.2      24.0            9.5
+   comparator_s (ps)          12.5      17.4            8.6
+   bias_s (ps)                8.5       16.4            4.0
+   reset_s (ps)               1.6       2.3             1.0
+   ramp time (ns)             5.55      9.06            3.03
+   comparator delay (ns)      0.94      1.34            0.68
+   comparator band (MHz)      1 to 530  1 to 374        1 to 738
+   bias band (MHz)            1 to 90   1 to 55         1 to 165
+   CPU (s)                    5.3       5.2             4.8
+   =========================  ========  ==============  =============
+
+Edge band from the node's own edge read low
+   The first band ran from 1/(2 pi^2 T), with T from 10% of the node's own swing to its level, up to the noise bandwidth of the stage that reads the node. White current of 0.1 nA/sqrt(Hz), injected with seeded PWL sources into y or into the output of 24 cells at tt and 27 C, moved the crossings by 3.0 to 3.7 ps rms, where that band predicted 1.2 to 2.1 ps. The node gathers noise from the moment its input starts to move, and the reading stage follows noise well above its own edge rate. With T taken from the input leaving its rail and the band up to 10 GHz, the prediction for one output edge (both stages in power) came within 8% of the injected figures for cells driven by an ideal ramp, and within 3% for 16 cells driven by a cell, although single nodes of that smaller sample differ by up to 53%.
+
+Trigger had no operating point at its level
+   At ss, 1.14 V and -40 C the trigger's transfer curve jumps from 1.01 to 0.30 V between inputs of 0.542 and 0.543 V, so the level of 0.53 V lies inside its hysteresis, and the operating point settled at 0.32 V. Moving the feedback gates (M3, M6) to a fixed source opened the loop, but it also took their 8 um2 of gate off y and doubled the noise at y above 100 MHz at tt. The decks now hold the feedback gates at the level through 1 MH and join them to y through 1 F (the copy ps_cell_held), so the loop is open for the operating point and closed for the noise. The bias search and the noise run on the same instance, which a mismatch header needs.
+
+Comparator band
+   White noise of 50 nV/sqrt(Hz) added to vref of 60 comparators on one ideal ramp at tt and 27 C moved their trip by 14.1 ps rms (with a statistical error of 1.3 ps), against 16.6 ps from the band up to 1/(2 t_d). The comparator part therefore reads about 18% high, and the plain rule is kept.
