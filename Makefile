@@ -9,7 +9,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout layout-png test logic-test reading mode-change core-ratio crossings check clean
+.PHONY: all netlist rtl layout layout-png test logic-test model-test reading mode-change core-ratio crossings check clean
 
 all: netlist rtl layout
 
@@ -54,7 +54,10 @@ build/sequencer.vvp: $(RTL)
 	iverilog -g2012 -o $@ $(RTL)
 
 # project tests
-test: logic-test
+test: logic-test model-test
+
+model-test:
+	python3 -m pytest -q tests
 
 logic-test:
 	@mkdir -p build/logic

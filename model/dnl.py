@@ -1,0 +1,48 @@
+"""DNL over inputs of 1 to 10 ns, untrimmed, from one mismatch sample of the drawn core.
+
+The sample's core circulates a 3 ns pulse until it dies, which gives every cell's shrink
+pass by pass down to the death width with the sample's own mismatch, and the loop gates'
+shrink a pass. Above 3 ns each cell keeps its shrink at 3 ns.
+"""
+
+import json
+import sys
+
+import numpy as np
+
+from . import measure, ngspice, tdc
+
+CIRCULATED_NS = 3.0
+WIDTHS = np.linspace(1e-9, 10e-9, 19)
+
+
+def main():
+    corner = ngspice.corner()
+    folder = corner["folder"]
+    core = tdc.characterise(corner["header"], corner["netlist"], folder, corner["vdd"],
+                            circulated=CIRCULATED_NS, single=0)
+    result = tdc.dnl(core)
+    worst = measure.worst(result["dnl_lsb"])
+    index = int(np.argmax(np.abs(result["dnl_lsb"])))
+    shrink = [[float(core.shrink(k, np.array(w), False)) * 1e12 for k in range(tdc.CELLS)] for w in WIDTHS]
+    report = {
+        "corner": corner["name"], "temp_c": corner["temp"], "sample": corner["seed"],
+        "widths_ns": list(WIDTHS * 1e9), "cell_shrink_ps": shrink,
+        "codes": result["codes"], "dnl_lsb": result["dnl_lsb"], "lsb_ps": result["lsb_ps"],
+        "core": core.to_json(),
+        "source": "model: drawn core extracted (merged fingers), one mismatch sample",
+    }
+    (folder / "dnl.json").write_text(json.dumps(report, indent=1))
+    print(f"* worst bin at code {result['codes'][index]}, {worst:+.3f} LSB")
+    print(f"dnl_lsb = {abs(worst):.4g}")
+    print(f"lsb_ps = {result['lsb_ps']:.4g}")
+    print(f"death_ns = {core.death * 1e9:.4g}")
+    print(f"gates_ps = {float(np.mean(core.gates[1])) * 1e12:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"dnl: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,60 @@
+"""Decks of the model's benches, run in batch ngspice."""
+
+import os
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Header, netlist, folder, supply and temperature that signoff gives a command."""
+    needed = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+    return {
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "name": os.environ["SIGNOFF_CORNER"],
+        "seed": int(os.environ.get("SIGNOFF_SEED") or 0),
+    }
+
+
+def header_at(header, folder, name, temp=None, vdd=None):
+    """A copy of the corner's header with its temperature or supply changed."""
+    lines = []
+    for line in Path(header).read_text().splitlines():
+        if temp is not None and line.lower().startswith(".temp"):
+            line = f".temp {temp:g}"
+        if vdd is not None and line.lower().startswith(".param vdd="):
+            line = f".param vdd={vdd:g}"
+        lines.append(line)
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(deck, folder, name):
+    """Write deck as NAME.sp in folder, run it, and return the log's text."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=3600)
+    text = log.read_text()
+    failed = [line for line in text.splitlines()
+              if "error" in line.lower() and "errors: 0" not in line.lower()]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"{path}: ngspice failed ({result.returncode}): {failed[:3]}")
+    return text
