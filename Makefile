@@ -9,7 +9,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout layout-png test logic-test model-test reading mode-change core-ratio crossings check clean
+.PHONY: all netlist rtl layout layout-png plots test logic-test model-test reading mode-change core-ratio crossings check clean
 
 all: netlist rtl layout
 
@@ -48,6 +48,15 @@ layout-png: doc/tdc_core_layout.png
 
 doc/tdc_core_layout.png: build/tdc_core.gds layout/tdc_core_png.py
 	klayout -zz -rd gds=$< -rd png=$@ -r layout/tdc_core_png.py
+
+# datasheet curves from the run folders of a signoff run, which must be complete
+RUNS ?= build/signoff/sensor/spec
+
+plots: doc/timing.png
+	python3 doc/plots.py $(RUNS)
+
+doc/timing.png: doc/plots.py rtl/sequencer.sv
+	python3 doc/plots.py --timing-only
 
 build/sequencer.vvp: $(RTL)
 	@mkdir -p build

@@ -1,0 +1,531 @@
+Zanpulse Thermometer
+====================
+
+The Zanpulse Thermometer is a duty-cycled on-die temperature sensor macro for power-management chips on IHP SG13G2 at 1.2 V. Thermal-management logic raises en, the macro takes one reading, returns a pair of 12-bit codes with valid, and is powered down when en falls. A weak-inversion beta multiplier makes a current proportional to absolute temperature, and a mirrored copy charges a 300 fF MIM capacitor from zero. A two-stage comparator ends a pulse when the ramp crosses vref, so the pulse width W is proportional to R·C/T. A cyclic time-to-digital converter of sixteen pulse-shrinking cells converts one clock period and then the ramp pulse. The ratio of the two codes equals W/8 ns whatever the cell delay and shrink are, and the host turns it into degrees with a two-point trim.
+
+Block diagram
+-------------
+
+::
+
+    en  ──► static clock gate ──► sequencer (SystemVerilog) ─────────────────────► code_ref[11:0]
+    clk ──►        │               │ bias_en go_ref go_ramp run clear_n            code_temp[11:0]
+                   ▼               ▼        ▲ tap flip-flops, B8 level, trip        valid, error
+    vref ──► bias ──► ramp ──► comparator ──► pulse_former ──► tdc: loop_or ─ A1..A8 ─ B1..B8 ─ loop_and ┐
+                                                                 ▲                                    │
+                                                                 └────────────────────────────────────┘
+
+The static clock gate is a nand2 with the raw en pin, so the internal clock stops at the pin while en is low. The TDC core (loop_or, cells A1 to A8 and B1 to B8, loop_and) is drawn by layout/tdc_core.tcl, with every cell identically oriented. The macro contains 2 pF of cap_cmim decoupling between vdd and vss.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V nominal, 1.14 to 1.26 V
+   * - en
+     - input
+     - Wake request, asynchronous. Low stops the clock at the pin, resets every flip-flop, clears both codes and powers the analog blocks down
+   * - clk
+     - input
+     - 8 ns reference clock. One period is the time reference of every reading
+   * - vref
+     - analog input
+     - 0.4 V comparator threshold
+   * - code_ref[11:0]
+     - output
+     - Code of one clock period, 16·m + p + K0 (pins code_ref0 to code_ref11)
+   * - code_temp[11:0]
+     - output
+     - Code of the ramp pulse, same format (pins code_temp0 to code_temp11)
+   * - valid
+     - output
+     - High from the capture of code_temp until en falls
+   * - error
+     - output
+     - High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip
+
+In a code, m is the number of whole passes of the pulse round the loop and p the number of cells it passed after the last whole pass. K0 = 78 restores proportionality for the width at which the straight part of the conversion would reach zero. p is read from the 8-bit Johnson code of a chain of eight flip-flops, which the A taps set and the B taps hold reset, and a ninth flip-flop toggled at B8 gives the sequencer the passes.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 26
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - Supply, vdd to vss
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+     -
+   * - Die temperature
+     - -40
+     -
+     - 125
+     - C
+     -
+   * - clk frequency
+     -
+     - 125
+     -
+     - MHz
+     - The period is the time reference, so its error enters the ratio one to one
+   * - vref
+     -
+     - 0.4
+     -
+     - V
+     - Driven through 1 kΩ in the testbenches
+
+The figures below are judged at three corners, each at both temperature ends where a row asks for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 28 28
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Resistors and capacitors
+     - Temperatures (C)
+   * - tt
+     - tt
+     - 1.2
+     - typical
+     - 27, -40 and 125
+   * - ss_cold
+     - ss
+     - 1.14
+     - wcs
+     - -40 and 125
+   * - ff_hot
+     - ff
+     - 1.26
+     - bcs
+     - -40 and 125
+
+Reading sequence
+----------------
+
+en may rise at any time. The clock then reaches the sequencer, whose reset is released through two flip-flops. The sequencer asserts bias_en and holds clear_n and run low for six cycles, so that any pulse left in the loop drains. It then asserts go_ref, and at the next clock edge the pulse former sends a pulse of one clock period into the loop. The pulse shrinks at every cell until it dies. A conversion ends once the synchronised loop level at B8 has stayed low for five cycles after the last pass, and the code is captured. The loop flip-flops are cleared, and go_ramp is asserted 64 cycles (512 ns) after bias_en, which leaves the bias time to settle, or seven cycles after the capture where that is later. At the next clock edge the pulse former releases the ramp and opens the ramp pulse, which the comparator trip closes. That pulse is converted in the same way, and valid is asserted one cycle after code_temp is captured. bias_en falls with valid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - clk edge after en
+     - Event
+   * - 2
+     - Reset released
+   * - 3
+     - bias_en asserted, drain starts with clear_n and run low
+   * - 9
+     - go_ref, run and clear_n asserted
+   * - 10
+     - Reference pulse of one clock period enters the loop
+   * - e
+     - Reference conversion ends, code_ref captured
+   * - e+1, e+2
+     - go_ref and run deasserted, then clear_n driven low, which clears the loop flip-flops
+   * - 67 or e+7, the later
+     - go_ramp, run and clear_n asserted
+   * - next edge
+     - Ramp released, ramp pulse opens, and the comparator trip closes it
+   * - f
+     - Ramp conversion ends, code_temp captured
+   * - f+1
+     - valid asserted, bias_en, go_ramp and run deasserted
+
+A conversion takes about (code − K0) cell delays after its pulse enters the loop, plus the five idle cycles. A conversion that reaches 128 cycles stops the loop, asserts error and powers the analog blocks down, and so does a reference conversion whose pulse dies before B8 or a ramp conversion that sees no trip. valid then stays low. The host must read the codes before en falls, because en low clears them. A fall of en for one clock period during the reference conversion is followed by a correct reading, because the six-cycle drain clears what is left in the loop. At tt and 27 C that reading gave the codes of the undisturbed reading (``make mode-change``, outside CI, commit bc5b906).
+
+.. figure:: timing.png
+
+   One reading, drawn from the cycle counts of rtl/sequencer.sv and the pulse former's netlist, not simulated (``make plots``).
+
+Electrical characteristics
+--------------------------
+
+Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a clean clone of commit beb02db, unless its source names another run. The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads. A figure marked "not built" has no run yet and is left open.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 20 10 8 11 11 11 15 14
+
+   * - Parameter
+     - Limit
+     - tt 27 C
+     - tt -40 / 125 C
+     - ss_cold -40 / 125 C
+     - ff_hot -40 / 125 C
+     - Source
+     - Met
+   * - Code ratio error against W/8 ns, untrimmed (%)
+     - ≤ 2
+     - 1.79
+     - 0.71 / 0.92
+     - 3.73 / 0.08
+     - 1.79 / 4.13
+     - Whole macro, extracted core
+     - No, at ss_cold -40 C and ff_hot 125 C
+   * - Shrink per cell, 5 ns input, sixteen cells (ps)
+     - 8 to 30
+     -
+     - 15.4 to 20.3 / 18.3 to 22.8
+     - 16.1 to 21.0 / 22.3 to 28.9
+     - 10.6 to 15.6 / 10.6 to 15.9
+     - Extracted core (shrink bench)
+     - Yes
+   * - DNL, inputs of 1 to 10 ns, untrimmed (LSB)
+     - ≤ 0.5
+     - not built
+     - not built
+     - not built
+     - not built
+     - Model (dnl bench)
+     - Open, the model is not built
+   * - Temperature error after trim at 0 and 100 C (C)
+     - ≤ 3 (stretch 1.5)
+     - not built
+     - not built
+     - not built
+     - not built
+     - Model (thermometer bench)
+     - Open, the model is not built
+   * - Wake time, en to valid, bias from zero (ns)
+     - ≤ 2000 (stretch 1000)
+     - 858
+     - 994 / 762
+     - 1226 / 802
+     - 1010 / 810
+     - Whole macro, extracted core
+     - Yes. Stretch missed at ss_cold -40 C and ff_hot -40 C
+   * - Average supply current, en to valid (uA)
+     - ≤ 500
+     - 469
+     -
+     -
+     -
+     - Whole macro, extracted core
+     - Yes
+   * - Power-down current, clk running (uA)
+     - ≤ 1
+     - 0.130
+     -
+     -
+     -
+     - Whole macro, extracted core
+     - Yes
+   * - Bias start-up to 0.1% of final (ns)
+     - ≤ 500
+     -
+     - 328 / 228
+     - 346 / 248
+     - 307 / 241
+     - Schematic
+     - Yes
+   * - Peak gain of the bias loop
+     - ≤ 0.8
+     -
+     - 0.45 / 0.61
+     - 0.30 / 0.57
+     - 0.55 / 0.64
+     - Schematic
+     - Yes
+   * - Model against transistors, each code (LSB)
+     - ≤ 2
+     - not built
+     - not built
+     - not built
+     - not built
+     - Model (agreement bench)
+     - Open, the model is not built
+   * - Sequencer bench: failed checks, checks, unknown outputs after reset
+     - 0, ≥ 100, 0
+     - 0, 392, 0
+     -
+     -
+     -
+     - RTL in Icarus
+     - Yes
+   * - Setup and hold slack at slow and fast corners, 5% derate (ns), routing violations
+     - ≥ 0, ≥ 0, 0
+     - not built
+     -
+     -
+     -
+     - Stock OpenROAD flow
+     - Open, the flow is not built
+
+The shrink per cell is also judged in the drawn core's own configuration (signoff/tdc_core.toml, with DRC, LVS and Magic's extraction finger by finger), where it reads 15.3 to 20.2 / 18.5 to 22.9 ps at tt, 16.1 to 21.0 / 22.3 to 28.9 ps at ss_cold and 10.6 to 15.6 / 10.7 to 15.9 ps at ff_hot (-40 / 125 C, same run).
+
+.. list-table:: Readings of the whole macro (extracted core)
+   :header-rows: 1
+   :widths: 20 16 16 24 24
+
+   * - Reading
+     - code_ref
+     - code_temp
+     - Ramp pulse (ns)
+     - Wake time (ns)
+   * - tt 27 C
+     - 364
+     - 306
+     - 6.607
+     - 858
+   * - tt -40 C
+     - 462
+     - 493
+     - 8.598
+     - 994
+   * - tt 125 C
+     - 318
+     - 189
+     - 4.711
+     - 762
+   * - ss_cold -40 C
+     - 463
+     - 590
+     - 10.589
+     - 1226
+   * - ss_cold 125 C
+     - 268
+     - 197
+     - 5.876
+     - 802
+   * - ff_hot -40 C
+     - 579
+     - 510
+     - 6.923
+     - 1010
+   * - ff_hot 125 C
+     - 411
+     - 186
+     - 3.776
+     - 810
+
+.. list-table:: Rows of the project
+   :header-rows: 1
+   :widths: 24 11 12 12 12 15 14
+
+   * - Parameter
+     - Limit
+     - tt -40 / 125 C
+     - ss_cold -40 / 125 C
+     - ff_hot -40 / 125 C
+     - Source
+     - Met
+   * - Flatness of the mean shrink down to 1 ns (%)
+     - ≤ 10
+     - 18.8 / 81.6
+     - 81.7 / 77.2
+     - 29.7 / 252
+     - Extracted core
+     - No
+   * - K0 residual (ps)
+     - -60 to 60
+     - 49.6 / -643
+     - 98.8 / -346
+     - -321 / -1208
+     - Extracted core
+     - No
+   * - Shrink of loop_or and loop_and a pass (LSB)
+     - -0.1 to 0.1
+     - -0.37 / -0.15
+     - -1.20 / -0.25
+     - -0.11 / -0.16
+     - Extracted core
+     - No
+   * - Cell delay over shrink, R
+     - ≤ 80
+     - 47.8 / 58.0
+     - 54.0 / 52.5
+     - 56.9 / 75.1
+     - Extracted core
+     - Yes
+   * - Loop delay (ns)
+     - 13 to 32
+     - 14.4 / 23.0
+     - 16.9 / 26.6
+     - 12.63 / 20.3
+     - Extracted core
+     - No, at ff_hot -40 C
+   * - Reference pulse against 8 ns (ps)
+     - -20 to 20
+     - 1.6 / 10.9
+     - -4.5 / 5.7
+     - 6.9 / 15.4
+     - Pulse former on the extracted core
+     - Yes
+   * - Widest pulse of the front end (ns)
+     - ≤ 10.5
+     - 8.53 / 4.68
+     - 10.45 / 5.80
+     - 6.89 / 3.77
+     - Schematic
+     - Yes
+   * - Comparator delay at the ramp's slope (ns)
+     - ≤ 0.5
+     - 1.12 / 0.75
+     - 1.33 / 0.86
+     - 1.00 / 0.67
+     - Schematic
+     - No
+   * - Ramp start voltage (mV)
+     - -1 to 1
+     - -0.70 / -0.62
+     - -0.62 / -0.57
+     - -0.80 / -0.69
+     - Schematic
+     - Yes
+
+Two readings at tt and 27 C check the error path. With vref at the supply the ramp never trips, and the macro reads error 1 and valid 0 (code_ref 364), as required. With vref at 0.6 V the specification asks for the same, but the ramp still reaches 0.6 V, so the macro reads a 10.84 ns pulse as code_temp 469 with error 0 and valid 1 (ratio error 4.9%). That row is not met.
+
+.. list-table:: Mismatch, fixed seeds at tt
+   :header-rows: 1
+   :widths: 30 11 9 14 14 12 10
+
+   * - Parameter
+     - Limit
+     - Samples
+     - -40 C
+     - 125 C
+     - Source
+     - Met
+   * - Shrink of every cell of every sample (ps)
+     - 8 to 30
+     - 5
+     - 7.91 to 24.53
+     - 6.57 to 35.66
+     - Extracted core, finger by finger (1)
+     - No
+   * - Spread of the sixteen cells, one sigma over their mean (%)
+     - ≤ 8
+     - 5
+     - 19.4 to 22.5
+     - 19.6 to 29.7
+     - Extracted core, finger by finger (1)
+     - No
+   * - Reference pulse against 8 ns (ps)
+     - -20 to 20
+     - 5
+     - -8.9 to 2.0
+     - 2.3 to 12.1
+     - Pulse former on the extracted core
+     - Yes
+   * - Bias start-up (ns)
+     - ≤ 500
+     - 5
+     - 303 to 332
+     - 228 to 243
+     - Schematic
+     - Yes
+   * - Comparator offset, one sigma (mV)
+     - ≤ 3
+     - 30
+     - 18.2
+     - 19.0
+     - Schematic
+     - No
+
+(1) From a signoff run of signoff/tdc_core.toml outside CI at commit f65b12e, whose core and benches are those of beb02db.
+
+Host conversion
+---------------
+
+The host forms the ratio
+
+.. math::
+
+   x = \frac{\text{code\_ref}}{\text{code\_temp}}
+
+from a reading with valid high and error low, and converts it to degrees with
+
+.. math::
+
+   T = a + b\,x + c\,x^2
+
+Because code_temp/code_ref equals W/8 ns and W falls roughly as 1/T, x rises with temperature. c is a constant of the macro that takes up the curvature of the resistor and of the slope factor, and is the same for every part. a and b are trimmed for each part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Constant
+     - Value
+     - Origin
+   * - c
+     - not built
+     - Given by the model (thermometer bench). Open until the model is built
+   * - a, b
+     - per part
+     - Two-point trim below
+
+The part is trimmed at 1.2 V and at two known die temperatures, :math:`T_1` = 0 C and :math:`T_2` = 100 C. At each point 16 readings are taken, and :math:`x_1` and :math:`x_2` are the means of their x. The mean, with the jitter of the readings as dither, reduces the quantisation of the trim points, which the extrapolation to 125 C magnifies. With c fixed, the two trim equations
+
+.. math::
+
+   T_1 = a + b\,x_1 + c\,x_1^2, \qquad T_2 = a + b\,x_2 + c\,x_2^2
+
+give
+
+.. math::
+
+   b = \frac{T_2 - T_1}{x_2 - x_1} - c\,(x_1 + x_2), \qquad a = T_1 - b\,x_1 - c\,x_1^2
+
+The same a and b are used at every supply from 1.14 to 1.26 V, and the temperature error row is judged that way, with the trim at 1.2 V and readings at 1.14, 1.2 and 1.26 V.
+
+Curves
+------
+
+The curves are drawn by ``make plots`` (doc/plots.py) from the run folders of a signoff run of signoff/sensor.toml, by default build/signoff/sensor/spec. Each figure prints the source field of the benches' JSON files at its foot. The generator stops with a message, and draws nothing, if a run folder or a field is missing or malformed. The runs of the model's benches do not exist yet, so only the timing diagram and the layout picture are drawn at present.
+
+.. figure:: ratio_vs_temperature.png
+
+   Code ratio code_temp/code_ref against temperature at tt, ss_cold and ff_hot and at each supply, from thermometer.json of each corner's run of the thermometer bench (model, with extracted shrinks and schematic benches).
+
+.. figure:: temperature_error.png
+
+   Error after trim at 0 and 100 C against temperature at each corner and supply, with three sigma of the jitter estimate from .noise shaded at 1.2 V, from thermometer.json of the thermometer bench (model, with extracted shrinks and schematic benches).
+
+.. figure:: shrink_vs_width.png
+
+   Mean shrink a cell against pulse width at -40 and 125 C, over the sixteen cells and the mismatch samples of each corner, from dnl.json of the dnl bench (model, with extracted shrinks and fixed-seed mismatch).
+
+.. figure:: dnl.png
+
+   DNL against code for inputs of 1 to 10 ns at each corner and temperature end, one line a mismatch sample, from dnl.json of the dnl bench (model, with extracted shrinks and fixed-seed mismatch).
+
+.. figure:: tdc_core_layout.png
+
+   The drawn TDC core, from build/tdc_core.gds by ``make layout-png`` (KLayout).
+
+Limitations
+-----------
+
+The macro does not yet meet every row of its specification. Every miss below except the stretch row is listed in signoff/pending with its reason, and the design notes record the attempts made.
+
+* The untrimmed code ratio misses 2% at ss_cold and -40 C (3.73%, the widest pulse) and at ff_hot and 125 C (4.13%, the narrowest pulse). The shrink of the last passes rises by 80 to 250% over the first pass there, so K0, set at tt and 27 C, does not cancel the tail. The reading at tt and 27 C is within 1 LSB of the limit.
+* The core's own conversion is not proportional. Converting 3.8, 8 and 11.5 ns on the core alone (``make core-ratio``, outside CI, commit aca23e8) gave errors of up to 7.81% at 3.8 ns and -9.01% at 11.5 ns against the 1% aimed at. The flatness and K0 residual rows miss for the same reason.
+* The loop gates shrink a pass by -1.20 to -0.11 LSB against a limit of ±0.1 LSB, because the turn and return wires (about 42 and 46 fF) load them unlike the cells.
+* The loop at ff_hot and -40 C is 12.63 ns, under the 13 ns that leaves room for the widest pulse.
+* The comparator is slower than its 0.5 ns budget (0.67 to 1.33 ns), and its offset is 18.2 to 19.0 mV one sigma against 3 mV. The offset is a gain error of the pulse, which the two-point trim removes where it holds over temperature.
+* With mismatch the cells shrink 6.57 to 35.66 ps, outside 8 to 30 ps, and their spread is 19.4 to 29.7% against 8%.
+* With vref at 0.6 V the reading is valid rather than flagged (see above).
+* At the sf crossing and -40 C the cell ratio R reaches 80.3, over 80 (``make crossings``, outside CI, commit bc5b906).
+* The wake time misses the 1 us stretch at ss_cold and ff_hot, both at -40 C.
+* The model and its dnl, thermometer and agreement benches are not built, so DNL, temperature error, model agreement and the constant c have no figure yet. The sequencer has not been through the stock OpenROAD flow, so its slack and violations have no figure either.
