@@ -84,8 +84,9 @@ class FrontEnd:
         kelvin = self.temps + 273.15
         slope = np.array([p["slope"] for p in points])
         self.start = float(np.mean([p["start"] for p in points]))
-        self.slope_fit = np.polyfit(self.temps, slope / kelvin, 3)
-        self.delay_fit = np.polyfit(self.temps, [p["delay"] for p in points], 3)
+        degree = min(3, len(points) - 1)
+        self.slope_fit = np.polyfit(self.temps, slope / kelvin, degree)
+        self.delay_fit = np.polyfit(self.temps, [p["delay"] for p in points], degree)
         self.points = points
 
     def slope(self, temp):

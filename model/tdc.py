@@ -186,19 +186,18 @@ def read_characterisation(path, vdd, circulated=5.0, single=10.0):
         points = [(w_in[0], w_in[0] - w_out[0])]
         if single:
             points.append(fresh_single[k])
-        fresh.append(_sorted(*zip(*points)))
+        fresh.append(points)
         cycled.append(_sorted(w_in[1:], (w_in - w_out)[1:]))
         passed.extend(w_in)
         died.extend(seen[k][n_out:n_in])
 
     # the single pass ran with the loop open, where loop_and loads B8 unlike a conversion,
-    # so B8's fresh shrink of the wide pulse follows B7's change from the circulated width
+    # so B8's shrink of the single pulse is its circulated first pass plus B7's difference
     if single:
-        x7, y7 = fresh[CELLS - 2]
-        x8, y8 = fresh[CELLS - 1]
-        wide7 = y7[np.argmax(x7)] - y7[np.argmin(x7)]
-        fresh[CELLS - 1] = _sorted([x8[np.argmin(x8)], x8[np.argmax(x8)]],
-                                   [y8[np.argmin(x8)], y8[np.argmin(x8)] + wide7])
+        (w7, circulated7), (_, single7) = fresh[CELLS - 2]
+        (w8, circulated8), (single_w8, _) = fresh[CELLS - 1]
+        fresh[CELLS - 1] = [(w8, circulated8), (single_w8, circulated8 + single7 - circulated7)]
+    fresh = [_sorted(*zip(*points)) for points in fresh]
 
     # gates a pass: from B8 of one pass to the loop entry of the next, where the pulse
     # may die as well

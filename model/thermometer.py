@@ -87,7 +87,7 @@ def main():
     for temp in CORE_TEMPS:
         run = folder / f"core_{temp:g}"
         run.mkdir(exist_ok=True)
-        corner_header = ngspice.header_at(header, run, "header.spice", temp=temp)
+        corner_header = ngspice.header_at(header, run, "header.spice", temp=temp, vdd=1.2)
         widest = max(REFERENCE, max(f.pulse(temp) for f in fronts.values())) + 0.5e-9
         core = tdc.characterise(corner_header, netlist, run, 1.2, circulated=widest * 1e9, single=5.0)
         transfers.append(tdc.Transfer(core, 0.9e-9, widest))
