@@ -9,7 +9,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout layout-png plots test logic-test model-test reading mode-change core-ratio crossings check clean
+.PHONY: all netlist rtl layout layout-png plots test logic-test model-test flow reading mode-change core-ratio crossings check clean
 
 all: netlist rtl layout
 
@@ -72,6 +72,10 @@ logic-test:
 	@mkdir -p build/logic
 	iverilog -g2012 -o build/logic/tb_sequencer.vvp tests/logic/tb_sequencer.sv rtl/sequencer.sv
 	vvp -n build/logic/tb_sequencer.vvp
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
 
 # one reading of the macro at the typical corner and 27 C
 reading: all

@@ -165,6 +165,21 @@ Odd pass count cases missed the clear fault
 Testbench model raced at a death width
    The en glitch case missed by one LSB because the behavioural loop's width landed exactly on a stage's death width, where the inertial delay model races. The bench picks shrinks that avoid exact death widths.
 
+Stock flow of the sequencer
+---------------------------
+
+Hold misses at the code latches
+   The first routed run missed hold by 0.88 ns at the slow corner, from the johnson inputs into the code latches. The second run, with a minimum input delay of one period on johnson, missed by 0.74 ns from pass_count and rst_n. A latch is checked against the edge that closes it, which is also the edge that clocks those registers. The resizer put delay cells on the rst_n paths, which cost 0.7 ns of setup slack, and still ended at -1.61 ns (RSZ-0064). The SDC now moves the hold check at the latches' D pins one period later (set_multicycle_path -hold 1), because the sequencer keeps pass_count and the johnson code changes only when clear_n falls a period after the latch closes. Setup slack is now 0.80 ns at the slow corner and hold slack 0.13 ns at the fast corner.
+
+Zero setup slack at every code latch
+   A code latch opens at the same edge that launches its data, so it borrows and OpenSTA reports zero slack at its D pin, which hid the real margin (worst slack 0.000). The borrowed time is passed on to the paths from Q to the code ports, so the flow bench leaves a latch check out when its slack is exactly zero and judges those paths instead. A latch that borrows more than it may still shows negative slack at D and is counted.
+
+Synchroniser false path matched nothing in OpenROAD
+   The SDC named the first stages as ``passes_sync\[0\]*/D``, which OpenSTA matches on the Verilog netlist but OpenROAD matches nothing in its database. The false path was then dropped from the flow's own SDC without an error, only a warning in the synthesis log. The pattern ``passes_sync*0*_DFF*/D`` reads the same in both and matches the first stage alone.
+
+Gate-level compile failed on the kit's models
+   Icarus stopped with unknown module types (ihp_dff_r, ihp_latch_r), because the flip-flop and latch primitives of the kit's cell models are in sg13g2_udp.v beside sg13g2_stdcell.v. Both files are now compiled with the netlist. The "sorry: ifnone" messages that remain come from specify blocks, which Icarus ignores without -gspecify, and every delay in them is zero anyway.
+
 Benches
 -------
 

@@ -2,7 +2,12 @@
 
 module tb_sequencer;
 
+  // the netlist is synthesised with the sequencer's own K0
+`ifdef NETLIST
+  localparam int K0 = 78;
+`else
   localparam int K0 = 37;
+`endif
   localparam int PERIOD = 8000;
   localparam int CLOCK_TO_Q = 100;
   localparam int TIMEOUT = 4_000_000;
@@ -36,7 +41,11 @@ module tb_sequencer;
   // static clock gate at the pin
   assign clk = clk_free & en;
 
+`ifdef NETLIST
+  sequencer dut (
+`else
   sequencer #(.K0(K0)) dut (
+`endif
     .clk, .en, .johnson, .passes, .busy, .trip,
     .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error,
     .code_ref, .code_temp);
