@@ -165,6 +165,9 @@ Odd pass count cases missed the clear fault
 Testbench model raced at a death width
    The en glitch case missed by one LSB because the behavioural loop's width landed exactly on a stage's death width, where the inertial delay model races. The bench picks shrinks that avoid exact death widths.
 
+Planted decode fault gave no value
+   With the Johnson decode fault planted, the logic bench ended in $fatal, vvp exited with 1 and signoff read the run as giving no value, which is an error and not a catch. Printing the whole log with exit status 0 did not help either, because the FATAL line itself voids a run. The bench now keeps vvp's log and prints only its checks, failures and unknown_outputs lines, and fails only when they are missing. The fault then reads logic_failures 24 against 0 without it.
+
 Stock flow of the sequencer
 ---------------------------
 
