@@ -9,7 +9,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout layout-png plots test logic-test model-test flow reading mode-change core-ratio crossings check clean
+.PHONY: all netlist rtl layout layout-png plots test logic-test model-test flow host-constant reading mode-change core-ratio crossings check clean
 
 all: netlist rtl layout
 
@@ -81,6 +81,11 @@ flow:
 reading: all
 	signoff sim signoff/sensor.toml macro --corner tt --at temp=27 --at vref=0.4 --out build/reading
 
+# the host's quadratic term, fitted to the thermometer bench's run at tt
+host-constant:
+	signoff sim signoff/sensor.toml thermometer --corner tt --out build/host_constant
+	python3 -m model.host_constant build/host_constant/spec/thermometer/tt/thermometer.json
+
 # records outside CI
 mode-change: all
 	signoff sim signoff/sensor.toml macro --corner tt --at temp=27 --at vref=0.4 --at dip=1 --out build/mode_change
@@ -91,8 +96,18 @@ core-ratio: all
 crossings: all
 	signoff sim signoff/crossings.toml shrink startup frontend pulse --corner sf,fs,ff_low,ss_bcs,ff_wcs --at temp=-40,125 --out build/crossings
 
+# the configurations run side by side, each with its own log, which is printed whole
 check: all test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/check; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== signoff run $$config"; cat build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.status)" = 0 || status=1; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -250,3 +250,24 @@ Trigger had no operating point at its level
 
 Comparator band
    White noise of 50 nV/sqrt(Hz) added to vref of 60 comparators on one ideal ramp at tt and 27 C moved their trip by 14.1 ps rms (with a statistical error of 1.3 ps), against 16.6 ps from the band up to 1/(2 t_d). The comparator part therefore reads about 18% high, and the plain rule is kept.
+
+Model
+-----
+
+A train of single passes overstated the shrink
+   The first characterisation passed twelve pulses of 10 down to 0.9 ns once through the open loop, 6 ns apart. At tt and 27 C it read 25.3 to 25.8 ps a cell at 5 ns, where the circulating pulse of the shrink bench loses 21.0 to 22.0 ps (scratch runs outside CI, commit 0639906). The cells' stack nodes recover over several nanoseconds (design review F1), so a cell's shrink depends on how long it rested before the pulse, which in a conversion is the loop less the pulse. The core is now characterised by a pulse that circulates until it dies, as in a conversion, with one single pass of a 5 ns pulse beside it for a rested cell.
+
+B8 shrinks five times as much with the loop open
+   With run low, loop_and loads B8 unlike a conversion, and B8 shrank a single pass by 103 to 107 ps against 22 ps with the loop closed. B8's shrink of the single pass is now its circulated first pass plus B7's difference between the two.
+
+The shrink bench's pulses missed the wide pulses
+   A model taken from a 5 ns pulse circulated until it died and one pass of a 10 ns pulse read 8 ns as code 369, where the same core fed through a kit buffer converted it as 364 (tt and 27 C, scratch runs). Between 5 and 10 ns the data held only the rested first pass, while in later passes a wide pulse leaves a cell less time to recover. With a 10 ns pulse circulated, the model read 8, 6.607 and 5 ns as 363, 306 and 237 against 364, 308 and 238 converted. The circulated pulse is now 0.5 ns wider than the widest pulse a bench converts.
+
+Two temperatures of the core were not enough
+   The thermometer bench first characterised the core at -40 and 125 C and interpolated its codes between them. Against three temperatures (-40, 42.5 and 125 C) this moved the trimmed error at tt by 0.7 C (2.09 against 1.39 C unquantised, scratch run). Interpolating the codes normalised by the reference code gave the same difference (2.24 against 1.55 C), because the core's departure from a straight conversion changes unevenly with temperature. The bench characterises the core at three temperatures.
+
+Front-end equation missed the pulse by 31 ps
+   With the ramp slope taken between 0.1 and 0.3 V and quadratic fits of S/T and the comparator delay, the front-end equation missed the simulated pulse by up to 31.6 ps at tt, about 1.3 C. The slope is now the mean slope from release to vref, and both fits are cubic over the nine temperatures, which leaves 2.6 ps.
+
+A stopped run read as a failed one
+   The runner took ngspice's "simulation interrupted" for an error, while the death watch stops every conversion that way. It now fails on error lines and on the exit status, and a run that ended before the watch fired is caught where its waveforms are read.

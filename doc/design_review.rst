@@ -5,7 +5,7 @@ The plan was read for faults by readers who had no part in it, working from the 
 
 Once the first cut worked at typical, the whole macro was reviewed again from its netlists, benches and configuration, with the shrink bench rerun at tt at both temperature ends and at the sf and fs process corners (F1 to F9). The budgets that followed were read once more by hand (V1 to V5).
 
-The last column names the test or run that covers each finding. Where that test comes with a part that is not built yet, it says so, and the part is listed in signoff/pending.
+The last column names the test or run that covers each finding.
 
 Findings
 --------
@@ -48,12 +48,12 @@ Findings
      - The temperature-error budget left out the quantisation of the two trim readings, which extrapolation to 125 C weights by 1.25 and 0.25, giving 3.5 to 3.9 C.
      - serious
      - Each trim point is the mean of 16 readings with the jitter estimate as dither, and the budget was recomputed to 2.8 C.
-     - thermometer bench (row temp_error). Comes with the model, not built yet.
+     - thermometer bench (row temp_error), which prints quantisation_c and trim_points_c beside temp_error_c at each supply.
    * - R7
      - The DNL budget was fixed in picoseconds and reaches 0.66 to 0.83 LSB at the 12 ps shrink of the fastest corner.
      - serious
      - The budget is kept in fractions of the local shrink, with threshold devices of at least 8 um2 for a shrink sigma under 8%.
-     - dnl bench with five seeds at every corner and both temperature ends (row dnl). Comes with the model, not built yet.
+     - dnl bench with five seeds at every corner and both temperature ends (row dnl), in LSB of the local shrink.
    * - R8
      - A ratio t_cell over shrink of 60 contradicts the plan's own loop and shrink ranges, and at 167 the reference conversion outlasts the deadline.
      - serious
@@ -103,7 +103,7 @@ Findings
      - Each corner is trimmed and read at its own supply, so a part trimmed at 1.2 V and read at 1.14 V is never tested, and a mirror that moves 5%/V adds about 1.2 C.
      - serious
      - The thermometer bench must trim at 1.2 V and read at 1.14 and 1.26 V with the same coefficients, with a supply line in the budget. The bias and ramp mirrors are cascoded.
-     - frontend bench at 1.14, 1.2 and 1.26 V (pulse width against supply). The thermometer bench comes with the model, not built yet.
+     - thermometer bench, which trims at 1.2 V and reads the front end at 1.14, 1.2 and 1.26 V with the same coefficients (row temp_error, one figure a supply). The core is characterised at 1.2 V only.
    * - S2
      - After an odd reference pass count, clearing B8's flip-flop makes a change that leaves the synchroniser after the pass counter is zeroed, so code_temp reads 16 high.
      - serious
@@ -113,7 +113,7 @@ Findings
      - The temperature error row leaves out jitter, which at about 0.9 C rms alone takes a single reading past 3 C.
      - serious
      - temp_error_c must include three sigma of the estimated jitter, labelled as an estimate from .noise.
-     - thermometer bench. Comes with the model, not built yet.
+     - thermometer bench, whose temp_error_c adds three sigma of the jitter estimate (model/jitter.py) and prints it apart as jitter_estimate_c.
    * - S4
      - No run uses the extracted core, so shrink and DNL can pass on schematics while a long wire at the A8 to B1 turn adds 0.25 LSB.
      - serious
@@ -153,7 +153,7 @@ Findings
      - The comparator delay falls from 1.14 to 0.76 ns over temperature at tt while the pulse falls from 9.25 to 5.07 ns, so part of the delay is a nonlinear term that the two-point trim leaves.
      - minor
      - The model carries the comparator delay over temperature from the front-end bench, and the 0.5 ns budget row stays.
-     - frontend bench figure comp_delay_ns (project row comparator_delay) at every corner and temperature end, and the thermometer bench, which comes with the model.
+     - frontend bench figure comp_delay_ns (project row comparator_delay) at every corner and temperature end, and the thermometer bench, whose front-end equation carries the delay as a cubic in temperature.
    * - F8
      - The ramp reaches 0.6 V after about 11.5 ns, so the reading with vref at 0.6 V is valid and does not reach the stuck-loop path.
      - minor
@@ -168,7 +168,7 @@ Findings
      - A cell slow enough for a 12.5 ns loop at ff and -40 C takes about 1.6 ns at ss and 125 C, too slow to shrink a 1 ns pulse evenly, where every node must settle within about 0.4 ns.
      - serious
      - The cell is sized for the slow corner's 1 ns pulse first, and the shrink bench at both extremes is the evidence. The dnl row near 1 ns is where three recorded attempts may show it out of reach.
-     - shrink_flatness at ss_cold and 125 C, and the dnl row, which comes with the model.
+     - shrink_flatness at ss_cold and 125 C, and the dnl row, whose bench takes each cell's shrink pass by pass down to the death width.
    * - V2
      - A shrink that rises evenly by 20% from the widest pass to 1 ns passes a 25% flatness rule, yet the 3.8 ns pulse at ff_hot then reads 4.2% off.
      - serious

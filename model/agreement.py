@@ -108,17 +108,25 @@ def main():
     front = frontend.simulate(header, [netlist], folder, vdd, [corner["temp"]])
     ramp = front.points[0]["pulse"]
 
-    transistor = {}
-    for name, ramp_ns in (("code_ref", None), ("code_temp", ramp * 1e9)):
+    def convert(job):
+        name, ramp_ns = job
         run = folder / name
         run.mkdir(exist_ok=True)
         ngspice.run(conversion_deck(header, netlist, vdd, ramp_ns), run, "conversion")
-        transistor[name] = read_conversion(run / "conversion.txt", vdd)
+        return read_conversion(run / "conversion.txt", vdd)
 
-    widest = max(w for w, _ in transistor.values()) + 0.5e-9
-    run = folder / "core"
-    run.mkdir(exist_ok=True)
-    core = tdc.characterise(header, netlist, run, vdd, circulated=widest * 1e9, single=5.0)
+    def characterise(widest):
+        run = folder / "core"
+        run.mkdir(exist_ok=True)
+        return tdc.characterise(header, netlist, run, vdd, circulated=widest * 1e9, single=5.0)
+
+    # the two conversions and the characterisation are independent, and run side by side;
+    # the circulated pulse is 0.5 ns wider than the wider of the reference and the ramp pulse
+    jobs = (("code_ref", None), ("code_temp", ramp * 1e9))
+    widest = max(8e-9, ramp) + 0.5e-9
+    results = ngspice.side_by_side(lambda job: convert(job) if job else characterise(widest), list(jobs) + [None])
+    transistor = dict(zip([name for name, _ in jobs], results[:2]))
+    core = results[2]
 
     report = {"corner": corner["name"], "temp_c": corner["temp"], "ramp_pulse_ns": ramp * 1e9,
               "source": "model against transistors: pulse former and drawn core extracted (merged fingers)"}

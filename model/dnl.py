@@ -1,8 +1,8 @@
 """DNL over inputs of 1 to 10 ns, untrimmed, from one mismatch sample of the drawn core.
 
-The sample's core circulates a 3 ns pulse until it dies, which gives every cell's shrink
+The sample's core circulates a 4 ns pulse until it dies, which gives every cell's shrink
 pass by pass down to the death width with the sample's own mismatch, and the loop gates'
-shrink a pass. Above 3 ns each cell keeps its shrink at 3 ns.
+shrink a pass. Above the widest circulated pass each cell keeps its shrink there.
 """
 
 import json
@@ -12,7 +12,7 @@ import numpy as np
 
 from . import measure, ngspice, tdc
 
-CIRCULATED_NS = 3.0
+CIRCULATED_NS = 4.0
 WIDTHS = np.linspace(1e-9, 10e-9, 19)
 
 
@@ -28,13 +28,16 @@ def main():
     report = {
         "corner": corner["name"], "temp_c": corner["temp"], "sample": corner["seed"],
         "widths_ns": list(WIDTHS * 1e9), "cell_shrink_ps": shrink,
-        "codes": result["codes"], "dnl_lsb": result["dnl_lsb"], "lsb_ps": result["lsb_ps"],
+        "codes": result["codes"], "dnl_lsb": result["dnl_lsb"], "from_ns": result["from_ns"],
+        "lsb_ps": result["lsb_ps"],
         "core": core.to_json(),
         "source": "model: drawn core extracted (merged fingers), one mismatch sample",
     }
     (folder / "dnl.json").write_text(json.dumps(report, indent=1))
     print(f"* worst bin at code {result['codes'][index]}, {worst:+.3f} LSB")
     print(f"dnl_lsb = {abs(worst):.4g}")
+    wide = np.array(result["from_ns"]) >= 2.0
+    print(f"dnl_from_2ns_lsb = {np.max(np.abs(np.array(result['dnl_lsb'])[wide])):.4g}")
     print(f"lsb_ps = {result['lsb_ps']:.4g}")
     print(f"death_ns = {core.death * 1e9:.4g}")
     print(f"gates_ps = {float(np.mean(core.gates[1])) * 1e12:.4g}")

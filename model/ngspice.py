@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -58,3 +59,9 @@ def run(deck, folder, name):
     if result.returncode != 0 or failed:
         raise SimulationError(f"{path}: ngspice failed ({result.returncode}): {failed[:3]}")
     return text
+
+
+def side_by_side(function, arguments):
+    """function over arguments, each in a thread of its own, results in order."""
+    with ThreadPoolExecutor(max_workers=len(arguments)) as pool:
+        return list(pool.map(function, arguments))

@@ -41,8 +41,12 @@ def characterisation_deck(header, netlist, vdd, circulated=5.0, single=10.0):
 
 * supply ramped from zero, because the closed loop's operating point fails cold
 vsupply vdd 0 pwl(0 0 2n {vdd})
+
+* driven as the pulse former drives the loop input, through an edge combiner and the merge
 vstart start 0 pwl({points})
-xdrive pulse start vdd 0 sg13g2_buf_2
+xbuffer started start vdd 0 sg13g2_buf_1
+xcombine start_n started vdd vdd 0 sg13g2_nand2_1
+xmerge pulse start_n vdd vdd 0 sg13g2_nand2_2
 vclear clear 0 pwl(0 0 25n 0 25.1n {vdd})
 xclear clear_n clear vdd 0 sg13g2_buf_1
 vhold hold 0 pwl(0 0 {run_at}n 0 {run_at + 0.1}n {vdd})
@@ -69,6 +73,31 @@ wrdata characterisation.txt {saved} v(watch)
 """
 
 
+def monotone_cubic(x, y, at):
+    """Piecewise cubic through (x, y) that keeps each interval monotone (Fritsch and Carlson).
+
+    The shrink rises steeply towards the death width, where a straight line between two
+    passes would lie above the curve.
+    """
+    if x.size < 3:
+        return np.interp(at, x, y)
+    step = np.diff(x)
+    slope = np.diff(y) / step
+    tangent = np.empty_like(y)
+    tangent[0], tangent[-1] = slope[0], slope[-1]
+    inner_left, inner_right = slope[:-1], slope[1:]
+    left, right = step[:-1], step[1:]
+    w1, w2 = 2 * right + left, right + 2 * left
+    same = inner_left * inner_right > 0
+    with np.errstate(divide="ignore", invalid="ignore"):
+        mean = (w1 + w2) / (w1 / inner_left + w2 / inner_right)
+    tangent[1:-1] = np.where(same, mean, 0.0)
+    i = np.clip(np.searchsorted(x, at) - 1, 0, x.size - 2)
+    t = (at - x[i]) / step[i]
+    return ((1 + 2 * t) * (1 - t) ** 2 * y[i] + t * (1 - t) ** 2 * step[i] * tangent[i]
+            + t * t * (3 - 2 * t) * y[i + 1] + t * t * (t - 1) * step[i] * tangent[i + 1])
+
+
 class Core:
     """Per-cell shrink against input width, entry and gates' shrink, and death width.
 
@@ -88,9 +117,10 @@ class Core:
     @staticmethod
     def _table(table, width):
         x, y = table
+        width = np.asarray(width, float)
         if x.size == 1:
             return np.full(np.shape(width), y[0])
-        inside = np.interp(width, x, y)
+        inside = monotone_cubic(x, y, np.clip(width, x[0], x[-1]))
         slope = (y[1] - y[0]) / (x[1] - x[0])
         below = np.maximum(y[0] + slope * (width - x[0]), y[0])
         return np.where(width < x[0], below, inside)
@@ -153,6 +183,8 @@ def read_characterisation(path, vdd, circulated=5.0, single=10.0):
     """Core parameters from the waveforms of characterisation_deck."""
     waves = measure.read_waveforms(path)
     time = waves["time"]
+    if waves["v(watch)"][-1] < 6:
+        raise measure.WaveformError(f"{path}: the pulse still circulated at the end of the run")
     level = vdd / 2
     run_at = (30.0 + single + 45.0) * 1e-9 if single else 75e-9
     settle = 29e-9
@@ -244,6 +276,7 @@ def dnl(core, lowest=1e-9, highest=10e-9, step=0.2e-12):
     return {
         "codes": [int(c) for c in inside],
         "dnl_lsb": [float(x) for x in bins / lsb - 1],
+        "from_ns": [float(x) * 1e9 for x in lower],
         "lsb_ps": float(lsb * 1e12),
     }
 

@@ -76,24 +76,26 @@ def main():
     netlist = corner["netlist"]
     header = corner["header"]
 
-    fronts = {}
-    for vdd in SUPPLIES:
+    # the runs of each stage are independent, and run side by side
+    def front_end(vdd):
         run = folder / f"frontend_{vdd:g}"
         run.mkdir(exist_ok=True)
-        fronts[vdd] = frontend.simulate(ngspice.header_at(header, run, "header.spice", vdd=vdd),
-                                        [netlist], run, vdd, FRONT_TEMPS)
+        return frontend.simulate(ngspice.header_at(header, run, "header.spice", vdd=vdd),
+                                 [netlist], run, vdd, FRONT_TEMPS)
 
-    transfers, shrinks, jitters = [], [], []
-    for temp in CORE_TEMPS:
+    fronts = dict(zip(SUPPLIES, ngspice.side_by_side(front_end, SUPPLIES)))
+
+    def core_at(temp):
         run = folder / f"core_{temp:g}"
         run.mkdir(exist_ok=True)
         corner_header = ngspice.header_at(header, run, "header.spice", temp=temp, vdd=1.2)
         widest = max(REFERENCE, max(f.pulse(temp) for f in fronts.values())) + 0.5e-9
         core = tdc.characterise(corner_header, netlist, run, 1.2, circulated=widest * 1e9, single=5.0)
-        transfers.append(tdc.Transfer(core, 0.9e-9, widest))
-        shrinks.append(core.mean_cycled(4e-9))
         # the cell's jitter is estimated on its schematic, which the drawn core does not list
-        jitters.append(jitter.estimate(corner_header, [netlist, ngspice.ROOT / "build/ps_cell.spice"], run, 1.2, temp))
+        noise = jitter.estimate(corner_header, [netlist, ngspice.ROOT / "build/ps_cell.spice"], run, 1.2, temp)
+        return tdc.Transfer(core, 0.9e-9, widest), core.mean_cycled(4e-9), noise
+
+    transfers, shrinks, jitters = zip(*ngspice.side_by_side(core_at, CORE_TEMPS))
 
     reader = Reader(CORE_TEMPS, transfers, shrinks, jitters)
     rng = np.random.default_rng(SEED)
@@ -101,6 +103,8 @@ def main():
     x1 = trim_point(reader, nominal, trim.TRIM_C[0], rng)
     x2 = trim_point(reader, nominal, trim.TRIM_C[1], rng)
     a, b = trim.coefficients(x1, x2, trim.HOST_C)
+    exact = ratio(reader, nominal, np.array(trim.TRIM_C), False)
+    a0, b0 = trim.coefficients(exact[0], exact[1], trim.HOST_C)
 
     result = {"corner": corner["name"], "temps_c": list(GRID), "supplies_v": list(SUPPLIES),
               "ratio": {}, "error_c": {}, "jitter_c": {}, "trim": {"a": a, "b": b, "c": trim.HOST_C},
@@ -120,17 +124,20 @@ def main():
         jitter_c = slope * sigma_x
         key = f"{vdd:g}"
         result["ratio"][key] = list(1 / x)
+        result.setdefault("x_unquantised", {})[key] = list(smooth)
         result["error_c"][key] = list(error)
         result["jitter_c"][key] = list(jitter_c)
         figures += [
             (f"temp_error_c", float(np.max(np.abs(error) + 3 * jitter_c))),
             (f"error_without_jitter_c", float(np.max(np.abs(error)))),
             (f"error_unquantised_c", float(np.max(np.abs(smooth_error)))),
+            (f"quantisation_c", float(np.max(np.abs(error - smooth_error)))),
+            (f"trim_points_c", float(np.max(np.abs(smooth_error - (trim.temperature(smooth, a0, b0, trim.HOST_C) - GRID))))),
             (f"jitter_estimate_c", float(np.max(jitter_c))),
             (f"frontend_fit_ps", front.residual() * 1e12),
         ]
         print(f"* {vdd:g} V: worst error at {GRID[np.argmax(np.abs(error))]:g} C")
-        for name, value in figures[-5:]:
+        for name, value in figures[-7:]:
             print(f"{name} = {value:.4g}")
     (folder / "thermometer.json").write_text(json.dumps(result, indent=1))
 

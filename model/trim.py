@@ -12,9 +12,9 @@ Each trim point's x is the mean of the ratios of 16 readings.
 
 import numpy as np
 
-# fitted to the model's continuous ratio at tt and 1.2 V over -40 to 125 C
+# fitted to the model's unquantised x at tt and 1.2 V over -40 to 125 C
 # (thermometer bench, `make host-constant`)
-HOST_C = None
+HOST_C = -107.0
 TRIM_C = (0.0, 100.0)
 TRIM_READINGS = 16
 

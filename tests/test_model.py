@@ -74,3 +74,14 @@ def test_frontend_point():
     assert point["pulse"] == pytest.approx(5.1e-9, abs=1e-12)
     assert point["delay"] == pytest.approx(1.05e-9, abs=1e-12)
     assert point["slope"] == pytest.approx(0.4 / 4.05e-9, rel=1e-3)
+
+
+def test_monotone_cubic_stays_between_points():
+    x = np.array([1.0, 1.3, 1.6, 2.0, 3.0])
+    y = np.array([90.0, 45.0, 30.0, 24.0, 21.0])
+    at = np.linspace(1.0, 3.0, 201)
+    got = tdc.monotone_cubic(x, y, at)
+    assert got[0] == pytest.approx(90) and got[-1] == pytest.approx(21)
+    assert np.all(np.diff(got) <= 1e-12)
+    # a falling convex curve: the cubic lies below the straight chords
+    assert tdc.monotone_cubic(x, y, np.array([1.15]))[0] < 0.5 * (90 + 45)
