@@ -271,3 +271,10 @@ Front-end equation missed the pulse by 31 ps
 
 A stopped run read as a failed one
    The runner took ngspice's "simulation interrupted" for an error, while the death watch stops every conversion that way. It now fails on error lines and on the exit status, and a run that ended before the watch fired is caught where its waveforms are read.
+
+Model and transistors disagree by 4 LSB at ss_cold
+   The agreement bench at ss_cold and -40 C read code_ref 462 against 463 and code_temp 565 against 569 (a 10.15 ns pulse at the core's input, scratch runs outside CI at commit 16d014d), against 2 LSB. Mid-conversion the model's width at B8 stays within 6 to 10 ps of the transistors', under one LSB. The codes part in the last two or three passes, where the shrink runs away towards the death width. Three attempts were made.
+
+   * The loop input was driven through a nand2_1 and the nand2_2 merge gate, as the pulse former drives it, in place of a kit buffer. The first pass then agreed within 0.3 ps, but the codes did not move (-1 and -4).
+   * Between the passes the shrink is interpolated by a monotone cubic in place of straight lines, which lie above a shrink that rises steeply. ss_cold read -1 and -3, tt +1 and +1, and ff_hot +1 and +2. This is kept.
+   * Two more pulses (2.5 and 3.2 ns) were circulated at ss_cold to sample the last passes more densely, which gave 0 and -3. The death width alone moves the two codes apart: set from 0.5 to 0.9 ns it gave +6 and 0, +5 and -2, +3 and -2, +1 and -2, and -1 and -4. No single death width holds both codes within 2 LSB, so the model's death rule, not its sampling, is the limit. The extra pulses were not kept.

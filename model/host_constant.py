@@ -1,4 +1,4 @@
-"""Fit the host's quadratic term c to a thermometer run at tt and 1.2 V."""
+"""The host's quadratic term c from a thermometer run at tt and 1.2 V."""
 
 import json
 import sys
@@ -10,8 +10,8 @@ def main(path):
     run = json.loads(open(path).read())
     if run.get("corner") != "tt":
         raise SystemExit(f"{path}: the constant is fitted at tt, not {run.get('corner')}")
-    c = trim.fit_quadratic(run["x_unquantised"]["1.2"], run["temps_c"])
-    print(f"HOST_C = {c:.1f}")
+    c, worst = trim.fit_curvature(run["x_unquantised"]["1.2"], run["temps_c"])
+    print(f"HOST_C = {c:.1f}  (worst unquantised error after trim {worst:.2f} C)")
 
 
 if __name__ == "__main__":

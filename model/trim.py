@@ -12,9 +12,9 @@ Each trim point's x is the mean of the ratios of 16 readings.
 
 import numpy as np
 
-# fitted to the model's unquantised x at tt and 1.2 V over -40 to 125 C
-# (thermometer bench, `make host-constant`)
-HOST_C = -107.0
+# the least worst error after trim for the model's unquantised x at tt and 1.2 V over
+# -40 to 125 C (`make host-constant` on the thermometer bench, model of commit 4fab8fe)
+HOST_C = -108.2
 TRIM_C = (0.0, 100.0)
 TRIM_READINGS = 16
 
@@ -31,6 +31,14 @@ def temperature(x, a, b, c):
     return a + b * np.asarray(x) + c * np.asarray(x) ** 2
 
 
-def fit_quadratic(x, temps):
-    """c of the least-squares quadratic through (x, T)."""
-    return float(np.polyfit(x, temps, 2)[0])
+def fit_curvature(x, temps):
+    """c that leaves the least worst error after the two-point trim, on a 0.1 grid."""
+    x, temps = np.asarray(x, float), np.asarray(temps, float)
+    x1, x2 = np.interp(TRIM_C, temps, x)
+    best = None
+    for c in np.arange(-300.0, 300.0, 0.1):
+        a, b = coefficients(x1, x2, c)
+        worst = np.max(np.abs(temperature(x, a, b, c) - temps))
+        if best is None or worst < best[1]:
+            best = (float(c), float(worst))
+    return best

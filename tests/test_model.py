@@ -85,3 +85,12 @@ def test_monotone_cubic_stays_between_points():
     assert np.all(np.diff(got) <= 1e-12)
     # a falling convex curve: the cubic lies below the straight chords
     assert tdc.monotone_cubic(x, y, np.array([1.15]))[0] < 0.5 * (90 + 45)
+
+
+def test_curvature_of_an_exact_quadratic():
+    c, a, b = -40.0, -300.0, 300.0
+    temps = np.linspace(-40, 125, 34)
+    x = np.array([np.roots([c, b, a - t]).min() for t in temps])
+    got, worst = trim.fit_curvature(x, temps)
+    assert got == pytest.approx(c, abs=0.15)
+    assert worst < 0.05

@@ -30,6 +30,12 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 
 m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read from the 8-bit Johnson code of a chain of eight flip-flops: the rising edge at A_i sets flip-flop i, and B_i holds it reset while the pulse is there, so a pulse that died three cells into line A leaves 11100000 and one that died three cells into line B leaves 00011111. A ninth flip-flop toggles at B8 and gives the sequencer the passes. Every tap carries one gate of the same input size (a flip-flop's clock pin on line A, a nor2 input on line B), and B8 carries the pass flip-flop's clock pin as well.
 
+## Model
+
+The Python model in model/ follows one reading. The front end gives the pulse W = (vref - V0)/S(T) + t_d(T), where S is the ramp's mean slope up to vref and t_d the comparator's delay (offset included), both fitted as cubics in temperature to the front-end circuit at nine temperatures. The drawn core is characterised by a pulse that circulates until it dies, 0.5 ns wider than the widest pulse to convert, and one single pass of a 5 ns pulse. Each cell then has its own shrink against width for the first pass (a rested cell) and for later passes (a cell that passed the pulse one loop earlier), the loop gates have theirs a pass, and a pulse narrower than the death width vanishes. The code is the number of taps reached plus K0. The thermometer bench interpolates the core between -40, 42.5 and 125 C, trims at 0 and 100 C with T = a + b·x + c·x² (x = code_ref/code_temp, c = -108.2 fixed, a and b from the two trim points, each the mean of 16 readings dithered by the jitter estimate) and reads the front end at 1.14, 1.2 and 1.26 V with the same coefficients. The jitter is an estimate from .noise (model/jitter.py, design notes), for the cells, the comparator and the bias.
+
+Every model bench simulates its cells through signoff's header and netlists and writes no cache. The dnl bench characterises each mismatch sample of the core with a 4 ns pulse. The agreement bench converts 8 ns and the front end's pulse on transistors, with the pulse former fed by the clock and with trip placed W after the ramp opens, and compares the codes that the Johnson and pass flip-flops hold with the model's codes for the widths measured at the core's input.
+
 ## Results
 
 Every figure below comes from one CI-style run of `.ci/run` (which runs `make check`) in a clean clone of commit beb02db on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
@@ -153,19 +159,23 @@ A reading at tt and 27 C took 23.5 minutes alone before this revision and about 
 
 ## Use
 
-The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with its d_cosim bridge to Icarus (`ivlng.so`), xschem, Magic, Netgen, KLayout, Icarus Verilog, GNU make and Python 3, and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages and stops with a message where one of the other tools is missing.
+The project needs these tools on the PATH: `signoff` (the sign-off command of this machine), ngspice 45 with its d_cosim bridge to Icarus (`ivlng.so`), xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD and OpenSTA with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and Python 3 with NumPy and pytest (requirements.txt), and the IHP SG13G2 PDK under `$PDK_ROOT`. `.ci/run` installs the Debian and Python packages and stops with a message where one of the other tools is missing.
 
 | Command | What it does |
 |---|---|
 | `make reading` | Netlists the leaves, draws the core, compiles the sequencer and simulates one reading of the whole macro at tt, 27 C and 1.2 V (one transient), printing code_ref, code_temp, their ratio and the ramp pulse width |
-| `make check` | Builds everything from source, runs the sequencer's Icarus testbench, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
+| `make check` | Builds everything from source, runs the sequencer's Icarus testbench and the model's tests, runs `signoff run` on each configuration in signoff/ side by side, prints each log whole and then signoff/pending |
 | `make layout` | Draws the TDC core with Magic into build/tdc_core.gds and writes the netlist that LVS compares it with |
 | `make layout-png` | Writes doc/tdc_core_layout.png from the GDS with KLayout |
 | `make mode-change` | One reading at tt and 27 C with en low for one clock period during the reference conversion |
 | `make core-ratio` | Converts 3.8, 8 and 11.5 ns on the core alone at the three corners and both temperature ends and prints core_ratio_error_pct |
 | `make crossings` | Runs the shrink, startup, frontend and pulse benches at every crossing of signoff/crossings.toml and both temperature ends |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow at the slow and fast corners into build/flow |
+| `make test` | Runs the sequencer's Icarus testbench and the pytest tests of the model's measurement code |
+| `make host-constant` | Runs the thermometer bench at tt and fits the host's quadratic term c to its unquantised ratio |
+| `make plots` | Draws the datasheet's curves in doc/ from a signoff run's thermometer and dnl folders (RUNS, default build/signoff/sensor/spec) |
 
-The last three are records outside CI.
+mode-change, core-ratio, crossings and host-constant are records outside CI. `make plots` needs matplotlib (doc/requirements.txt).
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, which is the state of this macro until every row of the specification is met.
 
@@ -179,5 +189,7 @@ The last three are records outside CI.
 | rtl/ | The sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches of the signoff configurations |
 | signoff/ | The configurations (sensor, the macro; tdc_core, the drawn core; crossings, the process, supply and passive crossings), the locked limits (a copy, never edited) and the pending list |
-| tests/ | The sequencer's Icarus testbench and the planted faults |
-| doc/ | The design review, the design notes and the layout picture |
+| model/ | The Python model and its benches: measurement code (measure.py), the drawn core's characterisation and conversion (tdc.py), the front-end equation (frontend.py), the jitter estimate (jitter.py), the trim and host conversion (trim.py), and the command benches dnl, thermometer and agreement |
+| flow/ | The sequencer's stock OpenROAD flow: configuration, constraints, and the flow bench (check.sh), which times the routed design, checks it and runs the testbench on its netlist |
+| tests/ | The sequencer's Icarus testbench, the pytest tests of the model with their inputs in tests/cases/, and the planted faults |
+| doc/ | The datasheet and its curves (plots.py), the design review, the design notes and the layout picture |
