@@ -1,8 +1,11 @@
 """DNL over inputs of 1 to 10 ns, untrimmed, from one mismatch sample of the drawn core.
 
-The sample's core circulates a 4 ns pulse until it dies, which gives every cell's shrink
-pass by pass down to the death width with the sample's own mismatch, and the loop gates'
-shrink a pass. Above the widest circulated pass each cell keeps its shrink there.
+The sample's core passes one pulse once and then circulates another until it dies, which
+gives every cell's shrink pass by pass down to the death width with the sample's own
+mismatch, and the loop gates' shrink a pass. Cold, where the pulse dies narrow, 2.5 ns
+circulate after a 5 ns single pass. Hot, where it dies near 1 ns and the last passes
+shrink fast, 5 ns circulate after an 8 ns single pass, so that the first passes lie where
+the shrink is flat. Above the circulated passes each cell follows its single-pass shrink.
 """
 
 import json
@@ -12,15 +15,15 @@ import numpy as np
 
 from . import measure, ngspice, tdc
 
-CIRCULATED_NS = 4.0
 WIDTHS = np.linspace(1e-9, 10e-9, 19)
 
 
 def main():
     corner = ngspice.corner()
     folder = corner["folder"]
+    circulated, single = (2.5, 5.0) if corner["temp"] < 50 else (5.0, 8.0)
     core = tdc.characterise(corner["header"], corner["netlist"], folder, corner["vdd"],
-                            circulated=CIRCULATED_NS, single=0)
+                            circulated=circulated, single=single)
     result = tdc.dnl(core)
     worst = measure.worst(result["dnl_lsb"])
     index = int(np.argmax(np.abs(result["dnl_lsb"])))
