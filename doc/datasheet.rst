@@ -160,7 +160,7 @@ A conversion takes about (code − K0) cell delays after its pulse enters the lo
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a clean clone of commit beb02db, unless its source names another run. The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads. A figure marked "not built" has no run yet and is left open.
+Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a clean clone of commit beb02db, unless its source names another run (the model's rows and the flow come from the clean-clone run of commit f06a0d8). The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -190,22 +190,22 @@ Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a
      - 10.6 to 15.6 / 10.6 to 15.9
      - Extracted core (shrink bench)
      - Yes
-   * - DNL, inputs of 1 to 10 ns, untrimmed (LSB)
+   * - DNL, inputs of 1 to 10 ns, untrimmed (LSB, five mismatch samples)
      - ≤ 0.5
-     - not built
-     - not built
-     - not built
-     - not built
-     - Model (dnl bench)
-     - Open, the model is not built
-   * - Temperature error after trim at 0 and 100 C (C)
+     -
+     - 3.6 to 8.8 / 5.0 to 10.8
+     - 2.3 to 8.2 / 4.6 to 8.8
+     - 3.4 to 7.2 / 4.9 to 11.1
+     - Model, extracted core (dnl bench, CI run of commit f06a0d8)
+     - No
+   * - Temperature error after trim at 0 and 100 C, -40 to 125 C, read at 1.14 / 1.2 / 1.26 V, three sigma of jitter included (C)
      - ≤ 3 (stretch 1.5)
-     - not built
-     - not built
-     - not built
-     - not built
-     - Model (thermometer bench)
-     - Open, the model is not built
+     - 6.02 / 5.55 / 5.51 (tt)
+     -
+     - 9.58 / 7.98 / 8.09 (ss_cold)
+     - 13.62 at each supply (ff_hot)
+     - Model, extracted core and schematic front end (thermometer bench, CI run of commit f06a0d8)
+     - No
    * - Wake time, en to valid, bias from zero (ns)
      - ≤ 2000 (stretch 1000)
      - 858
@@ -246,14 +246,14 @@ Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a
      - 0.55 / 0.64
      - Schematic
      - Yes
-   * - Model against transistors, each code (LSB)
+   * - Model against transistors, code_ref / code_temp (LSB)
      - ≤ 2
-     - not built
-     - not built
-     - not built
-     - not built
-     - Model (agreement bench)
-     - Open, the model is not built
+     - +1 / +1
+     -
+     - +1 / +1 (-40 C)
+     - +1 / +1 (125 C)
+     - Model against pulse former and extracted core (agreement bench, CI run of commit f06a0d8)
+     - Yes
    * - Sequencer bench: failed checks, checks, unknown outputs after reset
      - 0, ≥ 100, 0
      - 0, 392, 0
@@ -264,12 +264,12 @@ Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a
      - Yes
    * - Setup and hold slack at slow and fast corners, 5% derate (ns), routing violations
      - ≥ 0, ≥ 0, 0
-     - not built
+     - 0.804, 0.130, 0
      -
      -
      -
-     - Stock OpenROAD flow
-     - Open, the flow is not built
+     - Stock OpenROAD flow (flow bench, CI run of commit f06a0d8)
+     - Yes
 
 The shrink per cell is also judged in the drawn core's own configuration (signoff/tdc_core.toml, with DRC, LVS and Magic's extraction finger by finger), where it reads 15.3 to 20.2 / 18.5 to 22.9 ps at tt, 16.1 to 21.0 / 22.3 to 28.9 ps at ss_cold and 10.6 to 15.6 / 10.7 to 15.9 ps at ff_hot (-40 / 125 C, same run).
 
@@ -469,8 +469,8 @@ Because code_temp/code_ref equals W/8 ns and W falls roughly as 1/T, x rises wit
      - Value
      - Origin
    * - c
-     - not built
-     - Given by the model (thermometer bench). Open until the model is built
+     - -108.2
+     - The least worst error after the two-point trim for the model's unquantised x at tt and 1.2 V over -40 to 125 C (``make host-constant``, model of commit 4fab8fe)
    * - a, b
      - per part
      - Two-point trim below
@@ -492,7 +492,7 @@ The same a and b are used at every supply from 1.14 to 1.26 V, and the temperatu
 Curves
 ------
 
-The curves are drawn by ``make plots`` (doc/plots.py) from the run folders of a signoff run of signoff/sensor.toml, by default build/signoff/sensor/spec. Each figure prints the source field of the benches' JSON files at its foot. The generator stops with a message, and draws nothing, if a run folder or a field is missing or malformed. The runs of the model's benches do not exist yet, so only the timing diagram and the layout picture are drawn at present.
+The curves are drawn by ``make plots`` (doc/plots.py) from the run folders of a signoff run of signoff/sensor.toml, by default build/signoff/sensor/spec. Each figure prints the source field of the benches' JSON files at its foot. The generator stops with a message, and draws nothing, if a run folder or a field is missing or malformed.
 
 .. figure:: ratio_vs_temperature.png
 
@@ -528,4 +528,6 @@ The macro does not yet meet every row of its specification. Every miss below exc
 * With vref at 0.6 V the reading is valid rather than flagged (see above).
 * At the sf crossing and -40 C the cell ratio R reaches 80.3, over 80 (``make crossings``, outside CI, commit bc5b906).
 * The wake time misses the 1 us stretch at ss_cold and ff_hot, both at -40 C.
-* The model and its dnl, thermometer and agreement benches are not built, so DNL, temperature error, model agreement and the constant c have no figure yet. The sequencer has not been through the stock OpenROAD flow, so its slack and violations have no figure either.
+* The DNL over 1 to 10 ns is several LSB, not 0.5. The widest bins lie where a pulse dies, because the shrink runs away below about 2 ns, and at the pass boundaries, where the loop gates add their shrink. Cell mismatch adds the rest.
+* The temperature error after trim exceeds 3 C at every corner once three sigma of the jitter estimate is added, and at ss_cold and ff_hot even without it. The core's conversion departs from proportion differently at each corner and temperature, which one fixed curvature c cannot follow.
+* Without the jitter term the temperature error is 3.10 to 3.66 C at tt, 5.61 to 7.19 C at ss_cold and 12.81 C at ff_hot, and the jitter estimate is 0.77 to 1.01 C one sigma.

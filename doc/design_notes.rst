@@ -278,3 +278,6 @@ Model and transistors disagree by 4 LSB at ss_cold
    * The loop input was driven through a nand2_1 and the nand2_2 merge gate, as the pulse former drives it, in place of a kit buffer. The first pass then agreed within 0.3 ps, but the codes did not move (-1 and -4).
    * Between the passes the shrink is interpolated by a monotone cubic in place of straight lines, which lie above a shrink that rises steeply. ss_cold read -1 and -3, tt +1 and +1, and ff_hot +1 and +2. This is kept.
    * Two more pulses (2.5 and 3.2 ns) were circulated at ss_cold to sample the last passes more densely, which gave 0 and -3. The death width alone moves the two codes apart: set from 0.5 to 0.9 ns it gave +6 and 0, +5 and -2, +3 and -2, +1 and -2, and -1 and -4. No single death width holds both codes within 2 LSB, so the model's death rule, not its sampling, is the limit. The extra pulses were not kept.
+
+CI over its time and CPU budget
+   The clean-clone CI run of commit f06a0d8 took 49.1 minutes and 332 CPU minutes, against 45 and 200. The model's benches added about 160 CPU minutes: thirty one-sample characterisations of the core for dnl (59 minutes), and at each corner three circulated characterisations for the thermometer bench and two conversions and one characterisation for the agreement bench. Each characterisation must circulate a pulse until it dies, because a train of single passes misstates the shrink (above). The macro's vref runs, started last by signoff, set the end of the run. Not tried yet: a cheaper dnl sample (the single passes alone, with the death region from the nominal core), and running the vref cases of the macro first.

@@ -53,8 +53,12 @@ Every figure below comes from one CI-style run of `.ci/run` (which runs `make ch
 | bias_startup (ns) | ≤ 500 | | 328 / 228 | 346 / 248 | 307 / 241 | yes |
 | bias_loop_gain | ≤ 0.8 | | 0.45 / 0.61 | 0.30 / 0.57 | 0.55 / 0.64 | yes |
 | logic_failures, logic_checks, logic_reset | 0, ≥ 100, 0 | 0, 392, 0 | | | | yes |
-| dnl, temp_error, model_agreement | | | | | | not built (the model) |
-| flow_setup_slack, flow_hold_slack, flow_violations | | | | | | not built (the flow) |
+| dnl (LSB, 5 samples, model) | ≤ 0.5 | | 3.6 to 8.8 / 5.0 to 10.8 | 2.3 to 8.2 / 4.6 to 8.8 | 3.4 to 7.2 / 4.9 to 11.1 | no |
+| temp_error (C, model, trim at 1.2 V, read at 1.14 / 1.2 / 1.26 V) | ≤ 3 (stretch 1.5) | 6.02 / 5.55 / 5.51 (3.66 / 3.10 / 3.16 without jitter) | | 9.58 / 7.98 / 8.09 (7.19 / 5.61 / 5.80) (ss_cold) | 13.62 at each supply (12.81) (ff_hot) | no |
+| model_agreement (LSB, code_ref / code_temp) | ≤ 2 | +1 / +1 (366 / 298 against 365 / 297) | | +1 / +1 (464 / 570 against 463 / 569) (ss_cold, -40 C) | +1 / +1 (416 / 177 against 415 / 176) (ff_hot, 125 C) | yes |
+| flow_setup_slack, flow_hold_slack (ns), flow_violations | ≥ 0, ≥ 0, 0 | 0.804 (slow), 0.130 (fast), 0 | | | | yes |
+
+The model's rows come from the CI run of commit f06a0d8 (model on the extracted core with merged fingers, front end on schematics). temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.82, 1.01 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. Quantisation of one reading adds 0.91 to 1.00 C, the trim points (16 dithered readings each) 0.10 to 0.31 C, and the unquantised error after trim is 2.89 to 3.45 C at tt, 5.31 to 7.09 C at ss_cold and 12.75 to 12.81 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 1.1 to 8.8 LSB. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson and pass flip-flops; the model reads each code 1 LSB high at every corner. The flow bench's routed sequencer has 456 cells, and its testbench passes on the routed netlist (392 checks, no failure, no unknown output).
 
 shrink_per_cell is met on the extracted core in both configurations: in signoff/sensor.toml by the shrink bench and in signoff/tdc_core.toml (kind analog, with DRC, LVS and extraction) by the one-pass bench. The codes of the readings are in the table below.
 
