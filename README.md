@@ -38,7 +38,7 @@ Every model bench simulates its cells through signoff's header and netlists and 
 
 ## Results
 
-Every figure below comes from one CI-style run of `.ci/run` (which runs `make check`) in a clean clone of commit beb02db on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
+Every figure below comes from one CI-style run of `.ci/run` (which runs `make check`) in a clean clone of commit beb02db on an eight-core machine, unless a line says otherwise. The clean-clone run of commit f06a0d8 repeated the ratio errors (0.08 to 4.13%) and gave the model's and the flow's rows; its other figures were not compared line by line. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
 
 ### Rows of the specification
 
@@ -145,21 +145,19 @@ The core is 16 ps_cell instances in two lines of eight, identically oriented, wi
 
 ### Run times
 
-A second clean-clone run of `.ci/run` on commit beb02db, alone on the eight-core machine, passed in 31.5 minutes of wall time with 173 CPU minutes (user time), within the plan's 45 and 200 minutes. In it the macro's nine runs took 124 minutes (longest 22.7, ss_cold and -40 C), the shrink bench 18.7, the pulse bench 9.1 and the crossings 6.3. The table below is from the earlier CI-style run of the same commit, with a ninth simulation beside it, so its figures are upper bounds. Every run is single-threaded, so its wall time is close to its CPU time.
+The clean-clone run of `.ci/run` on commit f06a0d8, alone on the eight-core machine with the three configurations side by side, took 49.1 minutes of wall time and 332 CPU minutes (user time), over the plan's 45 and 200 minutes. It ended with exit 2 for one reason only: the model's agreement was met at every corner while its row was still in signoff/pending, which signoff counts as a failure. The row was removed in the next commit, which was not run through CI again. crossings ended SIGNOFF PASS and tdc_core SIGNOFF OPEN, and every other failure of sensor was a listed row.
 
-| Configuration and bench | Runs | Minutes, all runs | Longest run |
+| Bench of signoff/sensor.toml | Runs | Wall minutes, all runs | Longest run |
 |---|---|---|---|
-| sensor macro: tt 27 C 15.5, tt -40 / 125 C 24.2 / 12.6, ss_cold 28.0 / 11.5, ff_hot 24.3 / 13.4, vref 0.6 and 1.2 V 14.6 and 11.3 | 9 | 155 | 28.0 (ss_cold, -40 C) |
-| sensor shrink (20 ps step, stops 60 ns after the pulse dies) | 6 | 25.9 | 6.5 |
-| sensor pulse (nominal and 5 samples at tt) | 16 | 11.6 | 1.0 |
-| sensor frontend | 6 | 6.8 | 1.2 |
-| sensor powerdown | 1 | 4.7 | 4.7 |
-| sensor offset (30 samples at tt) | 60 | 4.2 | 0.1 |
-| sensor startup, bias_loop, logic | 23 | under 1 | |
-| tdc_core shrink (one pass, finger-by-finger extraction; nominal, 5 samples at tt, and the planted cell fault), DRC, LVS and extraction | 22 | 22 (user time) | 1.7 |
-| crossings shrink_pass and pulse | 8 | 18.9 | 2.8 |
+| macro | 9 | 142 | 29.1 (ss_cold, -40 C) |
+| dnl (one sample of the core a run) | 30 | 59.0 | 4.0 |
+| thermometer (three simulations side by side a run) | 3 | 39.7 | 16.7 (ss_cold) |
+| agreement (three simulations side by side a run) | 3 | 30.0 | 12.3 (ss_cold) |
+| shrink | 6 | 32.9 | 7.8 |
+| pulse, frontend, powerdown, offset, startup, bias_loop, logic | 106 | 27.6 | 6.1 |
+| flow (stock flow, timing, checks, gate-level testbench) | 1 | 2.2 | 2.2 |
 
-A reading at tt and 27 C took 23.5 minutes alone before this revision and about 12 minutes after it (design notes). Sixteen toggle flip-flops were about two thirds of the macro's cost, and they are now a chain of eight flip-flops and one pass flip-flop. The fingers of the extracted devices are merged for the macro's benches, and the shrink bench stops once the pulse has died.
+The thermometer and agreement benches run their simulations side by side, so their CPU time is up to three times their wall time above. The model's benches added about 160 CPU minutes to the 173 of the run of commit beb02db, and the macro's two vref runs, which signoff started last, set the end of the run. The excess over the CPU budget, about 130 minutes, is in the design notes.
 
 ## Use
 
