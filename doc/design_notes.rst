@@ -57,6 +57,15 @@ Loop too fast at ff and -40 C
 First cell reads a low shrink
    A1 follows loop_or, whose output edges differ from a cell's, so A1 reads 20.3 ps against 23.6 to 24.4 ps for the other cells at tt and 27 C, and 7.3 ps at ss_cold and -40 C, under the 8 ps minimum. The loop gates' own buffers are not trimmed yet.
 
+Runt at B8 reads 15 LSB off (open)
+   tap16 drives both the nor2 that resets johnson8 and the pass flip-flop's clock, so a runt that one of them takes and the other does not reads 16m in place of 16m + 15 or 16(m + 1). A runt bench outside the project's main line drove 45 runts of tops rising by 5% into tap16 of the tap flip-flops, after a pass through A1 to B7, and read the worst code 15.5 LSB from the true reading between cells 15 and 16 at tt, ss_cold and ff_hot, over about 15 ps of runt top at tt and 27 C (runt peaks of 1.00 to 1.03 V), where the nor2 reset johnson8 and the pass flip-flop did not toggle. With johnson8 taken from a flip-flop clocked at A8 that stores the inverted pass parity, through an xor2 with the pass flip-flop, and busy taken at B7, the same bench read 0.5 LSB at every corner, with 20, 13 and 27 of the runts toggling the pass flip-flop. The fix did not land, because it came with the drawing below, which moved model_agreement (signoff sim outside CI, kit cell netlists).
+
+Holding devices took part of the shrink (open)
+   NMOS and PMOS holders of 1.0/0.15 um on p1 and n1, gated by the input, removed the memory (the second pass of a 5 ns pulse within 0.05 ps of the first on a six-cell schematic chain at every corner), but with the former sizes the hot shrink fell to 7.85 ps at tt, 1.41 ps at ff_hot and -4.0 ps at sf, all at 125 C. Re-centring with M7 at 10.08 um and M8 at 3.33 um gave 8.08 to 29.84 ps on the schematic, and on the drawn core M8 at 3.36 um gave 12.5 to 27.8 ps with ratio_r of 41 to 68. That cell read the typical reading to 0.04% (code_ref 361, code_temp 298 for 6.607 ns), but drew 522.9 uA from en to valid at tt and 27 C against the 500 uA limit. Holders of 0.5 and 0.3 um moved the charge of one pass by only 0.8% and 1.0%, so the current comes from the wider buffer that the holders need to keep the hot shrink. The holders are left out until a cell keeps its hot shrink with a lighter buffer (signoff sim outside CI, extracted core with merged fingers).
+
+Folded drawing with equal taps (open)
+   A layout script with every device at a fixed position and line B running back under line A gave taps of 14.6 to 15.2 fF in place of 13 fF with 42 and 46 fF on tap8 and the return wire, zero DRC errors and an LVS match. On it the cell without holders read 11.7 to 28.2 ps over the three corners, within 2.3 ps over the sixteen cells of a point, with ratio_r of 46 to 76 and gates_lsb of -1.28 to +0.26. In a clean-clone run of that branch (commit 480712f, not landed) the seven readings gave ratio errors of 0.62 to 4.40% with K0 of 77 from the shrink bench, 2.19% of it at tt and 27 C, and model_agreement read 4 LSB on code_temp at ss_cold and ff_hot against 2, where the present drawing reads 1 LSB. No K0 met 2% at every point, because the cell's memory makes a wide pulse shrink 24.5 ps a cell where a 5 ns pulse shrinks 20.9 ps, and the cause of the model's 4 LSB was not traced, so the drawing did not land. On the same branch the stock flow aborted in timing-driven global placement (signal 6 in the resizer's slack pass) for two values of K0, and wirelength-driven placement (GPL_TIMING_DRIVEN = 0) went through with 0.212 ns of setup slack.
+
 Drawn core
 ----------
 
@@ -278,6 +287,9 @@ Model and transistors disagree by 4 LSB at ss_cold
    * The loop input was driven through a nand2_1 and the nand2_2 merge gate, as the pulse former drives it, in place of a kit buffer. The first pass then agreed within 0.3 ps, but the codes did not move (-1 and -4).
    * Between the passes the shrink is interpolated by a monotone cubic in place of straight lines, which lie above a shrink that rises steeply. ss_cold read -1 and -3, tt +1 and +1, and ff_hot +1 and +2. This is kept.
    * Two more pulses (2.5 and 3.2 ns) were circulated at ss_cold to sample the last passes more densely, which gave 0 and -3. The death width alone moves the two codes apart: set from 0.5 to 0.9 ns it gave +6 and 0, +5 and -2, +3 and -2, +1 and -2, and -1 and -4. No single death width holds both codes within 2 LSB, so the model's death rule, not its sampling, is the limit. The extra pulses were not kept.
+
+Short recipe, supply and trim points cost more than they saved (open)
+   A round outside the project's main line characterised the core at 1.14, 1.2 and 1.26 V and at -40, 0, 35, 70, 100 and 125 C (18 points a corner), loaded the taps with kit nor2 inputs in place of the flip-flops (same 0.74 and 1.12 um input devices, shrinks within 0.57 ps, a third of the time), stopped each run 5 ns after the last tap fell, drew dnl's mismatch on the finger-by-finger extraction, and ran agreement on the whole analog chain from en with the sequencer's outputs from kit buffers. Single runs added up to about 170 CPU minutes for the 36 runs of CI, against about 160 before and an aim of 40, and agreement missed by 1 to 23 LSB, so the round was not taken in. A largest step of 50 or 100 ps in place of 20 ps saved only a quarter of a characterisation and moved the 8 ns code by 8 to 9 LSB at tt and 125 C. The present agreement bench's front-end widths are short of the macro's by the pulse former's own delays (50, 137 and 9 ps), because its trip is placed by an ideal source. The macro's reference code reads 1 to 4 LSB below that bench's, and a whole-chain run at a 20 ps step read the bench's codes, so the macro's 100 ps largest step is the likely cause (not confirmed with a 100 ps whole-chain run). With the present cell, whose shrink follows its rest, a 5 ns circulated pulse left the model 5 to 23 LSB from the transistors, so a cheap recipe needs a cell without memory (scratch runs outside CI, model on the extracted core with merged fingers).
 
 CI over its time and CPU budget
    The clean-clone CI run of commit f06a0d8 took 49.1 minutes and 332 CPU minutes, against 45 and 200. The model's benches added about 160 CPU minutes: thirty one-sample characterisations of the core for dnl (59 minutes), and at each corner three circulated characterisations for the thermometer bench and two conversions and one characterisation for the agreement bench. Each characterisation must circulate a pulse until it dies, because a train of single passes misstates the shrink (above). The macro's vref runs, started last by signoff, set the end of the run. Not tried yet: a cheaper dnl sample (the single passes alone, with the death region from the nominal core), and running the vref cases of the macro first.

@@ -3,7 +3,7 @@ Design review
 
 The plan was read for faults by readers who had no part in it, working from the specification, the plan and the locked limits, by hand calculation and without simulation. Each finding below was checked and the plan was changed before design work began. A second reading of the same kind added R15 and R16, and a later reading of the plan and the specification added S1 to S4. No limit of the specification was eased.
 
-Once the first cut worked at typical, the whole macro was reviewed again from its netlists, benches and configuration, with the shrink bench rerun at tt at both temperature ends and at the sf and fs process corners (F1 to F9). The budgets that followed were read once more by hand (V1 to V5).
+Once the first cut worked at typical, the whole macro was reviewed again from its netlists, benches and configuration, with the shrink bench rerun at tt at both temperature ends and at the sf and fs process corners (F1 to F9). The budgets that followed were read once more by hand (V1 to V5). The landed macro with its drawn core, model, flow and datasheet was reviewed from its files and a clean-clone rerun of CI (G1 to G5), and the plan that followed was read by hand for faults (W1 to W5).
 
 The last column names the test or run that covers each finding.
 
@@ -189,3 +189,53 @@ Findings
      - serious
      - None in the budgets. The 12 ps floor is an aim and the row stays at 8 ps. The shrink must track the cell delay so that R stays nearly constant over the corners.
      - project row cell_ratio and the shrink_per_cell row, at the crossings too.
+   * - G1
+     - active_current leaves out the sequencer, which runs in d_cosim and draws nothing from the bench's supply, although its 48 flip-flops clocked at 125 MHz draw about 180 uA by the kit's Liberty, so the 469 uA measured would be about 650 uA.
+     - serious
+     - The sequencer's current is to be measured on its routed netlist in transistors and added to active_current, with its clock gated behind the static gate.
+     - not built. Listed in signoff/pending as sequencer-current.
+   * - G2
+     - model_agreement placed trip with an ideal source and gave the model the width measured in that run, so the model's front end was never checked, and its reference code differed from the macro's by 1 to 4 LSB.
+     - serious
+     - The transistor side becomes one run of the whole analog chain from enable, driven at the sequencer's cycles, and the model converts its own front-end width.
+     - not built. Listed in signoff/pending as model-revision, with the figures of an attempt (design notes).
+   * - G3
+     - The model characterised the core at 1.2 V at every corner while the readings are taken at 1.14, 1.2 and 1.26 V.
+     - serious
+     - The core is characterised at the supply of each reading.
+     - not built. Listed in signoff/pending as model-revision.
+   * - G4
+     - tap16 drives both the nor2 that resets johnson8 and the pass flip-flop's clock, so a runt that one takes and the other does not gives a valid code 15 LSB off.
+     - serious
+     - johnson8 from the pass parity stored at A8 against the pass flip-flop, so that one flip-flop decides B8, and busy taken at B7.
+     - not built. A runt bench of 45 runts at B8 read 15.5 LSB off on the present netlist at tt, ss_cold and ff_hot, and 0.5 LSB with the fix (design notes). Listed in signoff/pending as b8-decision.
+   * - G5
+     - The trim points (0 and 100 C) and the host constant rest on interpolation of the core between -40, 42.5 and 125 C.
+     - serious
+     - The core is characterised at 0 and 100 C as well, with no more than 42 C between characterised temperatures.
+     - not built. Listed in signoff/pending as model-revision.
+   * - W1
+     - At 125 C a degree moves the pulse by about 11 ps, so 15 to 28 ps of shrink gives 1.0 to 2.0 C of quantisation against a 1.0 C line, and the core's jitter had no line.
+     - serious
+     - The shrink is aimed at 12 to 20 ps at 125 C, and the budget carries 5 ps of core jitter beside 3 ps from the front end.
+     - row temp_error, whose bench prints quantisation and jitter apart. The core's and the front end's jitter are not yet printed apart.
+   * - W2
+     - Every conversion ends where the pulse dies, so each code's bin is the shrink plus the difference of adjacent cells' death widths, and a rough 50 ps of scatter is 2 LSB.
+     - serious
+     - None in the design. The dnl row near its limit is where three recorded attempts may show it out of reach.
+     - row dnl, whose bench takes each sample's near-death shrink from a circulated pulse.
+   * - W3
+     - A fast core matched to 8% a code needs about 28 pJ a pass, about 970 uA, and the sequencer's budget was already taken by its flip-flops.
+     - serious
+     - The fast core is dropped, and the sequencer is budgeted at 60 uA.
+     - the core keeps sixteen slow cells. The sequencer's current is listed in signoff/pending as sequencer-current.
+   * - W4
+     - A comparator tail switched at the ramp's release kicks about 2 fC into the ramp, and one lowered at the trip can undo the trip and let a second pulse in.
+     - serious
+     - Any switch of the tail comes two cycles before the release and goes only after the pulse former has taken the trip.
+     - row ramp_start. The comparator's tail is not switched today, so no such case exists yet.
+   * - W5
+     - The seven macro runs and a fast core's model benches could not fit 200 CPU minutes on two cores.
+     - serious
+     - The core keeps sixteen slow cells, the macro run is capped at 25 CPU minutes and the model's benches are to be cut to one short characterisation a point. CI is budgeted at 180 CPU minutes.
+     - the CI log and the README's table of run times. Not met, and listed in signoff/pending as ci-budget.
