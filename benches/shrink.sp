@@ -19,7 +19,7 @@ xclear clear_n clear vdd 0 sg13g2_buf_1
 xtdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd 0 tdc
 
 * death watch
-* charges at 0.1 V/ns from the pulse on and is emptied while busy (B8) is high, so
+* charges at 0.1 V/ns from the pulse on and is emptied while busy (B7) is high, so
 * it passes 6 V only when no pulse has reached B8 for 60 ns, over two loops
 iwatch 0 watch pwl(0 0 30n 0 30.1n 1u)
 cwatch watch 0 10f
