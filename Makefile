@@ -108,7 +108,9 @@ check: all test
 	  echo "==== signoff run $$config"; cat build/check/$$name.log; \
 	  test "$$(cat build/check/$$name.status)" = 0 || status=1; \
 	done; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	echo "signoff/pending:"; cat signoff/pending; \
+	echo "CPU time of the benches:"; python3 doc/run_times.py build/signoff || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -58,6 +58,10 @@ echo "violations = $((drc + antenna))"
 echo "gate_failures = $gate_failures"
 echo "gate_checks = $gate_checks"
 
+# cpu time of the flow and its checks
+times > "$out/times.log"
+awk '{for (i = 1; i <= NF; i++) {split($i, part, /[ms]/); total += part[1] * 60 + part[2]}} END {printf "cpu_s = %.1f\n", total}' "$out/times.log"
+
 if [ "$gate_failures" -ne 0 ] || [ "$unknown" -ne 0 ]; then
   echo "the testbench fails on the routed netlist" >&2
   exit 1

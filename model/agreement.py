@@ -139,6 +139,7 @@ def main():
         print(f"{name}_transistors = {code}")
         print(f"{name}_model = {model}")
     (folder / "agreement.json").write_text(json.dumps(report, indent=1))
+    print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

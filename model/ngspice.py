@@ -1,6 +1,7 @@
 """Decks of the model's benches, run in batch ngspice."""
 
 import os
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -65,3 +66,10 @@ def side_by_side(function, arguments):
     """function over arguments, each in a thread of its own, results in order."""
     with ThreadPoolExecutor(max_workers=len(arguments)) as pool:
         return list(pool.map(function, arguments))
+
+
+def cpu_seconds():
+    """CPU time of this process and of every simulation that it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
