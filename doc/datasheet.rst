@@ -52,7 +52,7 @@ Pins
      - output
      - High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip
 
-In a code, m is the number of whole passes of the pulse round the loop and p the number of cells it passed after the last whole pass. K0 = 78 restores proportionality for the width at which the straight part of the conversion would reach zero. p is read from the 8-bit Johnson code of a chain of eight flip-flops, which the A taps set and the B taps hold reset, and a ninth flip-flop toggled at B8 gives the sequencer the passes.
+In a code, m is the number of whole passes of the pulse round the loop and p the number of cells it passed after the last whole pass. K0 = 78 restores proportionality for the width at which the straight part of the conversion would reach zero. p is read from the 8-bit Johnson code of a chain of eight flip-flops, which the A taps set and the B taps hold reset, and a ninth flip-flop toggled at B8 gives the sequencer the passes. Bit 8 is the stored pass parity at A8 against the pass flip-flop, so B8 is decided by one flip-flop alone.
 
 Operating conditions
 --------------------

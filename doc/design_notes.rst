@@ -57,11 +57,17 @@ Loop too fast at ff and -40 C
 First cell reads a low shrink
    A1 follows loop_or, whose output edges differ from a cell's, so A1 reads 20.3 ps against 23.6 to 24.4 ps for the other cells at tt and 27 C, and 7.3 ps at ss_cold and -40 C, under the 8 ps minimum. The loop gates' own buffers are not trimmed yet.
 
-Runt at B8 reads 15 LSB off (open)
-   tap16 drives both the nor2 that resets johnson8 and the pass flip-flop's clock, so a runt that one of them takes and the other does not reads 16m in place of 16m + 15 or 16(m + 1). A runt bench outside the project's main line drove 45 runts of tops rising by 5% into tap16 of the tap flip-flops, after a pass through A1 to B7, and read the worst code 15.5 LSB from the true reading between cells 15 and 16 at tt, ss_cold and ff_hot, over about 15 ps of runt top at tt and 27 C (runt peaks of 1.00 to 1.03 V), where the nor2 reset johnson8 and the pass flip-flop did not toggle. With johnson8 taken from a flip-flop clocked at A8 that stores the inverted pass parity, through an xor2 with the pass flip-flop, and busy taken at B7, the same bench read 0.5 LSB at every corner, with 20, 13 and 27 of the runts toggling the pass flip-flop. The fix did not land, because it came with the drawing below, which moved model_agreement (signoff sim outside CI, kit cell netlists).
+Runt at B8 read 15 LSB off
+   tap16 drove both the nor2 that reset johnson8 and the pass flip-flop's clock, so a runt that one of them took and the other did not read 16m in place of 16m + 15 or 16(m + 1). The runt bench (benches/runt.sp) drives 45 runts of tops rising by 5% into tap16 of the tap flip-flops after a pass through A1 to B7. On the old netlist it read the worst code 15.5 LSB from the true reading between cells 15 and 16 at tt, ss_cold and ff_hot, over about 15 ps of runt top at tt and 27 C (runt peaks of 1.00 to 1.03 V), where the nor2 reset johnson8 and the pass flip-flop did not toggle. johnson8 now comes from a flip-flop clocked at A8 that stores the inverted pass parity, through an xor2 with the pass flip-flop, and busy is taken at B7. The same bench then reads 0.5 LSB from the true reading (15 or 16) at every corner, with 20, 13 and 27 of the 45 runts toggling the pass flip-flop at tt, ss_cold and ff_hot (signoff sim of the runt bench, kit cell netlists, on the commit of the fix).
+
+Equal load at B8 moved the reading at ff_hot and -40 C
+   With the runt fix, tap16 carries the pass flip-flop's clock pin alone, one gate like every other tap, where it carried a nor2 input as well. B8 then shrinks a little less, and the readings move by up to 2 LSB: code_ref / code_temp 580 / 512 in place of 579 / 510 at ff_hot and -40 C, where the ratio error goes from 1.79 to 2.02%, 317 / 188 in place of 318 / 189 at tt and 125 C (0.92 to 0.71%), and 462 / 494 and 465 / 590 in place of 462 / 493 and 463 / 590 at tt and ss_cold at -40 C. The reading at tt and 27 C is unchanged (364 / 306, 1.80%), and so is K0 by its rule (w0_ps 1647.1 over a mean first-pass shrink of 20.96 ps at tt and 27 C, 78.6). K0 = 76 would bring ff_hot and -40 C back to 1.97% but takes ff_hot and 125 C from 4.18 to 4.75%, and a K0 picked from the readings is not the rule, so K0 stays 78 and the ratio error stays listed. model_agreement reads 1 / 1 LSB at tt and 1 / 2 LSB at ss_cold and ff_hot, in place of 1 LSB everywhere (signoff sim of the macro and agreement benches outside CI on the commit of the fix, extracted core with merged fingers).
 
 Holding devices took part of the shrink (open)
    NMOS and PMOS holders of 1.0/0.15 um on p1 and n1, gated by the input, removed the memory (the second pass of a 5 ns pulse within 0.05 ps of the first on a six-cell schematic chain at every corner), but with the former sizes the hot shrink fell to 7.85 ps at tt, 1.41 ps at ff_hot and -4.0 ps at sf, all at 125 C. Re-centring with M7 at 10.08 um and M8 at 3.33 um gave 8.08 to 29.84 ps on the schematic, and on the drawn core M8 at 3.36 um gave 12.5 to 27.8 ps with ratio_r of 41 to 68. That cell read the typical reading to 0.04% (code_ref 361, code_temp 298 for 6.607 ns), but drew 522.9 uA from en to valid at tt and 27 C against the 500 uA limit. Holders of 0.5 and 0.3 um moved the charge of one pass by only 0.8% and 1.0%, so the current comes from the wider buffer that the holders need to keep the hot shrink. The holders are left out until a cell keeps its hot shrink with a lighter buffer (signoff sim outside CI, extracted core with merged fingers).
+
+Rest before the first pass sets its shrink
+   The shrink benches ramp the supply from zero and send the pulse 30 ns later, so the cells' stack nodes have drifted for only about 28 ns. The one-pass bench at tt and -40 C, started instead from the operating point (source stepping converges with the loop open), where the stack nodes have settled completely, read a mean shrink of 17.86 ps in place of 16.36 ps (+9.2%), every cell 1.3 to 1.8 ps higher (schematic supply and kit tap cells, extracted core finger by finger, signoff sim deck edited outside CI, commit 0754c6b). In a reading the reference pulse comes after some 500 ns of rest, so the macro's first passes are closer to the settled case than the benches' are. The figure is one more measure of the cell's memory, and the benches keep their 30 ns until the cell has none.
 
 Folded drawing with equal taps (open)
    A layout script with every device at a fixed position and line B running back under line A gave taps of 14.6 to 15.2 fF in place of 13 fF with 42 and 46 fF on tap8 and the return wire, zero DRC errors and an LVS match. On it the cell without holders read 11.7 to 28.2 ps over the three corners, within 2.3 ps over the sixteen cells of a point, with ratio_r of 46 to 76 and gates_lsb of -1.28 to +0.26. In a clean-clone run of that branch (commit 480712f, not landed) the seven readings gave ratio errors of 0.62 to 4.40% with K0 of 77 from the shrink bench, 2.19% of it at tt and 27 C, and model_agreement read 4 LSB on code_temp at ss_cold and ff_hot against 2, where the present drawing reads 1 LSB. No K0 met 2% at every point, because the cell's memory makes a wide pulse shrink 24.5 ps a cell where a 5 ns pulse shrinks 20.9 ps, and the cause of the model's 4 LSB was not traced, so the drawing did not land. On the same branch the stock flow aborted in timing-driven global placement (signal 6 in the resizer's slack pass) for two values of K0, and wirelength-driven placement (GPL_TIMING_DRIVEN = 0) went through with 0.212 ns of setup slack.
@@ -293,3 +299,5 @@ Short recipe, supply and trim points cost more than they saved (open)
 
 CI over its time and CPU budget
    The clean-clone CI run of commit f06a0d8 took 49.1 minutes and 332 CPU minutes, against 45 and 200. The model's benches added about 160 CPU minutes: thirty one-sample characterisations of the core for dnl (59 minutes), and at each corner three circulated characterisations for the thermometer bench and two conversions and one characterisation for the agreement bench. Each characterisation must circulate a pulse until it dies, because a train of single passes misstates the shrink (above). The macro's vref runs, started last by signoff, set the end of the run. Not tried yet: a cheaper dnl sample (the single passes alone, with the death region from the nominal core), and running the vref cases of the macro first.
+
+   Where the time goes was measured on the one-pass bench at tt and -40 C (90 ns, extracted core finger by finger, commit 0754c6b, outside CI). The run took 87 s of CPU for 5048 time points, so the 20 ps largest step sets the step almost everywhere, with 3.3 Newton iterations a point, and 90% of the time is spent evaluating the devices (116 of 129 s, 2382 equations, about two fifths of the devices in the tap flip-flops). The KLU solver in place of Sparse 1.3 saved 5% with identical figures. A largest step of 100 ps saved 5% and moved the cells' shrink by up to 0.38 ps, a reltol of 1e-3 saved 21% and moved it by up to 0.25 ps, and both together saved 56% and moved it by up to 1.43 ps (9%). None of these is taken, because the shrink is a difference of two delays some fifty times larger and follows the step. CI's time can therefore only fall with fewer simulated nanoseconds or fewer devices: a cell without memory, which lets one short characterisation stand for a circulated wide pulse, and the runs' fixed parts (30 ns of settling, 45 ns of rest between the two pulses of a characterisation and 60 ns of death watch), which are about half of a dnl sample.

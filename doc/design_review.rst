@@ -208,7 +208,7 @@ Findings
      - tap16 drives both the nor2 that resets johnson8 and the pass flip-flop's clock, so a runt that one takes and the other does not gives a valid code 15 LSB off.
      - serious
      - johnson8 from the pass parity stored at A8 against the pass flip-flop, so that one flip-flop decides B8, and busy taken at B7.
-     - not built. A runt bench of 45 runts at B8 read 15.5 LSB off on the present netlist at tt, ss_cold and ff_hot, and 0.5 LSB with the fix (design notes). Listed in signoff/pending as b8-decision.
+     - rows b8_runt and b8_runt_sweep of signoff/sensor.toml (benches/runt.sp, 45 runts of rising top at B8 at every corner).
    * - G5
      - The trim points (0 and 100 C) and the host constant rest on interpolation of the core between -40, 42.5 and 125 C.
      - serious

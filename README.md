@@ -28,7 +28,7 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 | valid | output | High from the capture of code_temp until en falls |
 | error | output | High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip |
 
-m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read from the 8-bit Johnson code of a chain of eight flip-flops: the rising edge at A_i sets flip-flop i, and B_i holds it reset while the pulse is there, so a pulse that died three cells into line A leaves 11100000 and one that died three cells into line B leaves 00011111. A ninth flip-flop toggles at B8 and gives the sequencer the passes. Every tap carries one gate of the same input size (a flip-flop's clock pin on line A, a nor2 input on line B), and B8 carries the pass flip-flop's clock pin as well.
+m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read from the 8-bit Johnson code of a chain of eight flip-flops: the rising edge at A_i sets flip-flop i, and B_i holds it reset while the pulse is there, so a pulse that died three cells into line A leaves 11100000 and one that died three cells into line B leaves 00011111. A ninth flip-flop toggles at B8 and gives the sequencer the passes. Bit 8 is not reset by B8. Its flip-flop stores the inverted pass parity when the pulse passes A8, and an xor2 with the pass flip-flop gives johnson8, which is high until the pass flip-flop toggles. The pass flip-flop alone therefore decides B8, so a runt there reads 16·m + 15 or 16·(m + 1) and never a code 15 LSB off. Every tap carries one gate of the same input size (a flip-flop's clock pin on line A and at B8, a nor2 input on B1 to B7). The loop level that the sequencer watches (busy) is taken at B7.
 
 ## Model
 
