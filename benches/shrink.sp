@@ -20,7 +20,8 @@ xtdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 joh
 
 * death watch
 * charges at 0.1 V/ns from the pulse on and is emptied while busy (B7) is high, so
-* it passes 6 V only when no pulse has reached B8 for 60 ns, over two loops
+* it passes 4 V only when no pulse has reached B7 for 40 ns, half as much again
+* as the longest loop (26.6 ns at ss_cold and -40 C)
 iwatch 0 watch pwl(0 0 30n 0 30.1n 1u)
 cwatch watch 0 10f
 swatch watch 0 busy 0 emptied
@@ -28,7 +29,7 @@ swatch watch 0 busy 0 emptied
 
 .control
 save v(xtdc.head) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16) v(watch)
-stop when v(watch) > 6
+stop when v(watch) > 4
 tran 20p $&stop
 let finish = time[length(time) - 1]
 

@@ -220,7 +220,7 @@ Merged fingers share one draw of mismatch
    The kit's mismatch model draws w and l once for each device, and only its threshold term scales with m. A device written with m=4 therefore gets the w and l error of a single finger on all four, twice the sigma of four fingers drawn apart. The rows shrink_mismatch and shrink_spread are judged in the drawn core's configuration, on Magic's finger-by-finger extraction, while the benches of the macro keep the merged netlist. Of those, only the pulse bench draws mismatch, and there the core is just the load of the pulse former.
 
 Shrink bench ran on after the pulse died
-   The shrink bench ran to 600 ns at a 20 ps step, while at tt and 27 C the pulse dies near 210 ns. An ideal watch capacitor, emptied while B8 is high, now stops the run 60 ns after the last pass reached B8, which is over two loops at every corner. At tt and 27 C the run took 2.0 minutes instead of 4.3, with the same figures.
+   The shrink bench ran to 600 ns at a 20 ps step, while at tt and 27 C the pulse dies near 210 ns. An ideal watch capacitor, emptied while the loop's level (busy) is high, now stops the run once the pulse has not reached it for 40 ns, half as much again as the longest loop (26.6 ns at ss_cold and -40 C). At tt and 27 C the run took 2.0 minutes instead of 4.3, with the same figures, when the watch waited 60 ns. The characterisations of the model and the agreement bench's conversions stop the same way.
 
 Codes read out of interval
    The first codes were read with a measure at the last time point, which its printed form placed just past the end of the data, so every bit failed to measure. The bits are now read by index at the last point.

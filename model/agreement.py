@@ -63,7 +63,7 @@ xrun run hold vdd 0 sg13g2_buf_1
 xformer clk rst_n go_ref go_ramp trip pulse ramp_rst vdd 0 pulse_former
 xtdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd 0 tdc
 
-* death watch, emptied while B8 is high, passes 6 V once B8 has been low for 60 ns
+* death watch, emptied while B7 is high, passes 4 V once B7 has been low for 40 ns
 iwatch 0 watch pwl(0 0 {GO_NS + 8}n 0 {GO_NS + 8.1}n 1u)
 cwatch watch 0 10f
 swatch watch 0 busy 0 emptied
@@ -74,7 +74,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saved} v(watch)
-stop when v(watch) > 6
+stop when v(watch) > 4
 tran 20p 2000n
 wrdata conversion.txt {saved} v(watch)
 .endc
@@ -86,7 +86,7 @@ def read_conversion(path, vdd):
     """Pulse width at the core's input, and the code from the Johnson and pass flip-flops."""
     waves = measure.read_waveforms(path)
     time = waves["time"]
-    if waves["v(watch)"][-1] < 6:
+    if waves["v(watch)"][-1] < 4:
         raise measure.WaveformError(f"{path}: the pulse still circulated at the end of the run")
     width = measure.widths(time, waves["v(pulse)"], vdd / 2, 10e-9)
     if width.size != 1:

@@ -54,7 +54,7 @@ xrun run hold vdd 0 sg13g2_buf_1
 
 xtdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd 0 tdc
 
-* death watch, emptied while B8 is high, passes 6 V once B8 has been low for 60 ns
+* death watch, emptied while B7 is high, passes 4 V once B7 has been low for 40 ns
 iwatch 0 watch pwl(0 0 {start}n 0 {start + 0.1}n 1u)
 cwatch watch 0 10f
 swatch watch 0 busy 0 emptied
@@ -65,7 +65,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saved} v(watch)
-stop when v(watch) > 6
+stop when v(watch) > 4
 tran 20p 2000n
 wrdata characterisation.txt {saved} v(watch)
 .endc
@@ -183,7 +183,7 @@ def read_characterisation(path, vdd, circulated=5.0, single=10.0):
     """Core parameters from the waveforms of characterisation_deck."""
     waves = measure.read_waveforms(path)
     time = waves["time"]
-    if waves["v(watch)"][-1] < 6:
+    if waves["v(watch)"][-1] < 4:
         raise measure.WaveformError(f"{path}: the pulse still circulated at the end of the run")
     level = vdd / 2
     run_at = (30.0 + single + 45.0) * 1e-9 if single else 75e-9
