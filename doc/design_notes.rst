@@ -67,7 +67,7 @@ Holding devices took part of the shrink (open)
    NMOS and PMOS holders of 1.0/0.15 um on p1 and n1, gated by the input, removed the memory (the second pass of a 5 ns pulse within 0.05 ps of the first on a six-cell schematic chain at every corner), but with the former sizes the hot shrink fell to 7.85 ps at tt, 1.41 ps at ff_hot and -4.0 ps at sf, all at 125 C. Re-centring with M7 at 10.08 um and M8 at 3.33 um gave 8.08 to 29.84 ps on the schematic, and on the drawn core M8 at 3.36 um gave 12.5 to 27.8 ps with ratio_r of 41 to 68. That cell read the typical reading to 0.04% (code_ref 361, code_temp 298 for 6.607 ns), but drew 522.9 uA from en to valid at tt and 27 C against the 500 uA limit. Holders of 0.5 and 0.3 um moved the charge of one pass by only 0.8% and 1.0%, so the current comes from the wider buffer that the holders need to keep the hot shrink. The holders are left out until a cell keeps its hot shrink with a lighter buffer (signoff sim outside CI, extracted core with merged fingers).
 
 Rest before the first pass sets its shrink
-   The shrink benches ramp the supply from zero and send the pulse 30 ns later, so the cells' stack nodes have drifted for only about 28 ns. The one-pass bench at tt and -40 C, started instead from the operating point (source stepping converges with the loop open), where the stack nodes have settled completely, read a mean shrink of 17.86 ps in place of 16.36 ps (+9.2%), every cell 1.3 to 1.8 ps higher (schematic supply and kit tap cells, extracted core finger by finger, signoff sim deck edited outside CI, commit 0754c6b). In a reading the reference pulse comes after some 500 ns of rest, so the macro's first passes are closer to the settled case than the benches' are. The figure is one more measure of the cell's memory, and the benches keep their 30 ns until the cell has none.
+   The shrink benches ramp the supply from zero and send the pulse 30 ns later, so the cells' stack nodes have drifted for only about 28 ns. The one-pass bench at tt and -40 C, started instead from the operating point (source stepping converges with the loop open), where the stack nodes have settled completely, read a mean shrink of 17.86 ps in place of 16.36 ps (+9.2%), every cell 1.3 to 1.8 ps higher. At 125 C the stack nodes leak faster and have nearly settled after 28 ns: ss_cold read 28.16 in place of 27.77 ps (every cell 0.02 to 0.57 ps higher, at most 29.35 ps) and ff_hot 14.34 in place of 14.89 ps (0.24 to 1.15 ps lower). These are the one-pass bench's decks, edited outside CI at commit 0754c6b, on the extracted core finger by finger. In a reading the reference pulse comes after some 500 ns of rest, so the macro's first passes are closer to the settled case than the benches' are. Starting the benches and the model's runs from the operating point would also save their 30 ns of settling, but it was tried only at these three points, and the benches keep their 30 ns until the cell has no memory and the operating point is shown to converge at every corner and sample.
 
 Folded drawing with equal taps (open)
    A layout script with every device at a fixed position and line B running back under line A gave taps of 14.6 to 15.2 fF in place of 13 fF with 42 and 46 fF on tap8 and the return wire, zero DRC errors and an LVS match. On it the cell without holders read 11.7 to 28.2 ps over the three corners, within 2.3 ps over the sixteen cells of a point, with ratio_r of 46 to 76 and gates_lsb of -1.28 to +0.26. In a clean-clone run of that branch (commit 480712f, not landed) the seven readings gave ratio errors of 0.62 to 4.40% with K0 of 77 from the shrink bench, 2.19% of it at tt and 27 C, and model_agreement read 4 LSB on code_temp at ss_cold and ff_hot against 2, where the present drawing reads 1 LSB. No K0 met 2% at every point, because the cell's memory makes a wide pulse shrink 24.5 ps a cell where a 5 ns pulse shrinks 20.9 ps, and the cause of the model's 4 LSB was not traced, so the drawing did not land. On the same branch the stock flow aborted in timing-driven global placement (signal 6 in the resizer's slack pass) for two values of K0, and wirelength-driven placement (GPL_TIMING_DRIVEN = 0) went through with 0.212 ns of setup slack.
