@@ -37,6 +37,6 @@ if resistor_v lt 0.02
 end
 print resistor_v
 print loop_gain
-rusage totaltime
+cputime
 .endc
 .end

@@ -54,7 +54,7 @@ let core_ratio_error_pct = 100*(codes[1]/codes[0]/(3.8/8) - 1)
 echo core_ratio_error_pct = $&core_ratio_error_pct
 let core_ratio_error_pct = 100*(codes[2]/codes[0]/(11.5/8) - 1)
 echo core_ratio_error_pct = $&core_ratio_error_pct
-rusage totaltime
+cputime
 .endc
 
 .end

@@ -96,7 +96,7 @@ echo "active_ua = $&active_ua"
 echo "ratio_error_pct = $&ratio_error_pct"
 echo "error_flag = $&error_flag"
 echo "valid_flag = $&valid_flag"
-rusage totaltime
+cputime
 .endc
 
 .end

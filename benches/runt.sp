@@ -135,7 +135,7 @@ while runs lt 45
 end
 echo runt_error_lsb = $&worst
 echo runt_toggles = $&toggled
-rusage totaltime
+cputime
 .endc
 
 .end

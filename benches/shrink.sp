@@ -117,7 +117,7 @@ let shrink_flatness_pct = worst
 echo shrink_flatness_pct = $&shrink_flatness_pct
 echo w0_ps = $&w0_ps
 echo k0_residual_ps = $&k0_residual_ps
-rusage totaltime
+cputime
 .endc
 
 .end

@@ -51,7 +51,7 @@ let spread = sqrt(mean((shrinks - mean_ps)*(shrinks - mean_ps)))
 let shrink_spread_pct = 100*spread/mean_ps
 echo mean_shrink_ps = $&mean_ps
 echo shrink_spread_pct = $&shrink_spread_pct
-rusage totaltime
+cputime
 .endc
 
 .end

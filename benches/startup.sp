@@ -33,6 +33,6 @@ if (vfinal lt 0.02) | (abs(vdrift/vfinal - 1) gt 2e-4)
   let settle_ns = 1e4
 end
 print settle_ns
-rusage totaltime
+cputime
 .endc
 .end

@@ -1,8 +1,8 @@
 """CPU time of every bench of a signoff run, from the logs in its run folders.
 
-A deck's log gives ngspice's analysis time (rusage totaltime), and a command's log the
-cpu_s that the command prints for itself and the simulations it ran. A run whose log
-holds neither is listed as unread and left out of the sums.
+A deck prints the cpu_s of its ngspice run (the cputime alias of the configurations'
+spice init), and a command the cpu_s of itself and the simulations it ran. A run whose
+log holds none is listed as unread and left out of the sums.
 """
 
 import re
@@ -10,16 +10,15 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-DECK = re.compile(r"^Total analysis time \(seconds\) = *([0-9.eE+-]+)", re.M)
-COMMAND = re.compile(r"^cpu_s = *([0-9.eE+-]+)", re.M)
+CPU = re.compile(r"^cpu_s = *([0-9.eE+-]+)", re.M)
 
 
 def run_seconds(folder):
     """CPU seconds of one run folder, or None if its log does not say."""
-    for name, pattern in (("run.log", DECK), ("command.log", COMMAND)):
+    for name in ("run.log", "command.log"):
         log = folder / name
         if log.is_file():
-            found = pattern.findall(log.read_text(errors="replace"))
+            found = CPU.findall(log.read_text(errors="replace"))
             return float(found[-1]) if found else None
     return None
 

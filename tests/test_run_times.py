@@ -14,8 +14,8 @@ def write(path, text):
 
 
 def test_sums_decks_and_commands(tmp_path):
-    write(tmp_path / "sensor/spec/shrink/tt_temp_-40", "deck\nTotal analysis time (seconds) = 120\n")
-    write(tmp_path / "sensor/spec/shrink/tt_temp_125", "deck\nTotal analysis time (seconds) = 60.5\n")
+    write(tmp_path / "sensor/spec/shrink/tt_temp_-40", "deck\ncpu_s = 120\n")
+    write(tmp_path / "sensor/spec/shrink/tt_temp_125", "deck\ncpu_s = 60.5\n")
     write(tmp_path / "sensor/spec/dnl/tt_sample_1", "cpu_s = 30\n")
     runs = run_times.collect(tmp_path)
     assert dict(runs[("sensor", "shrink")]) == {"tt_temp_-40": 120.0, "tt_temp_125": 60.5}
@@ -25,13 +25,13 @@ def test_sums_decks_and_commands(tmp_path):
 
 
 def test_fault_runs_are_their_own_bench(tmp_path):
-    write(tmp_path / "core/faults/slow_cell/run/spec/shrink/tt", "deck\nTotal analysis time (seconds) = 6\n")
+    write(tmp_path / "core/faults/slow_cell/run/spec/shrink/tt", "deck\ncpu_s = 6\n")
     runs = run_times.collect(tmp_path)
     assert list(runs) == [("core", "fault slow_cell: shrink")]
 
 
 def test_unread_run_is_listed_not_zero(tmp_path):
-    write(tmp_path / "sensor/spec/macro/tt", "deck\nTotal analysis time (seconds) = \n")
+    write(tmp_path / "sensor/spec/macro/tt", "deck\ncpu_s = \n")
     text = run_times.table(run_times.collect(tmp_path))
     assert "| sensor | macro | 1 | 0.0 | none read |" in text
     assert "could not be read (1): sensor/macro/tt" in text
