@@ -61,13 +61,16 @@ Runt at B8 read 15 LSB off
    tap16 drove both the nor2 that reset johnson8 and the pass flip-flop's clock, so a runt that one of them took and the other did not read 16m in place of 16m + 15 or 16(m + 1). The runt bench (benches/runt.sp) drives 45 runts of tops rising by 5% into tap16 of the tap flip-flops after a pass through A1 to B7. On the old netlist it read the worst code 15.5 LSB from the true reading between cells 15 and 16 at tt, ss_cold and ff_hot, over about 15 ps of runt top at tt and 27 C (runt peaks of 1.00 to 1.03 V), where the nor2 reset johnson8 and the pass flip-flop did not toggle. johnson8 now comes from a flip-flop clocked at A8 that stores the inverted pass parity, through an xor2 with the pass flip-flop, and busy is taken at B7. The same bench then reads 0.5 LSB from the true reading (15 or 16) at every corner, with 20, 13 and 27 of the 45 runts toggling the pass flip-flop at tt, ss_cold and ff_hot (signoff sim of the runt bench, kit cell netlists, on the commit of the fix).
 
 Equal load at B8 moved the reading at ff_hot and -40 C
-   With the runt fix, tap16 carries the pass flip-flop's clock pin alone, one gate like every other tap, where it carried a nor2 input as well. B8 then shrinks a little less, and the readings move by up to 2 LSB: code_ref / code_temp 580 / 512 in place of 579 / 510 at ff_hot and -40 C, where the ratio error goes from 1.79 to 2.02%, 317 / 188 in place of 318 / 189 at tt and 125 C (0.92 to 0.71%), and 462 / 494 and 465 / 590 in place of 462 / 493 and 463 / 590 at tt and ss_cold at -40 C. The reading at tt and 27 C is unchanged (364 / 306, 1.80%), and so is K0 by its rule (w0_ps 1647.1 over a mean first-pass shrink of 20.96 ps at tt and 27 C, 78.6). K0 = 76 would bring ff_hot and -40 C back to 1.97% but takes ff_hot and 125 C from 4.18 to 4.75%, and a K0 picked from the readings is not the rule, so K0 stays 78 and the ratio error stays listed. model_agreement reads 1 / 1 LSB at tt and 1 / 2 LSB at ss_cold and ff_hot, in place of 1 LSB everywhere (signoff sim of the macro and agreement benches outside CI on the commit of the fix, extracted core with merged fingers).
+   With the runt fix, tap16 carries the pass flip-flop's clock pin alone, one gate like every other tap, where it carried a nor2 input as well. B8 then shrinks a little less, and the readings move by up to 2 LSB: code_ref / code_temp 580 / 512 in place of 579 / 510 at ff_hot and -40 C, where the ratio error goes from 1.79 to 2.02%, 317 / 188 in place of 318 / 189 at tt and 125 C (0.92 to 0.71%), and 462 / 494 and 465 / 590 in place of 462 / 493 and 463 / 590 at tt and ss_cold at -40 C. The reading at tt and 27 C is unchanged (364 / 306, 1.80%), and so is K0 by its rule (w0_ps 1647.1 over a mean first-pass shrink of 20.96 ps at tt and 27 C, 78.6). K0 = 76 would bring ff_hot and -40 C back to 1.97% but takes ff_hot and 125 C from 4.18 to 4.75%, and a K0 picked from the readings is not the rule, so K0 stays 78 and the ratio error stays listed. model_agreement reads 1 / 1 LSB at tt and 1 / 2 LSB at ss_cold and ff_hot, in place of 1 LSB everywhere (signoff sim of the macro and agreement benches outside CI on the commit of the fix, extracted core with merged fingers). These readings are of the macro's former 100 ps step (below).
 
 Holding devices took part of the shrink (open)
    NMOS and PMOS holders of 1.0/0.15 um on p1 and n1, gated by the input, removed the memory (the second pass of a 5 ns pulse within 0.05 ps of the first on a six-cell schematic chain at every corner), but with the former sizes the hot shrink fell to 7.85 ps at tt, 1.41 ps at ff_hot and -4.0 ps at sf, all at 125 C. Re-centring with M7 at 10.08 um and M8 at 3.33 um gave 8.08 to 29.84 ps on the schematic, and on the drawn core M8 at 3.36 um gave 12.5 to 27.8 ps with ratio_r of 41 to 68. That cell read the typical reading to 0.04% (code_ref 361, code_temp 298 for 6.607 ns), but drew 522.9 uA from en to valid at tt and 27 C against the 500 uA limit. Holders of 0.5 and 0.3 um moved the charge of one pass by only 0.8% and 1.0%, so the current comes from the wider buffer that the holders need to keep the hot shrink. The holders are left out until a cell keeps its hot shrink with a lighter buffer (signoff sim outside CI, extracted core with merged fingers).
 
 Rest before the first pass sets its shrink
    The shrink benches ramp the supply from zero and send the pulse 30 ns later, so the cells' stack nodes have drifted for only about 28 ns. The one-pass bench at tt and -40 C, started instead from the operating point (source stepping converges with the loop open), where the stack nodes have settled completely, read a mean shrink of 17.86 ps in place of 16.36 ps (+9.2%), every cell 1.3 to 1.8 ps higher. At 125 C the stack nodes leak faster and have nearly settled after 28 ns: ss_cold read 28.16 in place of 27.77 ps (every cell 0.02 to 0.57 ps higher, at most 29.35 ps) and ff_hot 14.34 in place of 14.89 ps (0.24 to 1.15 ps lower). These are the one-pass bench's decks, edited outside CI at commit 0754c6b, on the extracted core finger by finger. In a reading the reference pulse comes after some 500 ns of rest, so the macro's first passes are closer to the settled case than the benches' are. Starting the benches and the model's runs from the operating point would also save their 30 ns of settling, but it was tried only at these three points, and the benches keep their 30 ns until the cell has no memory and the operating point is shown to converge at every corner and sample.
+
+Charge of a pass with holding devices (open)
+   A sizing round on the six-cell chain bench (schematic with the drawn wire in C1 and C2, 13.6 and 13.1 fF, signoff sim outside the project's main line) gave the six cells their own supply and integrated its charge over one pass. The present cell takes 600.3 fC a pass at tt and 27 C and the re-centred holder cell 652.9 fC. About 62% of a pass goes through the buffer's lead into the next cell's input devices (27 um2 of gate in the holder cell, 20 um2 of it in M1 and M5), and the holder cell's extra 53 fC are mostly the recharge of n1 and p1 through the holders, which follows those nodes' capacitance and not the holders' width. A cell with every width at 0.648 and every length at 1.08 of the holder cell's (M3 and M6 at 0.65/3 um, M11 0.485 um, M7 6.585 um) took 448.9 fC (74.8%), with memory within 0.07 ps at every point, 9.75 to 18.54 ps from cell 2 to 6 at tt, ss_cold and ff_hot at both temperature ends, and 752 ps a cell at ff_hot and -40 C. Cell 1 read 20.55 and 20.82 ps at tt and ss_cold at 125 C, ratio_r spanned 50.8 to 101.7 (-33% and +34% of its mean), the loop gates were not re-sized for it (gates_ps -22.5 to -64.4 ps on the loop bench), and one cell's shrink sigma grew from 5.02 to 5.41 ps over 8 samples at tt. Eleven other attempts are recorded with that round. The cell has not been drawn or extracted, so it is not taken in.
 
 Folded drawing with equal taps (open)
    A layout script with every device at a fixed position and line B running back under line A gave taps of 14.6 to 15.2 fF in place of 13 fF with 42 and 46 fF on tap8 and the return wire, zero DRC errors and an LVS match. On it the cell without holders read 11.7 to 28.2 ps over the three corners, within 2.3 ps over the sixteen cells of a point, with ratio_r of 46 to 76 and gates_lsb of -1.28 to +0.26. In a clean-clone run of that branch (commit 480712f, not landed) the seven readings gave ratio errors of 0.62 to 4.40% with K0 of 77 from the shrink bench, 2.19% of it at tt and 27 C, and model_agreement read 4 LSB on code_temp at ss_cold and ff_hot against 2, where the present drawing reads 1 LSB. No K0 met 2% at every point, because the cell's memory makes a wide pulse shrink 24.5 ps a cell where a 5 ns pulse shrinks 20.9 ps, and the cause of the model's 4 LSB was not traced, so the drawing did not land. On the same branch the stock flow aborted in timing-driven global placement (signal 6 in the resizer's slack pass) for two values of K0, and wirelength-driven placement (GPL_TIMING_DRIVEN = 0) went through with 0.212 ns of setup slack.
@@ -215,6 +218,9 @@ Macro transient over the CPU budget of CI
 
 Netlist order moved a code by 1 LSB
    Two builds of the same layout gave extracted netlists that differ only in the order of their devices and capacitors, because Magic's order changes from build to build. With one, the reading at tt and 27 C gave code_temp 306 (ratio error 1.79%, commit bc5b906, outside CI). With the other, in the CI-style run of commit 66b0c89, it gave 307 (2.12%). The reading sits within 1 LSB of the 2% limit, where rounding alone decides it. merge_fingers.py now writes devices and capacitors in sorted order, so every build simulates the same netlist.
+
+Macro's 100 ps step misread the codes
+   The macro ran at a largest step of 100 ps, where the shrink benches and the model's runs use 20 ps. At tt and 27 C the reading was code_ref / code_temp 364 / 306 at 100 ps, 365 / 308 at 20 ps and 365 / 308 at 10 ps (2.17% and 2.15% ratio error at the two finer steps, against 1.80%). At ff_hot and 125 C it was 409 / 185 at 100 ps and 414 / 188 at 20 ps, and the agreement bench's transistor run reads the same 8 ns as 414, so the step was the difference between the macro's reference code and that bench's (design review G2). The 20 ps step cost about the same at tt and 27 C (821 s of CPU against 848 s, runs side by side on a loaded machine), because between edges the step is set by the truncation error and not by its limit. The macro now runs at 20 ps. Its readings at the seven points are 462 / 493, 319 / 190, 464 / 590, 269 / 198, 580 / 511, 414 / 188 and 365 / 308 at tt -40 and 125 C, ss_cold -40 and 125 C, ff_hot -40 and 125 C and tt 27 C, with ratio errors of 0.71, 1.11, 3.93, 0.18, 1.82, 3.80 and 2.17% (signoff sim outside CI on the commit that decides B8 by the pass flip-flop, with the step edited, extracted core with merged fingers). The typical reading then misses its 2% by 1 LSB of code_temp, for the reason of the ratio error's misses (the cell's memory and the tail that K0 cannot cancel), so function_typical is listed with them. The figures of the mode-change and core-ratio records are of the 100 ps step.
 
 Merged fingers share one draw of mismatch
    The kit's mismatch model draws w and l once for each device, and only its threshold term scales with m. A device written with m=4 therefore gets the w and l error of a single finger on all four, twice the sigma of four fingers drawn apart. The rows shrink_mismatch and shrink_spread are judged in the drawn core's configuration, on Magic's finger-by-finger extraction, while the benches of the macro keep the merged netlist. Of those, only the pulse bench draws mismatch, and there the core is just the load of the pulse former.

@@ -198,7 +198,7 @@ Findings
      - model_agreement placed trip with an ideal source and gave the model the width measured in that run, so the model's front end was never checked, and its reference code differed from the macro's by 1 to 4 LSB.
      - serious
      - The transistor side becomes one run of the whole analog chain from enable, driven at the sequencer's cycles, and the model converts its own front-end width.
-     - not built. Listed in signoff/pending as model-revision, with the figures of an attempt (design notes).
+     - The reference codes of the macro and of the bench differed because the macro ran at a 100 ps largest step. At 20 ps it reads the bench's 365 and 414 at tt and ff_hot (design notes). The whole-chain transistor side is not built. Listed in signoff/pending as model-revision, with the figures of an attempt (design notes).
    * - G3
      - The model characterised the core at 1.2 V at every corner while the readings are taken at 1.14, 1.2 and 1.26 V.
      - serious
