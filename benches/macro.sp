@@ -21,7 +21,7 @@ rreference vref_source vref 1k
 
 xdut en clk vref valid error code_ref0 code_ref1 code_ref2 code_ref3 code_ref4 code_ref5 code_ref6 code_ref7 code_ref8 code_ref9 code_ref10 code_ref11 code_temp0 code_temp1 code_temp2 code_temp3 code_temp4 code_temp5 code_temp6 code_temp7 code_temp8 code_temp9 code_temp10 code_temp11 vdd 0 thermometer
 
-* a largest step of 100 ps read the codes 1 to 5 LSB off, and 20 ps reads as 10 ps does
+* a largest step of 100 ps read the codes up to 5 LSB off, and 20 ps reads as 10 ps does
 .tran 20p {t_stop}
 .save v(vdd) v(en) v(valid) v(error) i(vsupply) v(xdut.pulse) v(xdut.ramp) v(xdut.ramp_rst)
 + v(code_ref0) v(code_ref1) v(code_ref2) v(code_ref3) v(code_ref4) v(code_ref5) v(code_ref6) v(code_ref7) v(code_ref8) v(code_ref9) v(code_ref10) v(code_ref11) v(code_temp0) v(code_temp1) v(code_temp2) v(code_temp3) v(code_temp4) v(code_temp5) v(code_temp6) v(code_temp7) v(code_temp8) v(code_temp9) v(code_temp10) v(code_temp11)

@@ -160,7 +160,7 @@ A conversion takes about (code − K0) cell delays after its pulse enters the lo
 Electrical characteristics
 --------------------------
 
-Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a clean clone of commit beb02db, unless its source names another run (the model's rows and the flow come from the clean-clone run of commit f06a0d8). The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads.
+Every figure below is from the clean-clone run of ``.ci/run`` (``make check``) on commit 730f2b0, unless its source names another run. The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -176,47 +176,47 @@ Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a
      - Met
    * - Code ratio error against W/8 ns, untrimmed (%)
      - ≤ 2
-     - 1.79
-     - 0.71 / 0.92
-     - 3.73 / 0.08
-     - 1.79 / 4.13
+     - 2.17
+     - 0.71 / 1.11
+     - 3.93 / 0.18
+     - 1.82 / 3.80
      - Whole macro, extracted core
-     - No, at ss_cold -40 C and ff_hot 125 C
+     - No, at tt 27 C, ss_cold -40 C and ff_hot 125 C
    * - Shrink per cell, 5 ns input, sixteen cells (ps)
      - 8 to 30
      -
-     - 15.4 to 20.3 / 18.3 to 22.8
-     - 16.1 to 21.0 / 22.3 to 28.9
-     - 10.6 to 15.6 / 10.6 to 15.9
+     - 15.4 to 20.3 / 18.4 to 22.7
+     - 16.2 to 21.0 / 22.3 to 29.5
+     - 10.7 to 15.6 / 10.6 to 15.9
      - Extracted core (shrink bench)
      - Yes
    * - DNL, inputs of 1 to 10 ns, untrimmed (LSB, five mismatch samples)
      - ≤ 0.5
      -
-     - 3.6 to 8.8 / 5.0 to 10.8
-     - 2.3 to 8.2 / 4.6 to 8.8
-     - 3.4 to 7.2 / 4.9 to 11.1
-     - Model, extracted core (dnl bench, CI run of commit f06a0d8)
+     - 3.1 to 9.7 / 5.6 to 9.0
+     - 2.3 to 5.9 / 4.3 to 6.9
+     - 3.5 to 10.9 / 5.7 to 10.1
+     - Model, extracted core (dnl bench)
      - No
    * - Temperature error after trim at 0 and 100 C, -40 to 125 C, read at 1.14 / 1.2 / 1.26 V, three sigma of jitter included (C)
      - ≤ 3 (stretch 1.5)
-     - 6.02 / 5.55 / 5.51 (tt)
+     - 5.36 / 5.56 / 5.37 (tt)
      -
-     - 9.58 / 7.98 / 8.09 (ss_cold)
-     - 13.62 at each supply (ff_hot)
-     - Model, extracted core and schematic front end (thermometer bench, CI run of commit f06a0d8)
+     - 10.11 / 8.10 / 8.52 (ss_cold)
+     - 13.63 at each supply (ff_hot)
+     - Model, extracted core and schematic front end (thermometer bench)
      - No
    * - Wake time, en to valid, bias from zero (ns)
      - ≤ 2000 (stretch 1000)
      - 858
-     - 994 / 762
+     - 994 / 778
      - 1226 / 802
-     - 1010 / 810
+     - 1010 / 834
      - Whole macro, extracted core
      - Yes. Stretch missed at ss_cold -40 C and ff_hot -40 C
    * - Average supply current, en to valid (uA)
      - ≤ 500
-     - 469
+     - 470
      -
      -
      -
@@ -224,7 +224,7 @@ Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a
      - Yes
    * - Power-down current, clk running (uA)
      - ≤ 1
-     - 0.130
+     - 0.129
      -
      -
      -
@@ -250,9 +250,9 @@ Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a
      - ≤ 2
      - +1 / +1
      -
-     - +1 / +1 (-40 C)
-     - +1 / +1 (125 C)
-     - Model against pulse former and extracted core (agreement bench, CI run of commit f06a0d8)
+     - +1 / +2 (-40 C)
+     - +1 / +2 (125 C)
+     - Model against pulse former and extracted core (agreement bench)
      - Yes
    * - Sequencer bench: failed checks, checks, unknown outputs after reset
      - 0, ≥ 100, 0
@@ -268,10 +268,10 @@ Every figure below is from the CI-style run of ``.ci/run`` (``make check``) in a
      -
      -
      -
-     - Stock OpenROAD flow (flow bench, CI run of commit f06a0d8)
+     - Stock OpenROAD flow (flow bench)
      - Yes
 
-The shrink per cell is also judged in the drawn core's own configuration (signoff/tdc_core.toml, with DRC, LVS and Magic's extraction finger by finger), where it reads 15.3 to 20.2 / 18.5 to 22.9 ps at tt, 16.1 to 21.0 / 22.3 to 28.9 ps at ss_cold and 10.6 to 15.6 / 10.7 to 15.9 ps at ff_hot (-40 / 125 C, same run).
+The shrink per cell is also judged in the drawn core's own configuration (signoff/tdc_core.toml, with DRC, LVS and Magic's extraction finger by finger), where it reads 15.3 to 20.2 / 18.4 to 22.9 ps at tt, 16.1 to 20.9 / 22.3 to 29.5 ps at ss_cold and 10.6 to 15.6 / 10.9 to 15.9 ps at ff_hot (-40 / 125 C, same run).
 
 .. list-table:: Readings of the whole macro (extracted core)
    :header-rows: 1
@@ -283,8 +283,8 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - Ramp pulse (ns)
      - Wake time (ns)
    * - tt 27 C
-     - 364
-     - 306
+     - 365
+     - 308
      - 6.607
      - 858
    * - tt -40 C
@@ -293,30 +293,30 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - 8.598
      - 994
    * - tt 125 C
-     - 318
-     - 189
-     - 4.711
-     - 762
+     - 319
+     - 190
+     - 4.713
+     - 778
    * - ss_cold -40 C
-     - 463
+     - 464
      - 590
-     - 10.589
+     - 10.588
      - 1226
    * - ss_cold 125 C
-     - 268
-     - 197
-     - 5.876
+     - 269
+     - 198
+     - 5.878
      - 802
    * - ff_hot -40 C
-     - 579
-     - 510
+     - 580
+     - 511
      - 6.923
      - 1010
    * - ff_hot 125 C
-     - 411
-     - 186
-     - 3.776
-     - 810
+     - 414
+     - 188
+     - 3.777
+     - 834
 
 .. list-table:: Rows of the project
    :header-rows: 1
@@ -331,30 +331,30 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - Met
    * - Flatness of the mean shrink down to 1 ns (%)
      - ≤ 10
-     - 18.8 / 81.6
-     - 81.7 / 77.2
-     - 29.7 / 252
+     - 17.7 / 83.4
+     - 79.7 / 78.1
+     - 27.9 / 265
      - Extracted core
      - No
    * - K0 residual (ps)
      - -60 to 60
-     - 49.6 / -643
-     - 98.8 / -346
-     - -321 / -1208
+     - 54.6 / -634
+     - 84.6 / -340
+     - -314 / -1208
      - Extracted core
      - No
    * - Shrink of loop_or and loop_and a pass (LSB)
      - -0.1 to 0.1
-     - -0.37 / -0.15
-     - -1.20 / -0.25
-     - -0.11 / -0.16
+     - -0.38 / -0.12
+     - -1.19 / -0.22
+     - -0.13 / -0.16
      - Extracted core
      - No
    * - Cell delay over shrink, R
      - ≤ 80
-     - 47.8 / 58.0
-     - 54.0 / 52.5
-     - 56.9 / 75.1
+     - 47.9 / 57.9
+     - 54.1 / 52.4
+     - 56.9 / 74.7
      - Extracted core
      - Yes
    * - Loop delay (ns)
@@ -393,7 +393,7 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - Schematic
      - Yes
 
-Two readings at tt and 27 C check the error path. With vref at the supply the ramp never trips, and the macro reads error 1 and valid 0 (code_ref 364), as required. With vref at 0.6 V the specification asks for the same, but the ramp still reaches 0.6 V, so the macro reads a 10.84 ns pulse as code_temp 469 with error 0 and valid 1 (ratio error 4.9%). That row is not met.
+Two readings at tt and 27 C check the error path. With vref at the supply the ramp never trips, and the macro reads error 1 and valid 0 (code_ref 365), as required. With vref at 0.6 V the specification asks for the same, but the ramp still reaches 0.6 V, so the macro reads a 10.84 ns pulse as code_temp 471 with error 0 and valid 1 (ratio error 4.75%). That row is not met.
 
 .. list-table:: Mismatch, fixed seeds at tt
    :header-rows: 1
@@ -409,15 +409,15 @@ Two readings at tt and 27 C check the error path. With vref at the supply the ra
    * - Shrink of every cell of every sample (ps)
      - 8 to 30
      - 5
-     - 7.91 to 24.53
-     - 6.57 to 35.66
+     - 8.02 to 24.47
+     - 6.79 to 35.66
      - Extracted core, finger by finger (1)
      - No
    * - Spread of the sixteen cells, one sigma over their mean (%)
      - ≤ 8
      - 5
-     - 19.4 to 22.5
-     - 19.6 to 29.7
+     - 19.2 to 22.7
+     - 20.2 to 29.6
      - Extracted core, finger by finger (1)
      - No
    * - Reference pulse against 8 ns (ps)
@@ -442,7 +442,7 @@ Two readings at tt and 27 C check the error path. With vref at the supply the ra
      - Schematic
      - No
 
-(1) From a signoff run of signoff/tdc_core.toml outside CI at commit f65b12e, whose core and benches are those of beb02db.
+(1) From signoff/tdc_core.toml in the same run.
 
 Host conversion
 ---------------
@@ -519,7 +519,7 @@ Limitations
 
 The macro does not yet meet every row of its specification. Every miss below except the stretch row is listed in signoff/pending with its reason, and the design notes record the attempts made.
 
-* The untrimmed code ratio misses 2% at ss_cold and -40 C (3.73%, the widest pulse) and at ff_hot and 125 C (4.13%, the narrowest pulse). The shrink of the last passes rises by 80 to 250% over the first pass there, so K0, set at tt and 27 C, does not cancel the tail. The reading at tt and 27 C is within 1 LSB of the limit.
+* The untrimmed code ratio misses 2% at ss_cold and -40 C (3.93%, the widest pulse) and at ff_hot and 125 C (3.80%, the narrowest pulse). The shrink of the last passes rises by 80 to 265% over the first pass there, so K0, set at tt and 27 C, does not cancel the tail. The reading at tt and 27 C misses by 1 LSB of code_temp (2.17%).
 * The core's own conversion is not proportional. Converting 3.8, 8 and 11.5 ns on the core alone (``make core-ratio``, outside CI, commit aca23e8) gave errors of up to 7.81% at 3.8 ns and -9.01% at 11.5 ns against the 1% aimed at. The flatness and K0 residual rows miss for the same reason.
 * The loop gates shrink a pass by -1.20 to -0.11 LSB against a limit of ±0.1 LSB, because the turn and return wires (about 42 and 46 fF) load them unlike the cells.
 * The loop at ff_hot and -40 C is 12.63 ns, under the 13 ns that leaves room for the widest pulse.

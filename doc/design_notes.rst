@@ -306,4 +306,6 @@ Short recipe, supply and trim points cost more than they saved (open)
 CI over its time and CPU budget
    The clean-clone CI run of commit f06a0d8 took 49.1 minutes and 332 CPU minutes, against 45 and 200. The model's benches added about 160 CPU minutes: thirty one-sample characterisations of the core for dnl (59 minutes), and at each corner three circulated characterisations for the thermometer bench and two conversions and one characterisation for the agreement bench. Each characterisation must circulate a pulse until it dies, because a train of single passes misstates the shrink (above). The macro's vref runs, started last by signoff, set the end of the run. Not tried yet: a cheaper dnl sample (the single passes alone, with the death region from the nominal core), and running the vref cases of the macro first.
 
+   The clean-clone run of commit 730f2b0, the first with a CPU figure for each run, took 63.5 minutes and 413 CPU minutes. By the table that make check prints, the nine macro transients took 147 CPU minutes (9.8 to 24.3 for the seven readings of the rows, 17.0 and 18.5 for the two vref cases, which grew at the 20 ps step), dnl 62, thermometer 61 and agreement 61, and the shrink benches of the three configurations 50.
+
    Where the time goes was measured on the one-pass bench at tt and -40 C (90 ns, extracted core finger by finger, commit 0754c6b, outside CI). The run took 87 s of CPU for 5048 time points, so the 20 ps largest step sets the step almost everywhere, with 3.3 Newton iterations a point, and 90% of the time is spent evaluating the devices (116 of 129 s, 2382 equations, about two fifths of the devices in the tap flip-flops). The KLU solver in place of Sparse 1.3 saved 5% with identical figures. A largest step of 100 ps saved 5% and moved the cells' shrink by up to 0.38 ps, a reltol of 1e-3 saved 21% and moved it by up to 0.25 ps, and both together saved 56% and moved it by up to 1.43 ps (9%). None of these is taken, because the shrink is a difference of two delays some fifty times larger and follows the step. CI's time can therefore only fall with fewer simulated nanoseconds or fewer devices: a cell without memory, which lets one short characterisation stand for a circulated wide pulse, and the runs' fixed parts (30 ns of settling, 45 ns of rest between the two pulses of a characterisation and 60 ns of death watch), which are about half of a dnl sample.

@@ -44,7 +44,8 @@ def table(runs):
     unread = []
     for (config, bench), items in sorted(runs.items()):
         read = [(run, seconds) for run, seconds in items if seconds is not None]
-        unread += [f"{config}/{bench}/{run}" for run, seconds in items if seconds is None]
+        if len(read) < len(items):
+            unread.append(f"{config}/{bench} ({len(items) - len(read)})")
         minutes = sum(seconds for _, seconds in read) / 60
         total += minutes
         longest = max(read, key=lambda item: item[1], default=None)
@@ -53,7 +54,7 @@ def table(runs):
     lines.append(f"| all | | {sum(len(i) for i in runs.values())} | {total:.1f} | |")
     if unread:
         lines.append("")
-        lines.append(f"Runs whose CPU time could not be read ({len(unread)}): " + ", ".join(unread))
+        lines.append("Runs whose CPU time could not be read, by bench: " + ", ".join(unread))
     return "\n".join(lines)
 
 

@@ -34,7 +34,7 @@ def test_unread_run_is_listed_not_zero(tmp_path):
     write(tmp_path / "sensor/spec/macro/tt", "deck\ncpu_s = \n")
     text = run_times.table(run_times.collect(tmp_path))
     assert "| sensor | macro | 1 | 0.0 | none read |" in text
-    assert "could not be read (1): sensor/macro/tt" in text
+    assert "could not be read, by bench: sensor/macro (1)" in text
 
 
 def test_missing_folder_fails(tmp_path, monkeypatch):

@@ -38,57 +38,59 @@ Every model bench simulates its cells through signoff's header and netlists and 
 
 ## Results
 
-Every figure below comes from one CI-style run of `.ci/run` (which runs `make check`) in a clean clone of commit beb02db on an eight-core machine, unless a line says otherwise. The clean-clone run of commit f06a0d8 repeated the ratio errors (0.08 to 4.13%) and gave the model's and the flow's rows; its other figures were not compared line by line. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
+Every figure below comes from the clean-clone run of `.ci/run` (which runs `make check`) on commit 730f2b0 on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
 
 ### Rows of the specification
 
 | Row | Limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Met |
 |---|---|---|---|---|---|---|
-| function_typical (ratio error, %) | ≤ 2 | 1.79 | | | | yes |
-| ratio_error (%) | ≤ 2 | | 0.71 / 0.92 | 3.73 / 0.08 | 1.79 / 4.13 | no |
-| shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.3 / 18.3 to 22.8 | 16.1 to 21.0 / 22.3 to 28.9 | 10.6 to 15.6 / 10.6 to 15.9 | yes |
-| wake_time (ns) | ≤ 2000 | 858 | 994 / 762 | 1226 / 802 | 1010 / 810 | yes |
-| active_current (uA) | ≤ 500 | 469 | | | | yes |
-| powerdown_current (uA) | ≤ 1 | 0.130 | | | | yes |
+| function_typical (ratio error, %) | ≤ 2 | 2.17 | | | | no |
+| ratio_error (%) | ≤ 2 | | 0.71 / 1.11 | 3.93 / 0.18 | 1.82 / 3.80 | no |
+| shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.3 / 18.4 to 22.7 | 16.2 to 21.0 / 22.3 to 29.5 | 10.7 to 15.6 / 10.6 to 15.9 | yes |
+| wake_time (ns) | ≤ 2000 | 858 | 994 / 778 | 1226 / 802 | 1010 / 834 | yes |
+| active_current (uA) | ≤ 500 | 470 | | | | yes |
+| powerdown_current (uA) | ≤ 1 | 0.129 | | | | yes |
 | bias_startup (ns) | ≤ 500 | | 328 / 228 | 346 / 248 | 307 / 241 | yes |
 | bias_loop_gain | ≤ 0.8 | | 0.45 / 0.61 | 0.30 / 0.57 | 0.55 / 0.64 | yes |
 | logic_failures, logic_checks, logic_reset | 0, ≥ 100, 0 | 0, 392, 0 | | | | yes |
-| dnl (LSB, 5 samples, model) | ≤ 0.5 | | 3.6 to 8.8 / 5.0 to 10.8 | 2.3 to 8.2 / 4.6 to 8.8 | 3.4 to 7.2 / 4.9 to 11.1 | no |
-| temp_error (C, model, trim at 1.2 V, read at 1.14 / 1.2 / 1.26 V) | ≤ 3 (stretch 1.5) | 6.02 / 5.55 / 5.51 (3.66 / 3.10 / 3.16 without jitter) | | 9.58 / 7.98 / 8.09 (7.19 / 5.61 / 5.80) (ss_cold) | 13.62 at each supply (12.81) (ff_hot) | no |
-| model_agreement (LSB, code_ref / code_temp) | ≤ 2 | +1 / +1 (366 / 298 against 365 / 297) | | +1 / +1 (464 / 570 against 463 / 569) (ss_cold, -40 C) | +1 / +1 (416 / 177 against 415 / 176) (ff_hot, 125 C) | yes |
+| dnl (LSB, 5 samples, model) | ≤ 0.5 | | 3.1 to 9.7 / 5.6 to 9.0 | 2.3 to 5.9 / 4.3 to 6.9 | 3.5 to 10.9 / 5.7 to 10.1 | no |
+| temp_error (C, model, trim at 1.2 V, read at 1.14 / 1.2 / 1.26 V) | ≤ 3 (stretch 1.5) | 5.36 / 5.56 / 5.37 (3.02 / 3.13 / 3.02 without jitter) | | 10.11 / 8.10 / 8.52 (7.73 / 5.71 / 6.15) (ss_cold) | 13.63 at each supply (12.83) (ff_hot) | no |
+| model_agreement (LSB, code_ref / code_temp) | ≤ 2 | +1 / +1 (366 / 298 against 365 / 297) | | +1 / +2 (465 / 572 against 464 / 570) (ss_cold, -40 C) | +1 / +2 (415 / 178 against 414 / 176) (ff_hot, 125 C) | yes |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | ≥ 0, ≥ 0, 0 | 0.804 (slow), 0.130 (fast), 0 | | | | yes |
 
-The model's rows come from the CI run of commit f06a0d8 (model on the extracted core with merged fingers, front end on schematics). temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.82, 1.01 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. Quantisation of one reading adds 0.91 to 1.00 C, the trim points (16 dithered readings each) 0.10 to 0.31 C, and the unquantised error after trim is 2.89 to 3.45 C at tt, 5.31 to 7.09 C at ss_cold and 12.75 to 12.81 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 1.1 to 8.8 LSB. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson and pass flip-flops; the model reads each code 1 LSB high at every corner. The flow bench's routed sequencer has 456 cells, and its testbench passes on the routed netlist (392 checks, no failure, no unknown output).
+The model's rows are on the extracted core with merged fingers and the front end on schematics. temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.82, 1.02 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. The unquantised error after trim is 2.86 to 3.14 C at tt, 5.58 to 7.34 C at ss_cold and 12.88 to 12.95 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 1.1 to 7.4 LSB. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson and pass flip-flops; the model reads code_ref 1 LSB high at every corner and code_temp 1 LSB high at tt and 2 LSB high at ss_cold and ff_hot. The flow bench's routed sequencer has 456 cells, and its testbench passes on the routed netlist (392 checks, no failure, no unknown output).
 
 shrink_per_cell is met on the extracted core in both configurations: in signoff/sensor.toml by the shrink bench and in signoff/tdc_core.toml (kind analog, with DRC, LVS and extraction) by the one-pass bench. The codes of the readings are in the table below.
 
 | Reading | code_ref | code_temp | ramp pulse (ns) | wake (ns) |
 |---|---|---|---|---|
-| tt 27 C | 364 | 306 | 6.607 | 858 |
+| tt 27 C | 365 | 308 | 6.607 | 858 |
 | tt -40 C | 462 | 493 | 8.598 | 994 |
-| tt 125 C | 318 | 189 | 4.711 | 762 |
-| ss_cold -40 C | 463 | 590 | 10.589 | 1226 |
-| ss_cold 125 C | 268 | 197 | 5.876 | 802 |
-| ff_hot -40 C | 579 | 510 | 6.923 | 1010 |
-| ff_hot 125 C | 411 | 186 | 3.776 | 810 |
+| tt 125 C | 319 | 190 | 4.713 | 778 |
+| ss_cold -40 C | 464 | 590 | 10.588 | 1226 |
+| ss_cold 125 C | 269 | 198 | 5.878 | 802 |
+| ff_hot -40 C | 580 | 511 | 6.923 | 1010 |
+| ff_hot 125 C | 414 | 188 | 3.777 | 834 |
 
-The ratio error misses at ss_cold and -40 C (3.73%, the widest pulse) and ff_hot and 125 C (4.13%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 250% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The reading at tt and 27 C sits within 1 LSB of its limit: code_temp 307 would read 2.12% (design notes). The stretch row wake_time_stretch (1 us) is missed at ss_cold and -40 C (1226 ns) and ff_hot and -40 C (1010 ns).
+The ratio error misses at ss_cold and -40 C (3.93%, the widest pulse) and ff_hot and 125 C (3.80%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 265% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The reading at tt and 27 C misses by 1 LSB: code_temp 307 would read 1.84%. The macro runs at a 20 ps largest step, which reads as 10 ps does. At the former 100 ps step the codes were up to 5 LSB off, and the typical reading showed 1.80% (design notes). The stretch row wake_time_stretch (1 us) is missed at ss_cold and -40 C (1226 ns) and ff_hot and -40 C (1010 ns).
 
 ### Rows of the project
 
 | Row | Limit | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Met |
 |---|---|---|---|---|---|
-| shrink_flatness (%) | ≤ 10 | 18.8 / 81.6 | 81.7 / 77.2 | 29.7 / 252 | no |
-| k0_residual (ps) | -60 to 60 | 49.6 / -643 | 98.8 / -346 | -321 / -1208 | no |
-| gates_lsb | -0.1 to 0.1 | -0.37 / -0.15 | -1.20 / -0.25 | -0.11 / -0.16 | no |
-| cell_ratio | ≤ 80 | 47.8 / 58.0 | 54.0 / 52.5 | 56.9 / 75.1 | yes |
+| shrink_flatness (%) | ≤ 10 | 17.7 / 83.4 | 79.7 / 78.1 | 27.9 / 265 | no |
+| k0_residual (ps) | -60 to 60 | 54.6 / -634 | 84.6 / -340 | -314 / -1208 | no |
+| gates_lsb | -0.1 to 0.1 | -0.38 / -0.12 | -1.19 / -0.22 | -0.13 / -0.16 | no |
+| cell_ratio | ≤ 80 | 47.9 / 57.9 | 54.1 / 52.4 | 56.9 / 74.7 | yes |
 | loop_delay (ns) | 13 to 32 | 14.4 / 23.0 | 16.9 / 26.6 | 12.63 / 20.3 | no |
 | ref_pulse (ps) | -20 to 20 | 1.6 / 10.9 | -4.5 / 5.7 | 6.9 / 15.4 | yes |
 | widest_pulse (ns, front end) | ≤ 10.5 | 8.53 / 4.68 | 10.45 / 5.80 | 6.89 / 3.77 | yes |
 | comparator_delay (ns) | ≤ 0.5 | 1.12 / 0.75 | 1.33 / 0.86 | 1.00 / 0.67 | no |
 | ramp_start (mV) | -1 to 1 | -0.70 / -0.62 | -0.62 / -0.57 | -0.80 / -0.69 | yes |
-| vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 (code_ref 364) | | | yes |
-| vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.84 ns pulse, code_temp 469, ratio error 4.9%) | | | no |
+| vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 (code_ref 365) | | | yes |
+| vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.84 ns pulse, code_temp 471, ratio error 4.75%) | | | no |
+| b8_runt (LSB from the true reading, 45 runts at B8) | ≤ 1 | at each corner's own temperature: 0.5 at tt 27 C, ss_cold -40 C and ff_hot 125 C | | | yes |
+| b8_runt_sweep (runts that toggle the pass flip-flop) | 1 to 44 | 20 at tt, 13 at ss_cold, 27 at ff_hot | | | yes |
 
 The k0_residual figure takes the shrink of a 5 ns pulse's first pass as the slope of the conversion. At 125 C the shrink keeps rising as the pulse narrows, so the codes of the macro follow a steeper mean slope than that figure assumes, and the ratio error at tt and 125 C is 0.92% although the residual reads -643 ps.
 
@@ -96,13 +98,12 @@ Mismatch rows, with fixed seeds at tt. The core's rows are judged in signoff/tdc
 
 | Row | Limit | Samples | -40 C | 125 C | Met |
 |---|---|---|---|---|---|
-| shrink_mismatch (ps, every cell of every sample) | 8 to 30 | 5 | 7.91 to 24.53 | 6.57 to 35.66 | no |
-| shrink_spread (%, one sigma of sixteen cells over their mean) | ≤ 8 | 5 | 19.4 to 22.5 | 19.6 to 29.7 | no |
+| shrink_mismatch (ps, every cell of every sample) | 8 to 30 | 5 | 8.02 to 24.47 | 6.79 to 35.66 | no |
+| shrink_spread (%, one sigma of sixteen cells over their mean) | ≤ 8 | 5 | 19.2 to 22.7 | 20.2 to 29.6 | no |
 | ref_pulse_mismatch (ps) | -20 to 20 | 5 | -8.9 to 2.0 | 2.3 to 12.1 | yes |
 | bias_startup_mismatch (ns) | ≤ 500 | 5 | 303 to 332 | 228 to 243 | yes |
 | comparator_offset (mV, one sigma) | ≤ 3 | 30 | 18.2 | 19.0 | no |
 
-The shrink mismatch figures are from a signoff run of signoff/tdc_core.toml outside CI at commit f65b12e, whose core and benches are those of beb02db.
 
 ### Crossings
 
@@ -122,7 +123,7 @@ The passives do not reach the core or the pulse former, so their figures at the 
 
 ### Mode change record
 
-`make mode-change` (commit bc5b906, outside CI, 20 minutes) runs one reading at tt and 27 C in which en falls for one clock period at 240 ns, during the reference conversion, and rises again. The reading that follows is valid with error low, code_ref 364 and code_temp 306 as in the undisturbed reading, a 6.607 ns ramp pulse and a ratio error of 1.79%, within the 2% asked.
+`make mode-change` (commit bc5b906, outside CI, 20 minutes, at the macro's former 100 ps step) runs one reading at tt and 27 C in which en falls for one clock period at 240 ns, during the reference conversion, and rises again. The reading that follows is valid with error low, code_ref 364 and code_temp 306 as in the undisturbed reading, a 6.607 ns ramp pulse and a ratio error of 1.79%, within the 2% asked.
 
 ### Core ratio record
 
@@ -141,23 +142,30 @@ Every point misses the 1% aimed at in one of its two widths. The core's own conv
 
 ### Drawn core
 
-The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The loop entry (head) is a port as well, so that the benches can probe it on any extraction. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.3 to 20.2 / 18.5 to 22.9 ps at tt, 16.1 to 21.0 / 22.3 to 28.9 ps at ss_cold and 10.6 to 15.6 / 10.7 to 15.9 ps at ff_hot (-40 / 125 C, signoff/tdc_core.toml in the clean clone of commit beb02db). The planted cell fault (a shorter buffer NMOS) is caught there too. The configuration ends SIGNOFF OPEN only for the two mismatch rows of the core.
+The core is 16 ps_cell instances in two lines of eight, identically oriented, with loop_or and a dummy at the ends of line A and a dummy and loop_and at the ends of line B (doc/tdc_core_layout.png). In signoff/tdc_core.toml it has zero DRC errors in the kit's KLayout deck, an LVS match in Netgen, and a C-only extraction. It covers 10308 um2 and carries 584 fF of wiring capacitance in all. Every tap but two carries about 13 fF of wire, while tap8 (A8 to B1) and the return wire cross the whole line and carry about 42 and 46 fF, because no cell is mirrored. The loop entry (head) is a port as well, so that the benches can probe it on any extraction. The planted layout fault (tap8 landing on B2) is caught by LVS. Its row, shrink_per_cell on the one-pass bench, reads 15.3 to 20.2 / 18.4 to 22.9 ps at tt, 16.1 to 20.9 / 22.3 to 29.5 ps at ss_cold and 10.6 to 15.6 / 10.9 to 15.9 ps at ff_hot (-40 / 125 C). The planted cell fault (a shorter buffer NMOS) is caught there too. The configuration ends SIGNOFF OPEN only for the two mismatch rows of the core.
 
 ### Run times
 
-The clean-clone run of `.ci/run` on commit f06a0d8, alone on the eight-core machine with the three configurations side by side, took 49.1 minutes of wall time and 332 CPU minutes (user time), over the plan's 45 and 200 minutes. It ended with exit 2 for one reason only: the model's agreement was met at every corner while its row was still in signoff/pending, which signoff counts as a failure. The row was removed in the next commit, which was not run through CI again. crossings ended SIGNOFF PASS and tdc_core SIGNOFF OPEN, and every other failure of sensor was a listed row.
+`make check` ends with a table of the CPU time of every bench, which doc/run_times.py reads from the run folders. Each deck with a control block prints the CPU seconds of its own ngspice run (the cputime alias of each configuration's spice init), and the model's benches and the flow bench print theirs with that of the simulations they ran. The frontend, pulse, powerdown and offset decks have no control block and print none, because their parameter measures fail in one, and signoff's own builds, DRC, LVS and extraction are not counted either.
 
-| Bench of signoff/sensor.toml | Runs | Wall minutes, all runs | Longest run |
-|---|---|---|---|
-| macro | 9 | 142 | 29.1 (ss_cold, -40 C) |
-| dnl (one sample of the core a run) | 30 | 59.0 | 4.0 |
-| thermometer (three simulations side by side a run) | 3 | 39.7 | 16.7 (ss_cold) |
-| agreement (three simulations side by side a run) | 3 | 30.0 | 12.3 (ss_cold) |
-| shrink | 6 | 32.9 | 7.8 |
-| pulse, frontend, powerdown, offset, startup, bias_loop, logic | 106 | 27.6 | 6.1 |
-| flow (stock flow, timing, checks, gate-level testbench) | 1 | 2.2 | 2.2 |
+The clean-clone run of `.ci/run` on commit 730f2b0, alone on the eight-core machine with the three configurations side by side, took 63.5 minutes of wall time and 413 CPU minutes (user time), against 45 and 180. crossings ended SIGNOFF PASS, tdc_core SIGNOFF OPEN with its two mismatch rows, and sensor SIGNOFF OPEN with 23 of 35 items passed and every failure a listed row. Its table:
 
-The thermometer and agreement benches run their simulations side by side, so their CPU time is up to three times their wall time above. The model's benches added about 160 CPU minutes to the 173 of the run of commit beb02db, and the macro's two vref runs, which signoff started last, set the end of the run. The excess over the CPU budget, about 130 minutes, is in the design notes.
+| Configuration | Bench | Runs | CPU (min) | Longest run (min) |
+|---|---|---|---|---|
+| sensor | macro | 9 | 147.1 | 24.3 (ss_cold, -40 C) |
+| sensor | dnl | 30 | 61.6 | 3.4 |
+| sensor | thermometer | 3 | 60.8 | 23.6 (ss_cold) |
+| sensor | agreement | 3 | 60.5 | 29.2 (ss_cold) |
+| tdc_core | shrink (one pass) | 16 | 20.2 | 1.5 |
+| sensor | shrink | 6 | 18.1 | 4.8 |
+| tdc_core | planted cell fault, shrink | 6 | 7.9 | 1.8 |
+| sensor | runt | 3 | 3.8 | 1.4 |
+| crossings | shrink (one pass) | 4 | 3.5 | 1.0 |
+| sensor | flow | 1 | 2.0 | 2.0 |
+| sensor | startup, bias_loop | 22 | 0.7 | 0.1 |
+| all that printed its time | | 103 | 386.1 | |
+
+The 89 runs without a figure are the frontend, pulse, offset and powerdown decks and the logic benches. In the run of commit f06a0d8 these decks took about 28 minutes of wall time together with the startup and bias_loop decks. The seven macro runs of the rows took 9.8 to 24.3 minutes each, and the two vref runs 17.0 and 18.5 minutes, which is more than before, because at the macro's 20 ps step the wait for a trip that never comes is no longer cheap. The model's three benches took 183 minutes, against the 40 that the CPU budget leaves them. The reasons and what was measured of the cost are in the design notes.
 
 ## Use
 
@@ -166,7 +174,7 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | Command | What it does |
 |---|---|
 | `make reading` | Netlists the leaves, draws the core, compiles the sequencer and simulates one reading of the whole macro at tt, 27 C and 1.2 V (one transient), printing code_ref, code_temp, their ratio and the ramp pulse width |
-| `make check` | Builds everything from source, runs the sequencer's Icarus testbench and the model's tests, runs `signoff run` on each configuration in signoff/ side by side, prints each log whole and then signoff/pending |
+| `make check` | Builds everything from source, runs the sequencer's Icarus testbench and the model's tests, runs `signoff run` on each configuration in signoff/ side by side, prints each log whole, then signoff/pending and the CPU time of every bench |
 | `make layout` | Draws the TDC core with Magic into build/tdc_core.gds and writes the netlist that LVS compares it with |
 | `make layout-png` | Writes doc/tdc_core_layout.png from the GDS with KLayout |
 | `make mode-change` | One reading at tt and 27 C with en low for one clock period during the reference conversion |
