@@ -165,7 +165,7 @@ The clean-clone run of `.ci/run` on commit 730f2b0, alone on the eight-core mach
 | sensor | startup, bias_loop | 22 | 0.7 | 0.1 |
 | all that printed its time | | 103 | 386.1 | |
 
-The 89 runs without a figure are the frontend, pulse, offset and powerdown decks and the logic benches. In the run of commit f06a0d8 these decks took about 28 minutes of wall time together with the startup and bias_loop decks. The seven macro runs of the rows took 9.8 to 24.3 minutes each, and the two vref runs 17.0 and 18.5 minutes, which is more than before, because at the macro's 20 ps step the wait for a trip that never comes is no longer cheap. The model's three benches took 183 minutes, against the 40 that the CPU budget leaves them. The reasons and what was measured of the cost are in the design notes.
+The 89 runs without a figure are the frontend, pulse, offset and powerdown decks and the logic benches. In the run of commit f06a0d8 these decks took about 28 minutes of wall time together with the startup and bias_loop decks. The seven macro runs of the rows took 9.8 to 24.3 minutes each, and the two vref runs 17.0 and 18.5 minutes, which is more than before, because at the macro's 20 ps step the wait for a trip that never comes is no longer cheap. The model's three benches took 183 minutes, against the 40 that the CPU budget leaves them. The reasons and what was measured of the cost are in the design notes. The next clean-clone run, of commit 17a7ba0 with the same circuits and benches, read the same figures and took 71.1 minutes and 462 CPU minutes: macro 170.7 (the longest run 28.4, at ss_cold and -40 C), dnl 75.2, thermometer 63.8, agreement 62.9 and the shrink benches 53.6 CPU minutes. The same runs thus cost up to 17% more from one run to the next on this machine.
 
 ## Use
 
