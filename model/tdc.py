@@ -98,13 +98,37 @@ def monotone_cubic(x, y, at):
             + t * t * (3 - 2 * t) * y[i + 1] + t * t * (t - 1) * step[i] * tangent[i + 1])
 
 
+def runaway(widths, shrinks):
+    """Shrink against width for all cells together, made non-increasing in width.
+
+    Adjacent points that break the order are pooled to their mean (pool adjacent
+    violators), so that the cells' own spread leaves one curve that rises as the width
+    falls. Points at one width are merged. Returns (widths, shrinks), width rising.
+    """
+    order = np.argsort(widths)
+    widths, shrinks = np.asarray(widths, float)[order], np.asarray(shrinks, float)[order]
+    blocks = []                 # [mean, count]
+    for value in shrinks:
+        blocks.append([value, 1])
+        while len(blocks) > 1 and blocks[-2][0] < blocks[-1][0]:
+            mean, count = blocks.pop()
+            blocks[-1][0] = (blocks[-1][0] * blocks[-1][1] + mean * count) / (blocks[-1][1] + count)
+            blocks[-1][1] += count
+    fitted = np.concatenate([np.full(count, mean) for mean, count in blocks])
+    unique, index = np.unique(widths, return_inverse=True)
+    return unique, np.bincount(index, fitted) / np.bincount(index)
+
+
 class Core:
     """Per-cell shrink against input width, entry and gates' shrink, and death width.
 
     A cell that rested before the pulse (the first pass) shrinks it by fresh_k(w), and a
     cell that passed the pulse one loop earlier by cycled_k(w). Both are interpolated in
     w. Above the widest circulated width, cycled_k follows fresh_k with the difference
-    that the two had at the circulated width.
+    that the two had at the circulated width. Below a table's narrowest width, where the
+    shrink runs away towards the death width, a cell's shrink rises as the runaway of all
+    sixteen cells together rises: the circulated pulse crosses that region in a few
+    cells only, each at another width, so one cell's own points cannot show the curve.
     """
 
     def __init__(self, fresh, cycled, gates, entry, death):
@@ -113,6 +137,27 @@ class Core:
         self.gates = gates      # (width at B8, loop_and and loop_or's shrink) a pass
         self.entry = entry      # (width at the TDC input, loop_or's shrink to the head)
         self.death = death      # narrowest width that a cell passes (s)
+        points = [table for table in cycled if table[0].size] or fresh
+        self.runaway = runaway(np.concatenate([x for x, _ in points]),
+                               np.concatenate([y for _, y in points]))
+
+    def _rise(self, width, narrowest):
+        """The pooled runaway's rise from a table's narrowest width down to width."""
+        x, y = self.runaway
+        def curve(w):
+            # a pulse is dead long before zero width; the clip keeps dead entries finite
+            w = np.maximum(np.asarray(w, float), 0.0)
+            if x.size == 1:
+                return np.full(np.shape(w), y[0])
+            first = (y[1] - y[0]) / (x[1] - x[0])
+            return np.where(w < x[0], y[0] + first * (w - x[0]), np.interp(w, x, y))
+        return np.maximum(curve(width) - curve(narrowest), 0.0)
+
+    def _cell(self, table, width):
+        x, y = table
+        width = np.asarray(width, float)
+        inside = self._table(table, np.maximum(width, x[0]))
+        return np.where(width < x[0], y[0] + self._rise(width, x[0]), inside)
 
     @staticmethod
     def _table(table, width):
@@ -126,14 +171,14 @@ class Core:
         return np.where(width < x[0], below, inside)
 
     def shrink(self, k, width, first):
-        fresh = self._table(self.fresh[k], width)
+        fresh = self._cell(self.fresh[k], width)
         cycled_x, cycled_y = self.cycled[k]
         if cycled_x.size == 0:
             cycled = fresh
         else:
             top = cycled_x[-1]
-            step = cycled_y[-1] - self._table(self.fresh[k], np.array(top))
-            cycled = np.where(width > top, fresh + step, self._table(self.cycled[k], width))
+            step = cycled_y[-1] - self._cell(self.fresh[k], np.array(top))
+            cycled = np.where(width > top, fresh + step, self._cell(self.cycled[k], width))
         return np.where(first, fresh, cycled)
 
     def convert(self, width, k0=K0, limit=8192):

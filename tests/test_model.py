@@ -47,6 +47,29 @@ def test_gates_shrink_widens_one_bin_a_pass():
     assert wide.sum() == pytest.approx(len(dnl) / 16, abs=2)
 
 
+def test_runaway_is_non_increasing_and_merges_widths():
+    widths, shrinks = tdc.runaway([3e-9, 1e-9, 2e-9, 2e-9, 4e-9], [25e-12, 60e-12, 20e-12, 30e-12, 26e-12])
+    assert list(widths) == [1e-9, 2e-9, 3e-9, 4e-9]
+    assert np.all(np.diff(shrinks) <= 0)
+    # the two points at 2 ns and the rising ones after them are pooled to one mean
+    assert shrinks[0] * 1e12 == pytest.approx(60, abs=1e-9)
+    assert shrinks[1] * 1e12 == pytest.approx(25.25, abs=1e-9)
+
+
+def test_cell_below_its_table_follows_the_pooled_runaway():
+    core = even_core()
+    # cell 3 was seen only down to 2 ns, the others down to 1 ns, where they shrank 50 ps
+    steep = (np.array([1e-9, 2e-9, 10e-9]), np.array([50e-12, 20e-12, 20e-12]))
+    narrow = (np.array([2e-9, 10e-9]), np.array([20e-12, 20e-12]))
+    cycled = [steep] * tdc.CELLS
+    cycled[2] = narrow
+    core = tdc.Core(core.fresh, cycled, core.gates, core.entry, core.death)
+    # 1.5 ns lies half way up the pooled rise of 30 ps below 2 ns
+    assert core.shrink(2, np.array(1.5e-9), False) * 1e12 == pytest.approx(35, abs=1e-6)
+    # above its narrowest width the cell keeps its own table
+    assert core.shrink(2, np.array(5e-9), False) * 1e12 == pytest.approx(20, abs=1e-6)
+
+
 def test_transfer_steps_with_the_code():
     core = even_core()
     transfer = tdc.Transfer(core, 1.5e-9, 9e-9)
