@@ -10,7 +10,7 @@ Block diagram
 
     en  ──► static clock gate ──► sequencer (SystemVerilog) ─────────────────────► code_ref[11:0]
     clk ──►        │               │ bias_en go_ref go_ramp run clear_n            code_temp[11:0]
-                   ▼               ▼        ▲ tap flip-flops, B8 level, trip        valid, error
+                   ▼               ▼        ▲ tap latches, B8 level, trip          valid, error
     vref ──► bias ──► ramp ──► comparator ──► pulse_former ──► tdc: loop_or ─ A1..A8 ─ B1..B8 ─ loop_and ┐
                                                                  ▲                                    │
                                                                  └────────────────────────────────────┘
@@ -52,7 +52,7 @@ Pins
      - output
      - High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip
 
-In a code, m is the number of whole passes of the pulse round the loop and p the number of cells it passed after the last whole pass. K0 = 78 restores proportionality for the width at which the straight part of the conversion would reach zero. p is read from the 8-bit Johnson code of a chain of eight flip-flops, which the A taps set and the B taps hold reset, and a ninth flip-flop toggled at B8 gives the sequencer the passes. Bit 8 is the stored pass parity at A8 against the pass flip-flop, so B8 is decided by one flip-flop alone.
+In a code, m is the number of whole passes of the pulse round the loop and p the number of cells it passed after the last whole pass. K0 = 78 restores proportionality for the width at which the straight part of the conversion would reach zero. p is read from the 8-bit Johnson code of a chain of eight bits, which the A taps set and the B taps hold reset (bits 1 to 7 are latches of an inv_1 and two nand2_1, set while their A tap is high), and a flip-flop toggled at B8 gives the sequencer the passes. Bit 8 is the stored pass parity at A8 against the pass flip-flop, so B8 is decided by one flip-flop alone.
 
 Operating conditions
 --------------------
@@ -122,7 +122,7 @@ The figures below are judged at three corners, each at both temperature ends whe
 Reading sequence
 ----------------
 
-en may rise at any time. The clock then reaches the sequencer, whose reset is released through two flip-flops. The sequencer asserts bias_en and holds clear_n and run low for six cycles, so that any pulse left in the loop drains. It then asserts go_ref, and at the next clock edge the pulse former sends a pulse of one clock period into the loop. The pulse shrinks at every cell until it dies. A conversion ends once the synchronised loop level at B8 has stayed low for five cycles after the last pass, and the code is captured. The loop flip-flops are cleared, and go_ramp is asserted 64 cycles (512 ns) after bias_en, which leaves the bias time to settle, or seven cycles after the capture where that is later. At the next clock edge the pulse former releases the ramp and opens the ramp pulse, which the comparator trip closes. That pulse is converted in the same way, and valid is asserted one cycle after code_temp is captured. bias_en falls with valid.
+en may rise at any time. The clock then reaches the sequencer, whose reset is released through two flip-flops. The sequencer asserts bias_en and holds clear_n and run low for six cycles, so that any pulse left in the loop drains. It then asserts go_ref, and at the next clock edge the pulse former sends a pulse of one clock period into the loop. The pulse shrinks at every cell until it dies. A conversion ends once the synchronised loop level at B8 has stayed low for five cycles after the last pass, and the code is captured. The loop latches and flip-flops are cleared, and go_ramp is asserted 64 cycles (512 ns) after bias_en, which leaves the bias time to settle, or seven cycles after the capture where that is later. At the next clock edge the pulse former releases the ramp and opens the ramp pulse, which the comparator trip closes. That pulse is converted in the same way, and valid is asserted one cycle after code_temp is captured. bias_en falls with valid.
 
 .. list-table::
    :header-rows: 1
@@ -141,7 +141,7 @@ en may rise at any time. The clock then reaches the sequencer, whose reset is re
    * - e
      - Reference conversion ends, code_ref captured
    * - e+1, e+2
-     - go_ref and run deasserted, then clear_n driven low, which clears the loop flip-flops
+     - go_ref and run deasserted, then clear_n driven low, which clears the loop latches and flip-flops
    * - 67 or e+7, the later
      - go_ramp, run and clear_n asserted
    * - next edge
@@ -160,7 +160,7 @@ A conversion takes about (code − K0) cell delays after its pulse enters the lo
 Electrical characteristics
 --------------------------
 
-Every figure below is from the clean-clone run of ``.ci/run`` (``make check``) on commit 730f2b0, unless its source names another run. The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads.
+The figures of the core, the macro and the model below are from ``signoff sim``, one bench at one corner, outside CI on commit 6d3eb78 (the Johnson latches and the model's runaway rule); the bias, front-end, offset, flow and logic figures, which that commit does not touch, are from the clean-clone run of ``.ci/run`` (``make check``) on commit 730f2b0, unless a source names another run. The curves below are from the run of 730f2b0. The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -176,47 +176,47 @@ Every figure below is from the clean-clone run of ``.ci/run`` (``make check``) o
      - Met
    * - Code ratio error against W/8 ns, untrimmed (%)
      - ≤ 2
-     - 2.17
-     - 0.71 / 1.11
-     - 3.93 / 0.18
-     - 1.82 / 3.80
+     - 2.12
+     - 0.70 / 1.11
+     - 3.88 / 0.19
+     - 1.79 / 3.81
      - Whole macro, extracted core
      - No, at tt 27 C, ss_cold -40 C and ff_hot 125 C
    * - Shrink per cell, 5 ns input, sixteen cells (ps)
      - 8 to 30
      -
-     - 15.4 to 20.3 / 18.4 to 22.7
+     - 15.4 to 20.4 / 18.4 to 22.8
      - 16.2 to 21.0 / 22.3 to 29.5
-     - 10.7 to 15.6 / 10.6 to 15.9
+     - 10.9 to 15.7 / 10.6 to 15.8
      - Extracted core (shrink bench)
      - Yes
    * - DNL, inputs of 1 to 10 ns, untrimmed (LSB, five mismatch samples)
      - ≤ 0.5
      -
-     - 3.1 to 9.7 / 5.6 to 9.0
-     - 2.3 to 5.9 / 4.3 to 6.9
-     - 3.5 to 10.9 / 5.7 to 10.1
+     - 1.86 to 4.88 / 3.21 to 4.49
+     - 1.95 to 16.78 / 3.78 to 6.39
+     - 2.07 to 3.62 / 4.16 to 5.02
      - Model, extracted core (dnl bench)
      - No
    * - Temperature error after trim at 0 and 100 C, -40 to 125 C, read at 1.14 / 1.2 / 1.26 V, three sigma of jitter included (C)
      - ≤ 3 (stretch 1.5)
-     - 5.36 / 5.56 / 5.37 (tt)
+     - 6.07 / 5.10 / 5.57 (tt)
      -
-     - 10.11 / 8.10 / 8.52 (ss_cold)
-     - 13.63 at each supply (ff_hot)
+     - 9.57 / 7.68 / 8.35 (ss_cold)
+     - 13.77 at each supply (ff_hot)
      - Model, extracted core and schematic front end (thermometer bench)
      - No
    * - Wake time, en to valid, bias from zero (ns)
      - ≤ 2000 (stretch 1000)
      - 858
      - 994 / 778
-     - 1226 / 802
+     - 1210 / 802
      - 1010 / 834
      - Whole macro, extracted core
      - Yes. Stretch missed at ss_cold -40 C and ff_hot -40 C
    * - Average supply current, en to valid (uA)
      - ≤ 500
-     - 470
+     - 460
      -
      -
      -
@@ -224,7 +224,7 @@ Every figure below is from the clean-clone run of ``.ci/run`` (``make check``) o
      - Yes
    * - Power-down current, clk running (uA)
      - ≤ 1
-     - 0.129
+     - 0.127
      -
      -
      -
@@ -250,8 +250,8 @@ Every figure below is from the clean-clone run of ``.ci/run`` (``make check``) o
      - ≤ 2
      - +1 / +1
      -
-     - +1 / +2 (-40 C)
-     - +1 / +2 (125 C)
+     - -1 / 0 (-40 C)
+     - 0 / 0 (125 C)
      - Model against pulse former and extracted core (agreement bench)
      - Yes
    * - Sequencer bench: failed checks, checks, unknown outputs after reset
@@ -271,7 +271,7 @@ Every figure below is from the clean-clone run of ``.ci/run`` (``make check``) o
      - Stock OpenROAD flow (flow bench)
      - Yes
 
-The shrink per cell is also judged in the drawn core's own configuration (signoff/tdc_core.toml, with DRC, LVS and Magic's extraction finger by finger), where it reads 15.3 to 20.2 / 18.4 to 22.9 ps at tt, 16.1 to 20.9 / 22.3 to 29.5 ps at ss_cold and 10.6 to 15.6 / 10.9 to 15.9 ps at ff_hot (-40 / 125 C, same run).
+The shrink per cell is also judged in the drawn core's own configuration (signoff/tdc_core.toml, with DRC, LVS and Magic's extraction finger by finger), where it read 15.3 to 20.2 / 18.4 to 22.9 ps at tt, 16.1 to 20.9 / 22.3 to 29.5 ps at ss_cold and 10.6 to 15.6 / 10.9 to 15.9 ps at ff_hot (-40 / 125 C, run of 730f2b0 with the former tap flip-flops), and 15.2 to 20.3 / 18.5 to 23.0 ps at tt with the latches (signoff sim, commit 6d3eb78).
 
 .. list-table:: Readings of the whole macro (extracted core)
    :header-rows: 1
@@ -283,8 +283,8 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - Ramp pulse (ns)
      - Wake time (ns)
    * - tt 27 C
-     - 365
-     - 308
+     - 364
+     - 307
      - 6.607
      - 858
    * - tt -40 C
@@ -298,18 +298,18 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - 4.713
      - 778
    * - ss_cold -40 C
-     - 464
-     - 590
+     - 463
+     - 589
      - 10.588
-     - 1226
+     - 1210
    * - ss_cold 125 C
      - 269
      - 198
      - 5.878
      - 802
    * - ff_hot -40 C
-     - 580
-     - 511
+     - 579
+     - 510
      - 6.923
      - 1010
    * - ff_hot 125 C
@@ -331,30 +331,30 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - Met
    * - Flatness of the mean shrink down to 1 ns (%)
      - ≤ 10
-     - 17.7 / 83.4
-     - 79.7 / 78.1
-     - 27.9 / 265
+     - 18.5 / 83.9
+     - 80.1 / 78.1
+     - 29.9 / 266
      - Extracted core
      - No
    * - K0 residual (ps)
      - -60 to 60
-     - 54.6 / -634
-     - 84.6 / -340
-     - -314 / -1208
+     - 59.6 / -630
+     - 83.5 / -339
+     - -301 / -1212
      - Extracted core
      - No
    * - Shrink of loop_or and loop_and a pass (LSB)
      - -0.1 to 0.1
      - -0.38 / -0.12
      - -1.19 / -0.22
-     - -0.13 / -0.16
+     - -0.13 / -0.15
      - Extracted core
      - No
    * - Cell delay over shrink, R
      - ≤ 80
      - 47.9 / 57.9
      - 54.1 / 52.4
-     - 56.9 / 74.7
+     - 56.6 / 74.8
      - Extracted core
      - Yes
    * - Loop delay (ns)
@@ -393,7 +393,7 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - Schematic
      - Yes
 
-Two readings at tt and 27 C check the error path. With vref at the supply the ramp never trips, and the macro reads error 1 and valid 0 (code_ref 365), as required. With vref at 0.6 V the specification asks for the same, but the ramp still reaches 0.6 V, so the macro reads a 10.84 ns pulse as code_temp 471 with error 0 and valid 1 (ratio error 4.75%). That row is not met.
+Two readings at tt and 27 C check the error path. With vref at the supply the ramp never trips, and the macro reads error 1 and valid 0 (code_ref 364), as required. With vref at 0.6 V the specification asks for the same, but the ramp still reaches 0.6 V, so the macro reads a 10.84 ns pulse as code_temp 470 with error 0 and valid 1 (ratio error 4.69%). That row is not met.
 
 .. list-table:: Mismatch, fixed seeds at tt
    :header-rows: 1
@@ -409,15 +409,15 @@ Two readings at tt and 27 C check the error path. With vref at the supply the ra
    * - Shrink of every cell of every sample (ps)
      - 8 to 30
      - 5
-     - 8.02 to 24.47
-     - 6.79 to 35.66
+     - 8.03 to 24.6
+     - 6.78 to 35.66
      - Extracted core, finger by finger (1)
      - No
    * - Spread of the sixteen cells, one sigma over their mean (%)
      - ≤ 8
      - 5
-     - 19.2 to 22.7
-     - 20.2 to 29.6
+     - 19.3 to 22.6
+     - 19.9 to 29.6
      - Extracted core, finger by finger (1)
      - No
    * - Reference pulse against 8 ns (ps)
@@ -519,15 +519,15 @@ Limitations
 
 The macro does not yet meet every row of its specification. Every miss below except the stretch row is listed in signoff/pending with its reason, and the design notes record the attempts made.
 
-* The untrimmed code ratio misses 2% at ss_cold and -40 C (3.93%, the widest pulse) and at ff_hot and 125 C (3.80%, the narrowest pulse). The shrink of the last passes rises by 80 to 265% over the first pass there, so K0, set at tt and 27 C, does not cancel the tail. The reading at tt and 27 C misses by 1 LSB of code_temp (2.17%).
+* The untrimmed code ratio misses 2% at ss_cold and -40 C (3.88%, the widest pulse) and at ff_hot and 125 C (3.81%, the narrowest pulse). The shrink of the last passes rises by 80 to 266% over the first pass there, so K0, set at tt and 27 C, does not cancel the tail. The reading at tt and 27 C misses by 1 LSB of code_temp (2.12%).
 * The core's own conversion is not proportional. Converting 3.8, 8 and 11.5 ns on the core alone (``make core-ratio``, outside CI, commit aca23e8) gave errors of up to 7.81% at 3.8 ns and -9.01% at 11.5 ns against the 1% aimed at. The flatness and K0 residual rows miss for the same reason.
-* The loop gates shrink a pass by -1.20 to -0.11 LSB against a limit of ±0.1 LSB, because the turn and return wires (about 42 and 46 fF) load them unlike the cells.
+* The loop gates shrink a pass by -1.19 to -0.12 LSB against a limit of ±0.1 LSB, because the turn and return wires (about 42 and 46 fF) load them unlike the cells.
 * The loop at ff_hot and -40 C is 12.63 ns, under the 13 ns that leaves room for the widest pulse.
 * The comparator is slower than its 0.5 ns budget (0.67 to 1.33 ns), and its offset is 18.2 to 19.0 mV one sigma against 3 mV. The offset is a gain error of the pulse, which the two-point trim removes where it holds over temperature.
-* With mismatch the cells shrink 6.57 to 35.66 ps, outside 8 to 30 ps, and their spread is 19.4 to 29.7% against 8%.
+* With mismatch the cells shrink 6.78 to 35.66 ps, outside 8 to 30 ps, and their spread is 19.3 to 29.6% against 8%.
 * With vref at 0.6 V the reading is valid rather than flagged (see above).
 * At the sf crossing and -40 C the cell ratio R reaches 80.3, over 80 (``make crossings``, outside CI, commit bc5b906).
 * The wake time misses the 1 us stretch at ss_cold and ff_hot, both at -40 C.
 * The DNL over 1 to 10 ns is several LSB, not 0.5. The widest bins lie where a pulse dies, because the shrink runs away below about 2 ns, and at the pass boundaries, where the loop gates add their shrink. Cell mismatch adds the rest.
 * The temperature error after trim exceeds 3 C at every corner once three sigma of the jitter estimate is added, and at ss_cold and ff_hot even without it. The core's conversion departs from proportion differently at each corner and temperature, which one fixed curvature c cannot follow.
-* Without the jitter term the temperature error is 3.10 to 3.66 C at tt, 5.61 to 7.19 C at ss_cold and 12.81 C at ff_hot, and the jitter estimate is 0.77 to 1.01 C one sigma.
+* Without the jitter term the temperature error is 2.81 to 3.75 C at tt, 5.18 to 7.28 C at ss_cold and 13.09 C at ff_hot, and the jitter estimate is 0.77 to 1.02 C one sigma.

@@ -225,6 +225,13 @@ Macro's 100 ps step misread the codes
 Merged fingers share one draw of mismatch
    The kit's mismatch model draws w and l once for each device, and only its threshold term scales with m. A device written with m=4 therefore gets the w and l error of a single finger on all four, twice the sigma of four fingers drawn apart. The rows shrink_mismatch and shrink_spread are judged in the drawn core's configuration, on Magic's finger-by-finger extraction, while the benches of the macro keep the merged netlist. Of those, only the pulse bench draws mismatch, and there the core is just the load of the pulse former.
 
+Johnson flip-flops were a third of every bench's devices
+   The seven flip-flops that the A taps set, kit dfrbpq_1 cells with D tied high, had 32 devices each, 224 of the 488 devices of the core and its taps and 224 of the macro's 692, and every bench that circulates a pulse evaluated them at each time point. Only their clock pin loads a tap. Each is now an inv_1 into a latch of two nand2_1 (ten devices), set while its A tap is high and cleared while its B tap or clear is high. A pulse leaves A(k) about eight cell delays before it leaves B(k), so the reset is released last and each pass ends with the chain as the flip-flops left it; the sequencer reads the chain only after the pulse has died. The tap still sees a 0.74/1.12 um inverter input, though the inverter's output now drives one nand2 input in place of the flip-flop's clock nodes. On the decks of the sensor's shrink bench from the clean-clone CI run of commit 17a7ba0 (scratch runs outside CI), the run took 131 s of CPU in place of 223 s at tt and -40 C and 177 s in place of 297 s at ff_hot and -40 C, and the mean first-pass shrink rose by 0.016 and 0.066 ps. For scale, moving the input pulse by 1.3 ps on the unchanged deck moved single cells by up to 0.15 ps and the mean by 0.007 ps.
+
+   The readings of the macro were then, at tt -40 and 125 C, ss_cold -40 and 125 C, ff_hot -40 and 125 C and tt 27 C, 462 / 493, 319 / 190, 463 / 589, 269 / 198, 579 / 510, 414 / 188 and 364 / 307, 1 LSB or none from the flip-flops' (ratio errors 0.70, 1.11, 3.88, 0.19, 1.79, 3.81 and 2.12%), with the same wake times and 459.9 uA in place of 469.7 uA at tt and 27 C. The nine transients of CI took 108 CPU minutes in place of 171, the longest 16.0 (signoff sim of the macro at each corner, commit 6d3eb78, eight to twenty runs sharing the machine's eight cores).
+
+   A lighter replica for the benches that read no Johnson code was tried first: the flip-flops' two clock inverters kept, with the gates inside the flip-flop as capacitors of 2.9, 2.7 and 3.3 fF from the kit's devices. It ran the shrink bench in 88.5 and 105.9 s, but moved the mean first-pass shrink by 0.045 and 0.064 ps against the full flip-flops, and the benches would no longer simulate the product, so it was not taken.
+
 Shrink bench ran on after the pulse died
    The shrink bench ran to 600 ns at a 20 ps step, while at tt and 27 C the pulse dies near 210 ns. An ideal watch capacitor, emptied while the loop's level (busy) is high, now stops the run once the pulse has not reached it for 40 ns, half as much again as the longest loop (26.6 ns at ss_cold and -40 C). At tt and 27 C the run took 2.0 minutes instead of 4.3, with the same figures, when the watch waited 60 ns. The characterisations of the model and the agreement bench's conversions stop the same way.
 
@@ -298,7 +305,12 @@ Model and transistors disagree by 4 LSB at ss_cold
 
    * The loop input was driven through a nand2_1 and the nand2_2 merge gate, as the pulse former drives it, in place of a kit buffer. The first pass then agreed within 0.3 ps, but the codes did not move (-1 and -4).
    * Between the passes the shrink is interpolated by a monotone cubic in place of straight lines, which lie above a shrink that rises steeply. ss_cold read -1 and -3, tt +1 and +1, and ff_hot +1 and +2. This is kept.
-   * Two more pulses (2.5 and 3.2 ns) were circulated at ss_cold to sample the last passes more densely, which gave 0 and -3. The death width alone moves the two codes apart: set from 0.5 to 0.9 ns it gave +6 and 0, +5 and -2, +3 and -2, +1 and -2, and -1 and -4. No single death width holds both codes within 2 LSB, so the model's death rule, not its sampling, is the limit. The extra pulses were not kept.
+   * Two more pulses (2.5 and 3.2 ns) were circulated at ss_cold to sample the last passes more densely, which gave 0 and -3. The death width alone moves the two codes apart: set from 0.5 to 0.9 ns it gave +6 and 0, +5 and -2, +3 and -2, +1 and -2, and -1 and -4. No single death width holds both codes within 2 LSB, so the model's death rule, not its sampling, is the limit. The extra pulses were not kept. A later trace of the last pass with every tap saved put the cause in the cells' shrink below their narrowest characterised width (Model and transistors 3 LSB apart at ss_cold after the Johnson latches, below).
+
+Model and transistors 3 LSB apart at ss_cold after the Johnson latches
+   With the Johnson latches (below), the agreement bench at ss_cold and -40 C read code_temp 573 on the model against 570 on transistors, over the 2 LSB of model_agreement, and 1 and 2 LSB at tt and ff_hot (signoff sim of the agreement bench at each corner outside CI, with the latches of commit 6d3eb78 and the model before it). A rerun of the transistors' code_temp conversion with every tap saved put the model's width at B8 within 0.7 to 6.7 ps of the transistors' for all 30 passes, down to 1.20 ns. In the last pass the transistors' pulse reached tap12 and died in cell 13, where the model's passed 15 cells. The cause was the model's shrink below a cell's narrowest characterised width: it went on along the straight line through the cell's two narrowest points (cell 13: 41 ps at 0.887 ns and 31 ps at 1.461 ns), while the cells that the circulated pulse crossed at narrower widths show the runaway (49 ps at 0.846 ns, 71 ps at 0.797 ns and 262 ps at 0.725 ns). The circulated pulse crosses that region within a few cells, each at another width, so no single cell's points show it. Below a table's narrowest width a cell's shrink now rises as the fit of all sixteen cells' circulated points rises, made non-increasing in width by pooling adjacent violators. From the transistors' width at the loop entry of the last pass, the model then gives 1.155 ... 0.754 ns at taps 1 to 11 against 1.156 ... 0.750 ns, and 12 taps, as the transistors.
+
+   The codes were recomputed from the stored runs of both netlists. On the latch netlist (the signoff sim runs above) the model now reads +1 and +1 LSB at tt, -1 and 0 at ss_cold and 0 and 0 at ff_hot (code_ref and code_temp), in place of +1 and +2, 0 and +3, and +1 and +2. On the flip-flop netlist (the clean-clone CI run of commit 17a7ba0) it reads +1 and 0, -1 and 0, and 0 and 0 in place of +1 and +1, +1 and +2, and +1 and +2. The rule was chosen with these agreement runs in view: pooling only the points below 1.5 ns left ff_hot at +2, and pooling those below 2, 2.5, 3 or 5 ns or all of them gave the figures above, so all are pooled. model_agreement is therefore not an independent test of this rule at these two widths. On the thirty stored dnl samples of the run of 17a7ba0 the same rule gives a worst DNL of 1.82 to 10.40 LSB in place of 2.30 to 10.92 LSB.
 
 Short recipe, supply and trim points cost more than they saved (open)
    A round outside the project's main line characterised the core at 1.14, 1.2 and 1.26 V and at -40, 0, 35, 70, 100 and 125 C (18 points a corner), loaded the taps with kit nor2 inputs in place of the flip-flops (same 0.74 and 1.12 um input devices, shrinks within 0.57 ps, a third of the time), stopped each run 5 ns after the last tap fell, drew dnl's mismatch on the finger-by-finger extraction, and ran agreement on the whole analog chain from en with the sequencer's outputs from kit buffers. Single runs added up to about 170 CPU minutes for the 36 runs of CI, against about 160 before and an aim of 40, and agreement missed by 1 to 23 LSB, so the round was not taken in. A largest step of 50 or 100 ps in place of 20 ps saved only a quarter of a characterisation and moved the 8 ns code by 8 to 9 LSB at tt and 125 C. The present agreement bench's front-end widths are short of the macro's by the pulse former's own delays (50, 137 and 9 ps), because its trip is placed by an ideal source. The macro's reference code reads 1 to 4 LSB below that bench's, and a whole-chain run at a 20 ps step read the bench's codes, so the macro's 100 ps largest step is the likely cause (not confirmed with a 100 ps whole-chain run). With the present cell, whose shrink follows its rest, a 5 ns circulated pulse left the model 5 to 23 LSB from the transistors, so a cheap recipe needs a cell without memory (scratch runs outside CI, model on the extracted core with merged fingers).

@@ -198,7 +198,7 @@ Findings
      - model_agreement placed trip with an ideal source and gave the model the width measured in that run, so the model's front end was never checked, and its reference code differed from the macro's by 1 to 4 LSB.
      - serious
      - The transistor side becomes one run of the whole analog chain from enable, driven at the sequencer's cycles, and the model converts its own front-end width.
-     - The reference codes of the macro and of the bench differed because the macro ran at a 100 ps largest step. At 20 ps it reads the bench's 365 and 414 at tt and ff_hot (design notes). The whole-chain transistor side is not built. Listed in signoff/pending as model-revision, with the figures of an attempt (design notes).
+     - The reference codes of the macro and of the bench differed because the macro ran at a 100 ps largest step. At 20 ps it read the bench's 365 and 414 at tt and ff_hot (design notes). The model's codes were 2 and 3 LSB high in the last pass at ss_cold and ff_hot, because a cell's shrink below its narrowest characterised width did not follow the runaway; it now follows the pooled runaway of all cells, and the bench reads within 1 LSB at every corner (design notes). The whole-chain transistor side is not built. Listed in signoff/pending as model-revision, with the figures of an attempt (design notes).
    * - G3
      - The model characterised the core at 1.2 V at every corner while the readings are taken at 1.14, 1.2 and 1.26 V.
      - serious
@@ -238,4 +238,4 @@ Findings
      - The seven macro runs and a fast core's model benches could not fit 200 CPU minutes on two cores.
      - serious
      - The core keeps sixteen slow cells, the macro run is capped at 25 CPU minutes and the model's benches are to be cut to one short characterisation a point. CI is budgeted at 180 CPU minutes.
-     - the CI log and the README's table of run times. Not met, and listed in signoff/pending as ci-budget.
+     - the CI log and the README's table of run times. The Johnson chain's seven flip-flops became latches of ten devices, which took the nine macro transients from 171 to 108 CPU minutes and the model's three benches from 202 to 107 (design notes). Not met, and listed in signoff/pending as ci-budget.

@@ -9,7 +9,7 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 ```
  en  ──► static clock gate ──► sequencer (SystemVerilog) ─────────────────────► code_ref[11:0]
  clk ──►        │               │ bias_en go_ref go_ramp run clear_n            code_temp[11:0]
-                ▼               ▼        ▲ tap flip-flops, B8 level, trip        valid, error
+                ▼               ▼        ▲ tap latches, B8 level, trip          valid, error
  vref ──► bias ──► ramp ──► comparator ──► pulse_former ──► tdc: loop_or ─ A1..A8 ─ B1..B8 ─ loop_and ┐
                                                               ▲                                    │
                                                               └────────────────────────────────────┘
@@ -28,67 +28,67 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 | valid | output | High from the capture of code_temp until en falls |
 | error | output | High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip |
 
-m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read from the 8-bit Johnson code of a chain of eight flip-flops: the rising edge at A_i sets flip-flop i, and B_i holds it reset while the pulse is there, so a pulse that died three cells into line A leaves 11100000 and one that died three cells into line B leaves 00011111. A ninth flip-flop toggles at B8 and gives the sequencer the passes. Bit 8 is not reset by B8. Its flip-flop stores the inverted pass parity when the pulse passes A8, and an xor2 with the pass flip-flop gives johnson8, which is high until the pass flip-flop toggles. The pass flip-flop alone therefore decides B8, so a runt there reads 16·m + 15 or 16·(m + 1) and never a code 15 LSB off. Every tap carries one gate of the same input size (a flip-flop's clock pin on line A and at B8, a nor2 input on B1 to B7). The loop level that the sequencer watches (busy) is taken at B7.
+m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read from the 8-bit Johnson code of a chain of eight bits: the pulse at A_i sets bit i, and B_i holds it reset while the pulse is there, so a pulse that died three cells into line A leaves 11100000 and one that died three cells into line B leaves 00011111. Bits 1 to 7 are latches of three kit cells (an inv_1 at the tap into two nand2_1), set while A_i is high and cleared while B_i or clear is high; a pulse leaves A_i about eight cell delays before it leaves B_i, so the reset is released last, and the sequencer reads the chain only after the pulse has died. A flip-flop toggles at B8 and gives the sequencer the passes. Bit 8 is not reset by B8. Its flip-flop stores the inverted pass parity when the pulse passes A8, and an xor2 with the pass flip-flop gives johnson8, which is high until the pass flip-flop toggles. The pass flip-flop alone therefore decides B8, so a runt there reads 16·m + 15 or 16·(m + 1) and never a code 15 LSB off. Every tap carries one gate of the same input size (an inv_1 on A1 to A7, a flip-flop's clock pin at A8 and B8, a nor2 input on B1 to B7). The loop level that the sequencer watches (busy) is taken at B7.
 
 ## Model
 
 The Python model in model/ follows one reading. The front end gives the pulse W = (vref - V0)/S(T) + t_d(T), where S is the ramp's mean slope up to vref and t_d the comparator's delay (offset included), both fitted as cubics in temperature to the front-end circuit at nine temperatures. The drawn core is characterised by a pulse that circulates until it dies, 0.5 ns wider than the widest pulse to convert, and one single pass of a 5 ns pulse. Each cell then has its own shrink against width for the first pass (a rested cell) and for later passes (a cell that passed the pulse one loop earlier), the loop gates have theirs a pass, and a pulse narrower than the death width vanishes. The code is the number of taps reached plus K0. The thermometer bench interpolates the core between -40, 42.5 and 125 C, trims at 0 and 100 C with T = a + b·x + c·x² (x = code_ref/code_temp, c = -108.2 fixed, a and b from the two trim points, each the mean of 16 readings dithered by the jitter estimate) and reads the front end at 1.14, 1.2 and 1.26 V with the same coefficients. The jitter is an estimate from .noise (model/jitter.py, design notes), for the cells, the comparator and the bias.
 
-Every model bench simulates its cells through signoff's header and netlists and writes no cache. The dnl bench characterises each mismatch sample of the core with a 4 ns pulse. The agreement bench converts 8 ns and the front end's pulse on transistors, with the pulse former fed by the clock and with trip placed W after the ramp opens, and compares the codes that the Johnson and pass flip-flops hold with the model's codes for the widths measured at the core's input.
+Every model bench simulates its cells through signoff's header and netlists and writes no cache. The dnl bench characterises each mismatch sample of the core with a 4 ns pulse. The agreement bench converts 8 ns and the front end's pulse on transistors, with the pulse former fed by the clock and with trip placed W after the ramp opens, and compares the codes that the Johnson chain and the pass flip-flop hold with the model's codes for the widths measured at the core's input.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (which runs `make check`) on commit 730f2b0 on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
+The figures of the core, the macro and the model below come from `signoff sim`, one bench at one corner, outside CI on commit 6d3eb78 (the Johnson latches and the model's runaway rule) on an eight-core machine; the bias, front-end, offset, flow and logic figures, which that commit does not touch, come from the clean-clone run of `.ci/run` (which runs `make check`) on commit 730f2b0, unless a line says otherwise. The closing note of the issue gives the clean-clone CI run of the commit that carries this text. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
 
 ### Rows of the specification
 
 | Row | Limit | tt 27 C | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Met |
 |---|---|---|---|---|---|---|
-| function_typical (ratio error, %) | ≤ 2 | 2.17 | | | | no |
-| ratio_error (%) | ≤ 2 | | 0.71 / 1.11 | 3.93 / 0.18 | 1.82 / 3.80 | no |
-| shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.3 / 18.4 to 22.7 | 16.2 to 21.0 / 22.3 to 29.5 | 10.7 to 15.6 / 10.6 to 15.9 | yes |
-| wake_time (ns) | ≤ 2000 | 858 | 994 / 778 | 1226 / 802 | 1010 / 834 | yes |
-| active_current (uA) | ≤ 500 | 470 | | | | yes |
-| powerdown_current (uA) | ≤ 1 | 0.129 | | | | yes |
+| function_typical (ratio error, %) | ≤ 2 | 2.12 | | | | no |
+| ratio_error (%) | ≤ 2 | | 0.70 / 1.11 | 3.88 / 0.19 | 1.79 / 3.81 | no |
+| shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.4 / 18.4 to 22.8 | 16.2 to 21.0 / 22.3 to 29.5 | 10.9 to 15.7 / 10.6 to 15.8 | yes |
+| wake_time (ns) | ≤ 2000 | 858 | 994 / 778 | 1210 / 802 | 1010 / 834 | yes |
+| active_current (uA) | ≤ 500 | 460 | | | | yes |
+| powerdown_current (uA) | ≤ 1 | 0.127 | | | | yes |
 | bias_startup (ns) | ≤ 500 | | 328 / 228 | 346 / 248 | 307 / 241 | yes |
 | bias_loop_gain | ≤ 0.8 | | 0.45 / 0.61 | 0.30 / 0.57 | 0.55 / 0.64 | yes |
 | logic_failures, logic_checks, logic_reset | 0, ≥ 100, 0 | 0, 392, 0 | | | | yes |
-| dnl (LSB, 5 samples, model) | ≤ 0.5 | | 3.1 to 9.7 / 5.6 to 9.0 | 2.3 to 5.9 / 4.3 to 6.9 | 3.5 to 10.9 / 5.7 to 10.1 | no |
-| temp_error (C, model, trim at 1.2 V, read at 1.14 / 1.2 / 1.26 V) | ≤ 3 (stretch 1.5) | 5.36 / 5.56 / 5.37 (3.02 / 3.13 / 3.02 without jitter) | | 10.11 / 8.10 / 8.52 (7.73 / 5.71 / 6.15) (ss_cold) | 13.63 at each supply (12.83) (ff_hot) | no |
-| model_agreement (LSB, code_ref / code_temp) | ≤ 2 | +1 / +1 (366 / 298 against 365 / 297) | | +1 / +2 (465 / 572 against 464 / 570) (ss_cold, -40 C) | +1 / +2 (415 / 178 against 414 / 176) (ff_hot, 125 C) | yes |
+| dnl (LSB, 5 samples, model) | ≤ 0.5 | | 1.86 to 4.88 / 3.21 to 4.49 | 1.95 to 16.78 / 3.78 to 6.39 | 2.07 to 3.62 / 4.16 to 5.02 | no |
+| temp_error (C, model, trim at 1.2 V, read at 1.14 / 1.2 / 1.26 V) | ≤ 3 (stretch 1.5) | 6.07 / 5.10 / 5.57 (3.75 / 2.81 / 3.25 without jitter) | | 9.57 / 7.68 / 8.35 (7.28 / 5.18 / 5.93) (ss_cold) | 13.77 at each supply (13.09) (ff_hot) | no |
+| model_agreement (LSB, code_ref / code_temp) | ≤ 2 | +1 / +1 (366 / 298 against 365 / 297) | | -1 / 0 (463 / 570 against 464 / 570) (ss_cold, -40 C) | 0 / 0 (414 / 176 against 414 / 176) (ff_hot, 125 C) | yes |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | ≥ 0, ≥ 0, 0 | 0.804 (slow), 0.130 (fast), 0 | | | | yes |
 
-The model's rows are on the extracted core with merged fingers and the front end on schematics. temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.82, 1.02 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. The unquantised error after trim is 2.86 to 3.14 C at tt, 5.58 to 7.34 C at ss_cold and 12.88 to 12.95 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 1.1 to 7.4 LSB. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson and pass flip-flops; the model reads code_ref 1 LSB high at every corner and code_temp 1 LSB high at tt and 2 LSB high at ss_cold and ff_hot. The flow bench's routed sequencer has 456 cells, and its testbench passes on the routed netlist (392 checks, no failure, no unknown output).
+The model's rows are on the extracted core with merged fingers and the front end on schematics. temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.81, 1.02 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. The unquantised error after trim is 2.81 to 3.47 C at tt, 5.30 to 7.17 C at ss_cold and 13.02 to 13.16 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 0.62 to 6.22 LSB. Below a cell's narrowest characterised width the model follows the runaway of all sixteen cells pooled (design notes); recomputed on the thirty stored samples of the CI run of commit 17a7ba0, this alone took the worst DNL from 2.30 to 10.92 LSB down to 1.82 to 10.40 LSB. The latches of commit 6d3eb78 changed the order of the mismatch draws, so the samples above are other samples. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson chain and the pass flip-flop; the model reads code_ref 1 LSB high at tt, 1 LSB low at ss_cold and equal at ff_hot, and code_temp 1 LSB high at tt and equal at ss_cold and ff_hot. The runaway rule was chosen with these runs in view, so model_agreement is not an independent test of it at these two widths (design notes). The flow bench's routed sequencer has 456 cells, and its testbench passes on the routed netlist (392 checks, no failure, no unknown output).
 
 shrink_per_cell is met on the extracted core in both configurations: in signoff/sensor.toml by the shrink bench and in signoff/tdc_core.toml (kind analog, with DRC, LVS and extraction) by the one-pass bench. The codes of the readings are in the table below.
 
 | Reading | code_ref | code_temp | ramp pulse (ns) | wake (ns) |
 |---|---|---|---|---|
-| tt 27 C | 365 | 308 | 6.607 | 858 |
+| tt 27 C | 364 | 307 | 6.607 | 858 |
 | tt -40 C | 462 | 493 | 8.598 | 994 |
 | tt 125 C | 319 | 190 | 4.713 | 778 |
-| ss_cold -40 C | 464 | 590 | 10.588 | 1226 |
+| ss_cold -40 C | 463 | 589 | 10.588 | 1210 |
 | ss_cold 125 C | 269 | 198 | 5.878 | 802 |
-| ff_hot -40 C | 580 | 511 | 6.923 | 1010 |
+| ff_hot -40 C | 579 | 510 | 6.923 | 1010 |
 | ff_hot 125 C | 414 | 188 | 3.777 | 834 |
 
-The ratio error misses at ss_cold and -40 C (3.93%, the widest pulse) and ff_hot and 125 C (3.80%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 265% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The reading at tt and 27 C misses by 1 LSB: code_temp 307 would read 1.84%. The macro runs at a 20 ps largest step, which reads as 10 ps does. At the former 100 ps step the codes were up to 5 LSB off, and the typical reading showed 1.80% (design notes). The stretch row wake_time_stretch (1 us) is missed at ss_cold and -40 C (1226 ns) and ff_hot and -40 C (1010 ns).
+The ratio error misses at ss_cold and -40 C (3.88%, the widest pulse) and ff_hot and 125 C (3.81%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 266% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The reading at tt and 27 C misses by 1 LSB: code_temp 306 would read 1.80%. The macro runs at a 20 ps largest step, which reads as 10 ps does. At the former 100 ps step the codes were up to 5 LSB off, and the typical reading showed 1.80% (design notes). The stretch row wake_time_stretch (1 us) is missed at ss_cold and -40 C (1210 ns) and ff_hot and -40 C (1010 ns).
 
 ### Rows of the project
 
 | Row | Limit | tt -40 / 125 C | ss_cold -40 / 125 C | ff_hot -40 / 125 C | Met |
 |---|---|---|---|---|---|
-| shrink_flatness (%) | ≤ 10 | 17.7 / 83.4 | 79.7 / 78.1 | 27.9 / 265 | no |
-| k0_residual (ps) | -60 to 60 | 54.6 / -634 | 84.6 / -340 | -314 / -1208 | no |
-| gates_lsb | -0.1 to 0.1 | -0.38 / -0.12 | -1.19 / -0.22 | -0.13 / -0.16 | no |
-| cell_ratio | ≤ 80 | 47.9 / 57.9 | 54.1 / 52.4 | 56.9 / 74.7 | yes |
+| shrink_flatness (%) | ≤ 10 | 18.5 / 83.9 | 80.1 / 78.1 | 29.9 / 266 | no |
+| k0_residual (ps) | -60 to 60 | 59.6 / -630 | 83.5 / -339 | -301 / -1212 | no |
+| gates_lsb | -0.1 to 0.1 | -0.38 / -0.12 | -1.19 / -0.22 | -0.13 / -0.15 | no |
+| cell_ratio | ≤ 80 | 47.9 / 57.9 | 54.1 / 52.4 | 56.6 / 74.8 | yes |
 | loop_delay (ns) | 13 to 32 | 14.4 / 23.0 | 16.9 / 26.6 | 12.63 / 20.3 | no |
 | ref_pulse (ps) | -20 to 20 | 1.6 / 10.9 | -4.5 / 5.7 | 6.9 / 15.4 | yes |
 | widest_pulse (ns, front end) | ≤ 10.5 | 8.53 / 4.68 | 10.45 / 5.80 | 6.89 / 3.77 | yes |
 | comparator_delay (ns) | ≤ 0.5 | 1.12 / 0.75 | 1.33 / 0.86 | 1.00 / 0.67 | no |
 | ramp_start (mV) | -1 to 1 | -0.70 / -0.62 | -0.62 / -0.57 | -0.80 / -0.69 | yes |
-| vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 (code_ref 365) | | | yes |
-| vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.84 ns pulse, code_temp 471, ratio error 4.75%) | | | no |
+| vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 (code_ref 364) | | | yes |
+| vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.84 ns pulse, code_temp 470, ratio error 4.69%) | | | no |
 | b8_runt (LSB from the true reading, 45 runts at B8) | ≤ 1 | at each corner's own temperature: 0.5 at tt 27 C, ss_cold -40 C and ff_hot 125 C | | | yes |
 | b8_runt_sweep (runts that toggle the pass flip-flop) | 1 to 44 | 20 at tt, 13 at ss_cold, 27 at ff_hot | | | yes |
 
@@ -98,8 +98,8 @@ Mismatch rows, with fixed seeds at tt. The core's rows are judged in signoff/tdc
 
 | Row | Limit | Samples | -40 C | 125 C | Met |
 |---|---|---|---|---|---|
-| shrink_mismatch (ps, every cell of every sample) | 8 to 30 | 5 | 8.02 to 24.47 | 6.79 to 35.66 | no |
-| shrink_spread (%, one sigma of sixteen cells over their mean) | ≤ 8 | 5 | 19.2 to 22.7 | 20.2 to 29.6 | no |
+| shrink_mismatch (ps, every cell of every sample) | 8 to 30 | 5 | 8.03 to 24.6 | 6.78 to 35.66 | no |
+| shrink_spread (%, one sigma of sixteen cells over their mean) | ≤ 8 | 5 | 19.3 to 22.6 | 19.9 to 29.6 | no |
 | ref_pulse_mismatch (ps) | -20 to 20 | 5 | -8.9 to 2.0 | 2.3 to 12.1 | yes |
 | bias_startup_mismatch (ns) | ≤ 500 | 5 | 303 to 332 | 228 to 243 | yes |
 | comparator_offset (mV, one sigma) | ≤ 3 | 30 | 18.2 | 19.0 | no |
@@ -166,6 +166,8 @@ The clean-clone run of `.ci/run` on commit 730f2b0, alone on the eight-core mach
 | all that printed its time | | 103 | 386.1 | |
 
 The 89 runs without a figure are the frontend, pulse, offset and powerdown decks and the logic benches. In the run of commit f06a0d8 these decks took about 28 minutes of wall time together with the startup and bias_loop decks. The seven macro runs of the rows took 9.8 to 24.3 minutes each, and the two vref runs 17.0 and 18.5 minutes, which is more than before, because at the macro's 20 ps step the wait for a trip that never comes is no longer cheap. The model's three benches took 183 minutes, against the 40 that the CPU budget leaves them. The reasons and what was measured of the cost are in the design notes. The next clean-clone run, of commit 17a7ba0 with the same circuits and benches, read the same figures and took 71.1 minutes and 462 CPU minutes: macro 170.7 (the longest run 28.4, at ss_cold and -40 C), dnl 75.2, thermometer 63.8, agreement 62.9 and the shrink benches 53.6 CPU minutes. The same runs thus cost up to 17% more from one run to the next on this machine.
+
+With the Johnson latches of commit 6d3eb78 (design notes), the same benches took, run one bench at one corner with `signoff sim` outside CI: the nine macro transients 108 CPU minutes (the longest 16.0, at ss_cold and -40 C, within the 25 allowed), dnl 43.3 for its thirty runs, thermometer 33.0, agreement 31.0, the one-pass bench of the drawn core 10.5 for its twelve runs at tt, the sensor's shrink bench 8.5 and runt 1.5. With the rest of CI that is still about 280 CPU minutes against 180, so ci-budget stays listed.
 
 ## Use
 
