@@ -39,4 +39,12 @@ xnext next trip vdd 0 sg13g2_inv_1
 
 .meas tran off_a avg par('i(vbias_supply) + i(vramp_supply) + i(vcomp_supply)') from=950n to=1000n
 .meas tran powerdown_na param='-off_a*1e9'
+
+* the control block runs the transient above, whose measures print as before, and the
+* run's CPU seconds; quit keeps batch mode from running the transient a second time
+.control
+run
+cputime
+quit
+.endc
 .end

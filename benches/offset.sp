@@ -16,4 +16,12 @@ xnext next trip vdd 0 sg13g2_inv_1
 .meas tran vtrip find v(inp) when v(trip)={vdd/2} rise=1 from=5u
 .meas tran vthreshold find v(vref) when v(trip)={vdd/2} rise=1 from=5u
 .meas tran offset_mv param='(vtrip - vthreshold)*1e3'
+
+* the control block runs the transient above, whose measures print as before, and the
+* run's CPU seconds; quit keeps batch mode from running the transient a second time
+.control
+run
+cputime
+quit
+.endc
 .end

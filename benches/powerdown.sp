@@ -24,4 +24,11 @@ xdut en clk vref valid error code_ref0 code_ref1 code_ref2 code_ref3 code_ref4 c
 .meas tran idle avg i(vsupply) from=146n to=402n
 .meas tran powerdown_ua param='-idle*1e6'
 
+* the control block runs the transient above, whose measures print as before, and the
+* run's CPU seconds; quit keeps batch mode from running the transient a second time
+.control
+run
+cputime
+quit
+.endc
 .end

@@ -33,4 +33,12 @@ xcore pulse 0 head tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap1
 .meas tran after_fall max v(pulse) from=30n to=64n
 .meas tran after_reset max v(pulse) from=76n to=90n
 .meas tran stray_mv param='max(after_fall, after_reset)*1e3'
+
+* the control block runs the transient above, whose measures print as before, and the
+* run's CPU seconds; quit keeps batch mode from running the transient a second time
+.control
+run
+cputime
+quit
+.endc
 .end

@@ -160,7 +160,7 @@ A conversion takes about (code − K0) cell delays after its pulse enters the lo
 Electrical characteristics
 --------------------------
 
-The figures of the core, the macro and the model below are from ``signoff sim``, one bench at one corner, outside CI on commit 6d3eb78 (the Johnson latches and the model's runaway rule); the bias, front-end, offset, flow and logic figures, which that commit does not touch, are from the clean-clone run of ``.ci/run`` (``make check``) on commit 730f2b0, unless a source names another run. The curves below are from the run of 730f2b0. The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads.
+The figures of the core, the macro and the model below are from ``signoff sim``, one bench at one corner, outside CI on commit 6d3eb78 (the Johnson latches and the model's runaway rule); the bias, front-end, offset, flow and logic figures, which that commit does not touch, are from the clean-clone run of ``.ci/run`` (``make check``) on commit 730f2b0, unless a source names another run. The clean-clone CI run of commit 006dec2 read the same figures. The curves below are from the run of 730f2b0. The benches of the macro simulate the TDC core as Magic's C-only extraction with the fingers of each device merged, and the other blocks as schematics with estimated wire loads.
 
 .. list-table:: Rows of the specification
    :header-rows: 1

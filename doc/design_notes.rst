@@ -321,3 +321,5 @@ CI over its time and CPU budget
    The clean-clone run of commit 730f2b0, the first with a CPU figure for each run, took 63.5 minutes and 413 CPU minutes. By the table that make check prints, the nine macro transients took 147 CPU minutes (9.8 to 24.3 for the seven readings of the rows, 17.0 and 18.5 for the two vref cases, which grew at the 20 ps step), dnl 62, thermometer 61 and agreement 61, and the shrink benches of the three configurations 50.
 
    Where the time goes was measured on the one-pass bench at tt and -40 C (90 ns, extracted core finger by finger, commit 0754c6b, outside CI). The run took 87 s of CPU for 5048 time points, so the 20 ps largest step sets the step almost everywhere, with 3.3 Newton iterations a point, and 90% of the time is spent evaluating the devices (116 of 129 s, 2382 equations, about two fifths of the devices in the tap flip-flops). The KLU solver in place of Sparse 1.3 saved 5% with identical figures. A largest step of 100 ps saved 5% and moved the cells' shrink by up to 0.38 ps, a reltol of 1e-3 saved 21% and moved it by up to 0.25 ps, and both together saved 56% and moved it by up to 1.43 ps (9%). None of these is taken, because the shrink is a difference of two delays some fifty times larger and follows the step. CI's time can therefore only fall with fewer simulated nanoseconds or fewer devices: a cell without memory, which lets one short characterisation stand for a circulated wide pulse, and the runs' fixed parts (30 ns of settling, 45 ns of rest between the two pulses of a characterisation and 60 ns of death watch), which are about half of a dnl sample.
+
+   The clean-clone run of commit 006dec2, with the Johnson latches (above) and the model's runaway rule, took 41.2 minutes and 257.7 CPU minutes: the nine macro transients 94.8 (longest 14.2), dnl 37.8, thermometer 33.1, agreement 31.5 and the shrink benches of the three configurations 27.8. The wall time is met. The CPU time is still 78 minutes over, most of it in the macro and in the model's circulated characterisations, which a cell without memory would let shorten. The frontend, pulse, offset and powerdown decks printed no CPU time until then; they now end in a control block that runs their transient and quits, which printed the same figures at tt (signoff sim outside CI).

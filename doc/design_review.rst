@@ -238,4 +238,4 @@ Findings
      - The seven macro runs and a fast core's model benches could not fit 200 CPU minutes on two cores.
      - serious
      - The core keeps sixteen slow cells, the macro run is capped at 25 CPU minutes and the model's benches are to be cut to one short characterisation a point. CI is budgeted at 180 CPU minutes.
-     - the CI log and the README's table of run times. The Johnson chain's seven flip-flops became latches of ten devices, which took the nine macro transients from 171 to 108 CPU minutes and the model's three benches from 202 to 107 (design notes). Not met, and listed in signoff/pending as ci-budget.
+     - the CI log and the README's table of run times. The Johnson chain's seven flip-flops became latches of ten devices, and the model's tail was mended; in the clean-clone CI runs of commits 17a7ba0 and 006dec2 the nine macro transients took 171 and 94.8 CPU minutes, the model's three benches 202 and 102, and the whole run 462 and 258 CPU minutes and 71.1 and 41.2 minutes of wall time, so the wall time is met (design notes). Not met, and listed in signoff/pending as ci-budget.

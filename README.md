@@ -38,7 +38,7 @@ Every model bench simulates its cells through signoff's header and netlists and 
 
 ## Results
 
-The figures of the core, the macro and the model below come from `signoff sim`, one bench at one corner, outside CI on commit 6d3eb78 (the Johnson latches and the model's runaway rule) on an eight-core machine; the bias, front-end, offset, flow and logic figures, which that commit does not touch, come from the clean-clone run of `.ci/run` (which runs `make check`) on commit 730f2b0, unless a line says otherwise. The closing note of the issue gives the clean-clone CI run of the commit that carries this text. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
+The figures of the core, the macro and the model below come from `signoff sim`, one bench at one corner, outside CI on commit 6d3eb78 (the Johnson latches and the model's runaway rule) on an eight-core machine; the bias, front-end, offset, flow and logic figures, which that commit does not touch, come from the clean-clone run of `.ci/run` (which runs `make check`) on commit 730f2b0, unless a line says otherwise. The clean-clone CI run of commit 006dec2 read the same figures. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
 
 ### Rows of the specification
 
@@ -146,28 +146,26 @@ The core is 16 ps_cell instances in two lines of eight, identically oriented, wi
 
 ### Run times
 
-`make check` ends with a table of the CPU time of every bench, which doc/run_times.py reads from the run folders. Each deck with a control block prints the CPU seconds of its own ngspice run (the cputime alias of each configuration's spice init), and the model's benches and the flow bench print theirs with that of the simulations they ran. The frontend, pulse, powerdown and offset decks have no control block and print none, because their parameter measures fail in one, and signoff's own builds, DRC, LVS and extraction are not counted either.
+`make check` ends with a table of the CPU time of every bench, which doc/run_times.py reads from the run folders. Each deck prints the CPU seconds of its own ngspice run (the cputime alias of each configuration's spice init), and the model's benches and the flow bench print theirs with that of the simulations they ran. The logic benches, which run Icarus, print none, and signoff's own builds, DRC, LVS and extraction are not counted either.
 
-The clean-clone run of `.ci/run` on commit 730f2b0, alone on the eight-core machine with the three configurations side by side, took 63.5 minutes of wall time and 413 CPU minutes (user time), against 45 and 180. crossings ended SIGNOFF PASS, tdc_core SIGNOFF OPEN with its two mismatch rows, and sensor SIGNOFF OPEN with 23 of 35 items passed and every failure a listed row. Its table:
+The clean-clone run of `.ci/run` on commit 006dec2 (the Johnson latches and the model's runaway rule), alone on the eight-core machine with the three configurations side by side, took 41.2 minutes of wall time and 257.7 CPU minutes (user time), against 45 and 180. crossings ended SIGNOFF PASS, tdc_core SIGNOFF OPEN with its two mismatch rows, and sensor SIGNOFF OPEN with 23 of 35 items passed and every failure a listed row. Its table:
 
 | Configuration | Bench | Runs | CPU (min) | Longest run (min) |
 |---|---|---|---|---|
-| sensor | macro | 9 | 147.1 | 24.3 (ss_cold, -40 C) |
-| sensor | dnl | 30 | 61.6 | 3.4 |
-| sensor | thermometer | 3 | 60.8 | 23.6 (ss_cold) |
-| sensor | agreement | 3 | 60.5 | 29.2 (ss_cold) |
-| tdc_core | shrink (one pass) | 16 | 20.2 | 1.5 |
-| sensor | shrink | 6 | 18.1 | 4.8 |
-| tdc_core | planted cell fault, shrink | 6 | 7.9 | 1.8 |
-| sensor | runt | 3 | 3.8 | 1.4 |
-| crossings | shrink (one pass) | 4 | 3.5 | 1.0 |
-| sensor | flow | 1 | 2.0 | 2.0 |
-| sensor | startup, bias_loop | 22 | 0.7 | 0.1 |
-| all that printed its time | | 103 | 386.1 | |
+| sensor | macro | 9 | 94.8 | 14.2 (ff_hot, -40 C) |
+| sensor | dnl | 30 | 37.8 | 1.8 |
+| sensor | thermometer | 3 | 33.1 | 12.4 (ss_cold) |
+| sensor | agreement | 3 | 31.5 | 14.7 (ss_cold) |
+| tdc_core | shrink (one pass) | 16 | 14.6 | 1.3 |
+| sensor | shrink | 6 | 10.9 | 2.7 |
+| tdc_core | planted cell fault, shrink | 6 | 4.7 | 1.1 |
+| crossings | shrink (one pass) | 4 | 2.3 | 0.7 |
+| sensor | flow | 1 | 1.6 | 1.6 |
+| sensor | runt | 3 | 1.5 | 0.5 |
+| sensor | startup, bias_loop | 22 | 0.8 | 0.1 |
+| all that printed its time | | 103 | 233.4 | |
 
-The 89 runs without a figure are the frontend, pulse, offset and powerdown decks and the logic benches. In the run of commit f06a0d8 these decks took about 28 minutes of wall time together with the startup and bias_loop decks. The seven macro runs of the rows took 9.8 to 24.3 minutes each, and the two vref runs 17.0 and 18.5 minutes, which is more than before, because at the macro's 20 ps step the wait for a trip that never comes is no longer cheap. The model's three benches took 183 minutes, against the 40 that the CPU budget leaves them. The reasons and what was measured of the cost are in the design notes. The next clean-clone run, of commit 17a7ba0 with the same circuits and benches, read the same figures and took 71.1 minutes and 462 CPU minutes: macro 170.7 (the longest run 28.4, at ss_cold and -40 C), dnl 75.2, thermometer 63.8, agreement 62.9 and the shrink benches 53.6 CPU minutes. The same runs thus cost up to 17% more from one run to the next on this machine.
-
-With the Johnson latches of commit 6d3eb78 (design notes), the same benches took, run one bench at one corner with `signoff sim` outside CI: the nine macro transients 108 CPU minutes (the longest 16.0, at ss_cold and -40 C, within the 25 allowed), dnl 43.3 for its thirty runs, thermometer 33.0, agreement 31.0, the one-pass bench of the drawn core 10.5 for its twelve runs at tt, the sensor's shrink bench 8.5 and runt 1.5. With the rest of CI that is still about 280 CPU minutes against 180, so ci-budget stays listed.
+The 89 runs without a figure in that run were the frontend, pulse, offset and powerdown decks and the logic benches. Those four decks now end in a control block that runs their transient and prints its CPU seconds, with the same figures: at tt alone (signoff sim outside CI) the pulse bench took 47 s a run, the frontend bench 76 s, the offset bench 4.5 s and the powerdown bench 171 s, about 27 CPU minutes for their 87 runs in CI. The earlier clean-clone runs, with the tap flip-flops, took 71.1 minutes and 462 CPU minutes (commit 17a7ba0; macro 170.7 with the longest run 28.4, dnl 75.2, thermometer 63.8, agreement 62.9) and 63.5 and 413 (commit 730f2b0, the same circuits); the same runs cost up to 17% more from one run to the next on this machine. The seven latches took 154 of the macro's 692 devices away (design notes), which is most of the difference. The wall time now meets 45 minutes, while the CPU time is still 78 minutes over, so ci-budget stays listed; the model's three benches take 102 minutes, against the 40 that the budget leaves them, because each characterisation must circulate a pulse until it dies while the cell has memory.
 
 ## Use
 
