@@ -141,17 +141,19 @@ class Core:
         self.runaway = runaway(np.concatenate([x for x, _ in points]),
                                np.concatenate([y for _, y in points]))
 
+    def _runaway_at(self, width):
+        """The pooled runaway at width, on the slope of its first step below its range."""
+        x, y = self.runaway
+        # a pulse is dead long before zero width; the clip keeps dead entries finite
+        width = np.maximum(np.asarray(width, float), 0.0)
+        if x.size == 1:
+            return np.full(np.shape(width), y[0])
+        first = (y[1] - y[0]) / (x[1] - x[0])
+        return np.where(width < x[0], y[0] + first * (width - x[0]), np.interp(width, x, y))
+
     def _rise(self, width, narrowest):
         """The pooled runaway's rise from a table's narrowest width down to width."""
-        x, y = self.runaway
-        def curve(w):
-            # a pulse is dead long before zero width; the clip keeps dead entries finite
-            w = np.maximum(np.asarray(w, float), 0.0)
-            if x.size == 1:
-                return np.full(np.shape(w), y[0])
-            first = (y[1] - y[0]) / (x[1] - x[0])
-            return np.where(w < x[0], y[0] + first * (w - x[0]), np.interp(w, x, y))
-        return np.maximum(curve(width) - curve(narrowest), 0.0)
+        return np.maximum(self._runaway_at(width) - self._runaway_at(narrowest), 0.0)
 
     def _cell(self, table, width):
         x, y = table
