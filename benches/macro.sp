@@ -24,6 +24,8 @@ xdut en clk vref valid error code_ref0 code_ref1 code_ref2 code_ref3 code_ref4 c
 * a largest step of 100 ps read the codes up to 5 LSB off, and 20 ps reads as 10 ps does
 .tran 20p {t_stop}
 .save v(vdd) v(en) v(valid) v(error) i(vsupply) v(xdut.pulse) v(xdut.ramp) v(xdut.ramp_rst)
++ i(v.xdut.vgate_supply) i(v.xdut.vbuffers_supply) i(v.xdut.vbias_supply) i(v.xdut.vramp_supply)
++ i(v.xdut.vcomparator_supply) i(v.xdut.vformer_supply) i(v.xdut.xtdc.vcore_supply) i(v.xdut.xtdc.vtaps_supply)
 + v(code_ref0) v(code_ref1) v(code_ref2) v(code_ref3) v(code_ref4) v(code_ref5) v(code_ref6) v(code_ref7) v(code_ref8) v(code_ref9) v(code_ref10) v(code_ref11) v(code_temp0) v(code_temp1) v(code_temp2) v(code_temp3) v(code_temp4) v(code_temp5) v(code_temp6) v(code_temp7) v(code_temp8) v(code_temp9) v(code_temp10) v(code_temp11)
 
 .control
@@ -97,6 +99,42 @@ echo "active_ua = $&active_ua"
 echo "ratio_error_pct = $&ratio_error_pct"
 echo "error_flag = $&error_flag"
 echo "valid_flag = $&valid_flag"
+
+* charge of each block from en to valid, in pC, and the core's a cell transit
+if valid_flag
+  meas tran q_gate integ i(v.xdut.vgate_supply) from=t_enable to=t_valid
+  meas tran q_buffers integ i(v.xdut.vbuffers_supply) from=t_enable to=t_valid
+  meas tran q_bias integ i(v.xdut.vbias_supply) from=t_enable to=t_valid
+  meas tran q_ramp integ i(v.xdut.vramp_supply) from=t_enable to=t_valid
+  meas tran q_comparator integ i(v.xdut.vcomparator_supply) from=t_enable to=t_valid
+  meas tran q_former integ i(v.xdut.vformer_supply) from=t_enable to=t_valid
+  meas tran q_core integ i(v.xdut.xtdc.vcore_supply) from=t_enable to=t_valid
+  meas tran q_taps integ i(v.xdut.xtdc.vtaps_supply) from=t_enable to=t_valid
+  let charge_gate_pc = q_gate * 1e12
+  let charge_buffers_pc = q_buffers * 1e12
+  let charge_bias_pc = q_bias * 1e12
+  let charge_ramp_pc = q_ramp * 1e12
+  let charge_comparator_pc = q_comparator * 1e12
+  let charge_former_pc = q_former * 1e12
+  let charge_core_pc = q_core * 1e12
+  let charge_taps_pc = q_taps * 1e12
+  let charge_blocks_pc = charge_gate_pc + charge_buffers_pc + charge_bias_pc + charge_ramp_pc + charge_comparator_pc + charge_former_pc + charge_core_pc + charge_taps_pc
+  let charge_supply_pc = -charge * 1e12
+  * cells that the two pulses crossed, the codes less the sequencer's K0 of 78 each
+  let transits = code_ref + code_temp - 156
+  let core_fc_transit = charge_core_pc * 1e3 / transits
+  echo "charge_gate_pc = $&charge_gate_pc"
+  echo "charge_buffers_pc = $&charge_buffers_pc"
+  echo "charge_bias_pc = $&charge_bias_pc"
+  echo "charge_ramp_pc = $&charge_ramp_pc"
+  echo "charge_comparator_pc = $&charge_comparator_pc"
+  echo "charge_former_pc = $&charge_former_pc"
+  echo "charge_core_pc = $&charge_core_pc"
+  echo "charge_taps_pc = $&charge_taps_pc"
+  echo "charge_blocks_pc = $&charge_blocks_pc"
+  echo "charge_supply_pc = $&charge_supply_pc"
+  echo "core_fc_transit = $&core_fc_transit"
+end
 cputime
 .endc
 

@@ -10,7 +10,7 @@ Block diagram
 
     en  ──► static clock gate ──► sequencer (SystemVerilog) ─────────────────────► code_ref[11:0]
     clk ──►        │               │ bias_en go_ref go_ramp run clear_n            code_temp[11:0]
-                   ▼               ▼        ▲ tap latches, B8 level, trip          valid, error
+                   ▼               ▼        ▲ chain, passes, busy, trip            valid, error
     vref ──► bias ──► ramp ──► comparator ──► pulse_former ──► tdc: loop_or ─ A1..A8 ─ B1..B8 ─ loop_and ┐
                                                                  ▲                                    │
                                                                  └────────────────────────────────────┘
@@ -53,6 +53,8 @@ Pins
      - High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip
 
 In a code, m is the number of whole passes of the pulse round the loop and p the number of cells it passed after the last whole pass. K0 = 78 restores proportionality for the width at which the straight part of the conversion would reach zero. p is read from the 8-bit Johnson code of a chain of eight bits, which the A taps set and the B taps hold reset (bits 1 to 7 are latches of an inv_1 and two nand2_1, set while their A tap is high), and a flip-flop toggled at B8 gives the sequencer the passes. Bit 8 is the stored pass parity at A8 against the pass flip-flop, so B8 is decided by one flip-flop alone.
+
+The specification names a chain of D flip-flops for the Johnson code, and bits 1 to 7 depart from it as latches of ten devices in place of a flip-flop of 32, which cuts the simulated devices of the macro by 154. After the pulse has died each latch holds the bit that a flip-flop would hold: both are set by the pulse at A_i and cleared by it at B_i, and the pulse leaves A_i about eight cell delays before B_i, so the clear is released last, as the flip-flop's reset was. They differ only while the pulse covers A_i and B_i at once, and the sequencer reads the chain only after the pulse has died.
 
 Operating conditions
 --------------------
@@ -122,7 +124,7 @@ The figures below are judged at three corners, each at both temperature ends whe
 Reading sequence
 ----------------
 
-en may rise at any time. The clock then reaches the sequencer, whose reset is released through two flip-flops. The sequencer asserts bias_en and holds clear_n and run low for six cycles, so that any pulse left in the loop drains. It then asserts go_ref, and at the next clock edge the pulse former sends a pulse of one clock period into the loop. The pulse shrinks at every cell until it dies. A conversion ends once the synchronised loop level at B8 has stayed low for five cycles after the last pass, and the code is captured. The loop latches and flip-flops are cleared, and go_ramp is asserted 64 cycles (512 ns) after bias_en, which leaves the bias time to settle, or seven cycles after the capture where that is later. At the next clock edge the pulse former releases the ramp and opens the ramp pulse, which the comparator trip closes. That pulse is converted in the same way, and valid is asserted one cycle after code_temp is captured. bias_en falls with valid.
+en may rise at any time. The clock then reaches the sequencer, whose reset is released through two flip-flops. The sequencer asserts bias_en and holds clear_n and run low for six cycles, so that any pulse left in the loop drains. It then asserts go_ref, and at the next clock edge the pulse former sends a pulse of one clock period into the loop. The pulse shrinks at every cell until it dies. A conversion ends once the synchronised loop level at B7 (busy) has stayed low for five cycles after the last pass, and the code is captured. The loop latches and flip-flops are cleared, and go_ramp is asserted 64 cycles (512 ns) after bias_en, which leaves the bias time to settle, or seven cycles after the capture where that is later. At the next clock edge the pulse former releases the ramp and opens the ramp pulse, which the comparator trip closes. That pulse is converted in the same way, and valid is asserted one cycle after code_temp is captured. bias_en falls with valid.
 
 .. list-table::
    :header-rows: 1

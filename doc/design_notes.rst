@@ -142,6 +142,9 @@ Widest pulse of 11.3 ns
 Ramp start voltage of -1.9 mV
    Charge injection from a 1 um reset switch caused it. A 0.3 um switch gives -0.67 mV at tt.
 
+Ramp mirror switched off in reset kicked the bias (open)
+   While its capacitor is held in reset the ramp's mirror runs 19.8 uA into vss at tt and -40 C, which is most of the 14.4 pC that the ramp takes in reset in a reading at tt and 27 C. An NMOS in series with the steering switch MSD, driven by a signal from the sequencer, stopped that current until two clock cycles (16 ns) before the release. The frontend bench at tt and -40 C then read a pulse of 6.95 ns against 8.53 ns (3.85 against 4.68 ns at 125 C), because the 20 by 2 um mirror device goes from triode at zero current to saturation as it turns on, which draws some 20 fC of channel charge from vbp, and the bias loop settles that kick with a time constant of about 50 ns. With the mirror turned on 100, 200 and 300 ns before the release the pulse read 8.243, 8.485 and 8.521 ns against 8.529 ns (-3.4, -0.52 and -0.09%). The bias itself is still starting up until about 330 ns after en, so a mirror held off until 300 ns before a release at about 600 ns saves only some 3 pC, and its kick still moves the pulse by 8 ps at tt. The switch was not taken. The figures are from signoff sim of the frontend bench at tt (schematic), outside CI, on the working tree of commit 3dd4e87 with the switch added and the turn-on time as a parameter. A mirror that can be switched without a kick, or a bias that settles faster, would be needed.
+
 Pulse former
 ------------
 

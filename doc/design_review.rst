@@ -27,7 +27,7 @@ Findings
    * - R2
      - With vref above the ramp's reach the ramp pulse never closes, the loop latches high, B8 toggles once and the capture reads 16 + K0 with valid high and error low.
      - serious
-     - A conversion ends only while the synchronised loop level at B8 is low, and a ramp conversion only after a synchronised trip. Otherwise the deadline ends it with error.
+     - A conversion ends only while the synchronised loop level is low (taken at B8 then, at B7 since the B8 decision of G4), and a ramp conversion only after a synchronised trip. Otherwise the deadline ends it with error.
      - sequencer test cases for a loop stuck high and for no trip (exist, Icarus), and macro runs at tt with vref at the supply (rows vref_unreached_error and vref_unreached_valid) and at 0.6 V (rows vref_0v6_error and vref_0v6_valid). The ramp reaches 0.6 V after about 11.5 ns, so the 0.6 V reading is valid and that case is listed as a miss in signoff/pending.
    * - R3
      - With a 32 ns loop the first toggle of B8 reaches the sequencer at edge 7, after five idle cycles counted from go have already ended the conversion.
@@ -162,7 +162,7 @@ Findings
    * - F9
      - The estimated wire loads carried a board capacitor's footprint and device attributes, and the documents did not say how the 8-bit Johnson code is formed.
      - minor
-     - The attributes are removed. The README says how the Johnson code is formed: eight flip-flops set by the A taps and held reset by the B taps, with one flip-flop toggled at B8 for the passes. It replaced sixteen toggle flip-flops to halve the macro's simulation time.
+     - The attributes are removed. The README says how the Johnson code is formed: eight bits set by the A taps and held reset by the B taps, with one flip-flop toggled at B8 for the passes. It replaced sixteen toggle flip-flops to halve the macro's simulation time. Bits 1 to 7 are latches since the review of the tap latches (H5).
      - reading the schematics and the README.
    * - V1
      - A cell slow enough for a 12.5 ns loop at ff and -40 C takes about 1.6 ns at ss and 125 C, too slow to shrink a 1 ns pulse evenly, where every node must settle within about 0.4 ns.

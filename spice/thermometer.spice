@@ -4,24 +4,33 @@
 
 .subckt thermometer en clk vref valid error code_ref0 code_ref1 code_ref2 code_ref3 code_ref4 code_ref5 code_ref6 code_ref7 code_ref8 code_ref9 code_ref10 code_ref11 code_temp0 code_temp1 code_temp2 code_temp3 code_temp4 code_temp5 code_temp6 code_temp7 code_temp8 code_temp9 code_temp10 code_temp11 vdd vss
 
+* supply of each block
+* zero-volt sources that let a bench read each block's charge; the layout joins them
+vgate_supply vdd vdd_gate 0
+vbuffers_supply vdd vdd_buffers 0
+vbias_supply vdd vdd_bias 0
+vramp_supply vdd vdd_ramp 0
+vcomparator_supply vdd vdd_comparator 0
+vformer_supply vdd vdd_former 0
+
 * static clock gate
 * a nand2 with raw en at the pin stops every internal clock node while en is low.
 * the kit's gating cells are not used, because they toggle inside while gated.
-xgate clk_n clk en vdd vss sg13g2_nand2_1
-xclock clk_int clk_n vdd vss sg13g2_inv_2
-xenable en_int en vdd vss sg13g2_buf_2
+xgate clk_n clk en vdd_gate vss sg13g2_nand2_1
+xclock clk_int clk_n vdd_gate vss sg13g2_inv_2
+xenable en_int en vdd_gate vss sg13g2_buf_2
 
 * sequencer
 xsequencer clk_int en_int johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy trip bias_en go_ref go_ramp run clear_n valid error
-+ code_ref0 code_ref1 code_ref2 code_ref3 code_ref4 code_ref5 code_ref6 code_ref7 code_ref8 code_ref9 code_ref10 code_ref11 code_temp0 code_temp1 code_temp2 code_temp3 code_temp4 code_temp5 code_temp6 code_temp7 code_temp8 code_temp9 code_temp10 code_temp11 vdd vss sequencer
++ code_ref0 code_ref1 code_ref2 code_ref3 code_ref4 code_ref5 code_ref6 code_ref7 code_ref8 code_ref9 code_ref10 code_ref11 code_temp0 code_temp1 code_temp2 code_temp3 code_temp4 code_temp5 code_temp6 code_temp7 code_temp8 code_temp9 code_temp10 code_temp11 vdd_buffers vss sequencer
 
 * front end
-xbias bias_en vbp vdd vss bias
-xramp ramp_rst vbp ramp vdd vss ramp
-xcomparator ramp vref bias_en vbp trip vdd vss comparator
+xbias bias_en vbp vdd_bias vss bias
+xramp ramp_rst vbp ramp vdd_ramp vss ramp
+xcomparator ramp vref bias_en vbp trip vdd_comparator vss comparator
 
 * converter
-xformer clk_int en_int go_ref go_ramp trip pulse ramp_rst vdd vss pulse_former
+xformer clk_int en_int go_ref go_ramp trip pulse ramp_rst vdd_former vss pulse_former
 xtdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd vss tdc
 
 * decoupling, 2 pF

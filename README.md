@@ -9,7 +9,7 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 ```
  en  ──► static clock gate ──► sequencer (SystemVerilog) ─────────────────────► code_ref[11:0]
  clk ──►        │               │ bias_en go_ref go_ramp run clear_n            code_temp[11:0]
-                ▼               ▼        ▲ tap latches, B8 level, trip          valid, error
+                ▼               ▼        ▲ chain, passes, busy, trip            valid, error
  vref ──► bias ──► ramp ──► comparator ──► pulse_former ──► tdc: loop_or ─ A1..A8 ─ B1..B8 ─ loop_and ┐
                                                               ▲                                    │
                                                               └────────────────────────────────────┘
@@ -29,6 +29,8 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 | error | output | High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip |
 
 m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read from the 8-bit Johnson code of a chain of eight bits: the pulse at A_i sets bit i, and B_i holds it reset while the pulse is there, so a pulse that died three cells into line A leaves 11100000 and one that died three cells into line B leaves 00011111. Bits 1 to 7 are latches of three kit cells (an inv_1 at the tap into two nand2_1), set while A_i is high and cleared while B_i or clear is high; a pulse leaves A_i about eight cell delays before it leaves B_i, so the reset is released last, and the sequencer reads the chain only after the pulse has died. A flip-flop toggles at B8 and gives the sequencer the passes. Bit 8 is not reset by B8. Its flip-flop stores the inverted pass parity when the pulse passes A8, and an xor2 with the pass flip-flop gives johnson8, which is high until the pass flip-flop toggles. The pass flip-flop alone therefore decides B8, so a runt there reads 16·m + 15 or 16·(m + 1) and never a code 15 LSB off. Every tap carries one gate of the same input size (an inv_1 on A1 to A7, a flip-flop's clock pin at A8 and B8, a nor2 input on B1 to B7). The loop level that the sequencer watches (busy) is taken at B7.
+
+The specification asks for the Johnson code of a chain of D flip-flops. Bits 1 to 7 depart from it: each is a set-reset latch, because a kit flip-flop with its D tied high has 32 devices of which only the clock pin loads the tap, and the latch has ten, which took 154 devices from every bench of the macro and the core. After the pulse has died the latch holds the bit that the flip-flop would hold. Both are set by the pulse at A_i and cleared by it at B_i, and the pulse leaves A_i about eight cell delays before it leaves B_i, so the clear is the last input released, as the flip-flop's reset was. The two differ only while the pulse covers A_i and B_i at once, and the sequencer reads the chain only after the pulse has died. Bit 8 is a flip-flop at A8 against the pass flip-flop, as described above.
 
 ## Model
 
