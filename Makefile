@@ -109,6 +109,8 @@ check: all test
 	  test "$$(cat build/check/$$name.status)" = 0 || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
+	echo "Charge of a reading at tt and 27 C, from en to valid (macro bench):"; \
+	grep -h -E '^(charge_[a-z]+_pc|core_fc_transit) = ' build/signoff/sensor/spec/macro/tt_temp_27*_vref_0.4/run.log || status=1; \
 	echo "CPU time of the benches:"; python3 doc/run_times.py build/signoff || status=1; \
 	exit $$status
 

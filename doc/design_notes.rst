@@ -225,6 +225,8 @@ Netlist order moved a code by 1 LSB
 Macro's 100 ps step misread the codes
    The macro ran at a largest step of 100 ps, where the shrink benches and the model's runs use 20 ps. At tt and 27 C the reading was code_ref / code_temp 364 / 306 at 100 ps, 365 / 308 at 20 ps and 365 / 308 at 10 ps (2.17% and 2.15% ratio error at the two finer steps, against 1.80%). At ff_hot and 125 C it was 409 / 185 at 100 ps and 414 / 188 at 20 ps, and the agreement bench's transistor run reads the same 8 ns as 414, so the step was the difference between the macro's reference code and that bench's (design review G2). The 20 ps step cost about the same at tt and 27 C (821 s of CPU against 848 s, runs side by side on a loaded machine), because between edges the step is set by the truncation error and not by its limit. The macro now runs at 20 ps. Its readings at the seven points are 462 / 493, 319 / 190, 464 / 590, 269 / 198, 580 / 511, 414 / 188 and 365 / 308 at tt -40 and 125 C, ss_cold -40 and 125 C, ff_hot -40 and 125 C and tt 27 C, with ratio errors of 0.71, 1.11, 3.93, 0.18, 1.82, 3.80 and 2.17% (signoff sim outside CI on the commit that decides B8 by the pass flip-flop, with the step edited, extracted core with merged fingers). The typical reading then misses its 2% by 1 LSB of code_temp, for the reason of the ratio error's misses (the cell's memory and the tail that K0 cannot cancel), so function_typical is listed with them. The figures of the mode-change and core-ratio records are of the 100 ps step.
 
+   With the Johnson latches (commit 3dd4e87) the typical reading is 364 / 307 at 20 ps (2.12%) and 365 / 308 at 10 ps (2.15%, 919 s of CPU), from signoff sim of the macro bench at tt and 27 C outside CI on that commit with the step edited for the 10 ps run. The finer step moves each code by 1 LSB and leaves the ratio error over 2%, so the miss of function_typical is the design's and not the bench's.
+
 Merged fingers share one draw of mismatch
    The kit's mismatch model draws w and l once for each device, and only its threshold term scales with m. A device written with m=4 therefore gets the w and l error of a single finger on all four, twice the sigma of four fingers drawn apart. The rows shrink_mismatch and shrink_spread are judged in the drawn core's configuration, on Magic's finger-by-finger extraction, while the benches of the macro keep the merged netlist. Of those, only the pulse bench draws mismatch, and there the core is just the load of the pulse former.
 

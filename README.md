@@ -107,6 +107,24 @@ Mismatch rows, with fixed seeds at tt. The core's rows are judged in signoff/tdc
 | comparator_offset (mV, one sigma) | ≤ 3 | 30 | 18.2 | 19.0 | no |
 
 
+### Charge of a reading
+
+The macro bench reads the charge of each block from the rise of en to the rise of valid through a zero-volt source in each block's supply (spice/thermometer.spice and spice/tdc.spice), and prints it with their sum and the supply's. The figures below are from `signoff sim` of the macro bench at tt and 27 C outside CI on commit b300ebf (extracted core with merged fingers, the other blocks as schematics, the sequencer in d_cosim). The sum of the blocks equals the supply's charge to six digits.
+
+| Block | Charge (pC) |
+|---|---|
+| TDC core (loop_or, sixteen cells, loop_and) | 329.9 (640.7 fC a cell transit over 515 transits) |
+| comparator | 20.3 |
+| ramp | 15.5 |
+| tap logic (Johnson chain and pass flip-flop) | 11.6 |
+| bias | 8.5 |
+| pulse former | 5.5 |
+| clock gate and en buffer | 3.3 |
+| sequencer's output buffers | 0.2 |
+| all blocks, and the supply | 394.8 over 858 ns (460.0 uA) |
+
+The sequencer's logic runs in d_cosim and draws nothing from the bench's supply, so its own charge is measured on its routed netlist in transistors (below).
+
 ### Crossings
 
 signoff/crossings.toml holds two rows. shrink_skew runs the one-pass shrink bench at sf and fs (1.2 V) at both temperature ends, where the first cut's shrink followed the n/p skew. ref_pulse_skew runs the pulse bench at sf and at ff with 1.14 V, both at -40 and 125 C, where the reference pulse was 32.2 and 20.4 ps long before the pulse former was made symmetric.
