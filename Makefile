@@ -109,8 +109,13 @@ check: all test
 	  test "$$(cat build/check/$$name.status)" = 0 || status=1; \
 	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
-	echo "Charge of a reading at tt and 27 C, from en to valid (macro bench):"; \
-	grep -h -E '^(charge_[a-z]+_pc|core_fc_transit) = ' build/signoff/sensor/spec/macro/tt_temp_27*_vref_0.4/run.log || status=1; \
+	echo "Charge of each valid reading from en to valid, by block (macro bench):"; \
+	charges=0; for log in build/signoff/sensor/spec/macro/*/run.log; do \
+	  if grep -q '^charge_supply_pc = ' $$log; then \
+	    charges=1; echo "$$(basename $$(dirname $$log)):"; \
+	    grep -E '^(charge_[a-z]+_pc|core_fc_transit) = ' $$log; \
+	  fi; \
+	done; test $$charges = 1 || { echo "no macro run printed its charge"; status=1; }; \
 	echo "CPU time of the benches:"; python3 doc/run_times.py build/signoff || status=1; \
 	exit $$status
 
