@@ -1,140 +1,324 @@
-code of a pass that ends in a runt at b8
+code of passes that end in a runt at b8, on the core as the macro drives and loads it
 
 .include ../spice/tdc.spice
-.csparam half={vdd/2}
+.csparam supply={vdd} half={vdd/2} low_target=0.35 high_target=0.9
 
-vsupply vdd 0 {vdd}
+* supply ramped from zero, because the operating point of the closed loop fails to converge cold
+vsupply vdd 0 pwl(0 0 2n {vdd})
 
-* one whole pass through a1 to b7, one cell each 0.2 ns, after the clear
-vclear clear 0 pwl(0 0 1n 0 1.1n {vdd})
+* stimulus through kit buffers. the control block sets the width of each pass and
+* raises run once the search is done
+vstart start 0 pulse(0 {vdd} 30n 100p 100p 4.9n 1)
+xdrive pulse start vdd 0 sg13g2_buf_2
+vhold hold 0 pulse(0 {vdd} 1 100p 100p 1 2)
+xrun run hold vdd 0 sg13g2_buf_1
+vclear clear 0 pwl(0 0 25n 0 25.1n {vdd})
 xclear clear_n clear vdd 0 sg13g2_buf_1
-vtap1 source1 0 pwl(0 0 1.2n 0 1.3n {vdd} 2.2n {vdd} 2.3n 0)
-vtap2 source2 0 pwl(0 0 1.4n 0 1.5n {vdd} 2.4n {vdd} 2.5n 0)
-vtap3 source3 0 pwl(0 0 1.6n 0 1.7n {vdd} 2.6n {vdd} 2.7n 0)
-vtap4 source4 0 pwl(0 0 1.8n 0 1.9n {vdd} 2.8n {vdd} 2.9n 0)
-vtap5 source5 0 pwl(0 0 2n 0 2.1n {vdd} 3n {vdd} 3.1n 0)
-vtap6 source6 0 pwl(0 0 2.2n 0 2.3n {vdd} 3.2n {vdd} 3.3n 0)
-vtap7 source7 0 pwl(0 0 2.4n 0 2.5n {vdd} 3.4n {vdd} 3.5n 0)
-vtap8 source8 0 pulse(0 {vdd} 2.6n 0.1n 0.1n 0.6n 2.5n)
-vtap9 source9 0 pwl(0 0 2.8n 0 2.9n {vdd} 3.8n {vdd} 3.9n 0)
-vtap10 source10 0 pwl(0 0 3n 0 3.1n {vdd} 4n {vdd} 4.1n 0)
-vtap11 source11 0 pwl(0 0 3.2n 0 3.3n {vdd} 4.2n {vdd} 4.3n 0)
-vtap12 source12 0 pwl(0 0 3.4n 0 3.5n {vdd} 4.4n {vdd} 4.5n 0)
-vtap13 source13 0 pwl(0 0 3.6n 0 3.7n {vdd} 4.6n {vdd} 4.7n 0)
-vtap14 source14 0 pwl(0 0 3.8n 0 3.9n {vdd} 4.8n {vdd} 4.9n 0)
-vtap15 source15 0 pwl(0 0 4n 0 4.1n {vdd} 5n {vdd} 5.1n 0)
-xdrive1 tap1 source1 vdd 0 sg13g2_buf_2
-xdrive2 tap2 source2 vdd 0 sg13g2_buf_2
-xdrive3 tap3 source3 vdd 0 sg13g2_buf_2
-xdrive4 tap4 source4 vdd 0 sg13g2_buf_2
-xdrive5 tap5 source5 vdd 0 sg13g2_buf_2
-xdrive6 tap6 source6 vdd 0 sg13g2_buf_2
-xdrive7 tap7 source7 vdd 0 sg13g2_buf_2
-xdrive8 tap8 source8 vdd 0 sg13g2_buf_2
-xdrive9 tap9 source9 vdd 0 sg13g2_buf_2
-xdrive10 tap10 source10 vdd 0 sg13g2_buf_2
-xdrive11 tap11 source11 vdd 0 sg13g2_buf_2
-xdrive12 tap12 source12 vdd 0 sg13g2_buf_2
-xdrive13 tap13 source13 vdd 0 sg13g2_buf_2
-xdrive14 tap14 source14 vdd 0 sg13g2_buf_2
-xdrive15 tap15 source15 vdd 0 sg13g2_buf_2
 
-* runts at b8
-* a8 is passed again every 2.5 ns, and each time b8 then sees a runt. pulses of 20 ps
-* edges and tops of 5 ps and 40 to 330 ps into buf_1 give tap16 pulses that stop
-* anywhere from a few tens of millivolts to the rail. the tops rise by 5% a runt,
-* because two gates on tap16 disagreed over only about 15 ps of top at tt and 27 C, and
-* the pass flip-flop's threshold moves from about 70 to 250 ps over the corners. ctap
-* stands in for loop_and's input and the tap wire
-vrunt runt_source 0 pwl(0 0
-+ 6.5n 0 6.52n {vdd} {6.52n+5p} {vdd} {6.54n+5p} 0
-+ 9n 0 9.02n {vdd} {9.02n+40p} {vdd} {9.04n+40p} 0
-+ 11.5n 0 11.52n {vdd} {11.52n+42p} {vdd} {11.54n+42p} 0
-+ 14n 0 14.02n {vdd} {14.02n+44p} {vdd} {14.04n+44p} 0
-+ 16.5n 0 16.52n {vdd} {16.52n+46p} {vdd} {16.54n+46p} 0
-+ 19n 0 19.02n {vdd} {19.02n+49p} {vdd} {19.04n+49p} 0
-+ 21.5n 0 21.52n {vdd} {21.52n+51p} {vdd} {21.54n+51p} 0
-+ 24n 0 24.02n {vdd} {24.02n+54p} {vdd} {24.04n+54p} 0
-+ 26.5n 0 26.52n {vdd} {26.52n+56p} {vdd} {26.54n+56p} 0
-+ 29n 0 29.02n {vdd} {29.02n+59p} {vdd} {29.04n+59p} 0
-+ 31.5n 0 31.52n {vdd} {31.52n+62p} {vdd} {31.54n+62p} 0
-+ 34n 0 34.02n {vdd} {34.02n+65p} {vdd} {34.04n+65p} 0
-+ 36.5n 0 36.52n {vdd} {36.52n+68p} {vdd} {36.54n+68p} 0
-+ 39n 0 39.02n {vdd} {39.02n+72p} {vdd} {39.04n+72p} 0
-+ 41.5n 0 41.52n {vdd} {41.52n+75p} {vdd} {41.54n+75p} 0
-+ 44n 0 44.02n {vdd} {44.02n+79p} {vdd} {44.04n+79p} 0
-+ 46.5n 0 46.52n {vdd} {46.52n+83p} {vdd} {46.54n+83p} 0
-+ 49n 0 49.02n {vdd} {49.02n+87p} {vdd} {49.04n+87p} 0
-+ 51.5n 0 51.52n {vdd} {51.52n+92p} {vdd} {51.54n+92p} 0
-+ 54n 0 54.02n {vdd} {54.02n+96p} {vdd} {54.04n+96p} 0
-+ 56.5n 0 56.52n {vdd} {56.52n+101p} {vdd} {56.54n+101p} 0
-+ 59n 0 59.02n {vdd} {59.02n+106p} {vdd} {59.04n+106p} 0
-+ 61.5n 0 61.52n {vdd} {61.52n+111p} {vdd} {61.54n+111p} 0
-+ 64n 0 64.02n {vdd} {64.02n+117p} {vdd} {64.04n+117p} 0
-+ 66.5n 0 66.52n {vdd} {66.52n+123p} {vdd} {66.54n+123p} 0
-+ 69n 0 69.02n {vdd} {69.02n+129p} {vdd} {69.04n+129p} 0
-+ 71.5n 0 71.52n {vdd} {71.52n+135p} {vdd} {71.54n+135p} 0
-+ 74n 0 74.02n {vdd} {74.02n+142p} {vdd} {74.04n+142p} 0
-+ 76.5n 0 76.52n {vdd} {76.52n+149p} {vdd} {76.54n+149p} 0
-+ 79n 0 79.02n {vdd} {79.02n+157p} {vdd} {79.04n+157p} 0
-+ 81.5n 0 81.52n {vdd} {81.52n+165p} {vdd} {81.54n+165p} 0
-+ 84n 0 84.02n {vdd} {84.02n+173p} {vdd} {84.04n+173p} 0
-+ 86.5n 0 86.52n {vdd} {86.52n+182p} {vdd} {86.54n+182p} 0
-+ 89n 0 89.02n {vdd} {89.02n+191p} {vdd} {89.04n+191p} 0
-+ 91.5n 0 91.52n {vdd} {91.52n+200p} {vdd} {91.54n+200p} 0
-+ 94n 0 94.02n {vdd} {94.02n+210p} {vdd} {94.04n+210p} 0
-+ 96.5n 0 96.52n {vdd} {96.52n+221p} {vdd} {96.54n+221p} 0
-+ 99n 0 99.02n {vdd} {99.02n+232p} {vdd} {99.04n+232p} 0
-+ 101.5n 0 101.52n {vdd} {101.52n+243p} {vdd} {101.54n+243p} 0
-+ 104n 0 104.02n {vdd} {104.02n+255p} {vdd} {104.04n+255p} 0
-+ 106.5n 0 106.52n {vdd} {106.52n+268p} {vdd} {106.54n+268p} 0
-+ 109n 0 109.02n {vdd} {109.02n+282p} {vdd} {109.04n+282p} 0
-+ 111.5n 0 111.52n {vdd} {111.52n+296p} {vdd} {111.54n+296p} 0
-+ 114n 0 114.02n {vdd} {114.02n+310p} {vdd} {114.04n+310p} 0
-+ 116.5n 0 116.52n {vdd} {116.52n+326p} {vdd} {116.54n+326p} 0)
-xrunt tap16 runt_source vdd 0 sg13g2_buf_1
-ctap tap16 0 15f
-
-xtaps tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd 0 tdc_taps
+xtdc pulse run clear_n johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8 passes busy vdd 0 tdc
 
 .control
-save v(tap16) v(passes) v(johnson1) v(johnson2) v(johnson3) v(johnson4) v(johnson5) v(johnson6) v(johnson7) v(johnson8)
-tran 100p 119n
+save v(xtdc.head) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8) v(xtdc.tap9) v(xtdc.tap10) v(xtdc.tap11) v(xtdc.tap12) v(xtdc.tap13) v(xtdc.tap14) v(xtdc.tap15) v(xtdc.tap16)
++ v(passes) v(johnson1) v(johnson2) v(johnson3) v(johnson4) v(johnson5) v(johnson6) v(johnson7) v(johnson8)
 
-let worst = 0
-let toggled = 0
-let runs = 0
-while runs lt 45
-  let runt_at = (2.5*runs + 6.5)*1e-9
-  let before = runt_at - 0.2e-9
-  let after = runt_at + 1e-9
+* passes
+* one 5 ns pass times the cells, a search with run low finds the width at which
+* tap16 peaks at half the supply, and the sweep with run high brackets the width
+* at which the pass flip-flop toggles. each pass starts after the last one died
+let most = 24
+let sweep = 10
+let widths = vector(most)
+let positions = vector(most)
+let phases = vector(most)
+let toggles = vector(most)
+let peaks = vector(16)
 
-  * cells as the sequencer decodes them, and a pass if the runt toggled the pass flip-flop
-  let ones = 0
+let failed = 0
+let phase = 0
+let swept = 0
+let raised = 0
+let width = 5n
+let window_start = 29.5n
+let window_end = 75n
+let cell = 1.5n
+let slope = 40p
+
+stop when time > $&window_end
+tran 20p 2u 0 20p
+echo runt supply $&supply
+
+let n = 0
+while n lt most
+  * a run that stopped early leaves the rest of the window without data
+  let reached = time[length(time) - 1]
+  if reached lt window_end
+    echo Error: the transient stopped at $&reached s, before the end of pass $&n
+    let failed = 1
+    break
+  end
+
+  * peak at every tap and position of the pulse's end, 16 at half the supply on tap16
+  let k = 0
+  foreach node xtdc.tap1 xtdc.tap2 xtdc.tap3 xtdc.tap4 xtdc.tap5 xtdc.tap6 xtdc.tap7 xtdc.tap8 xtdc.tap9 xtdc.tap10 xtdc.tap11 xtdc.tap12 xtdc.tap13 xtdc.tap14 xtdc.tap15 xtdc.tap16
+    let peak = -999
+    meas tran peak max v($node) from=$&window_start to=$&window_end
+    if peak eq -999
+      let failed = 1
+    end
+    let peaks[k] = peak
+    let k = k + 1
+  end
+  let lead = 0
+  while lead lt 16
+    if peaks[lead] le half
+      break
+    end
+    let lead = lead + 1
+  end
+  if lead lt 16
+    let position = lead + peaks[lead]/half
+  else
+    let position = 15 + peaks[15]/half
+  end
+
+  * return to a1 after the runt
+  let peak_time = -999
+  meas tran peak_time max_at v(xtdc.tap16) from=$&window_start to=$&window_end
+  let back = -999
+  meas tran back max v(xtdc.tap1) from=$&peak_time to=$&window_end
+
+  * tap logic at the end of the window, decoded by benches/runt.py
+  let read_at = window_end - 0.1n
+  let bits = vector(8)
+  let k = 0
   foreach node johnson1 johnson2 johnson3 johnson4 johnson5 johnson6 johnson7 johnson8
-    meas tran bit find v($node) at=$&after
-    let ones = ones + (bit gt half)
+    let bit = -999
+    meas tran bit find v($node) at=$&read_at
+    if bit eq -999
+      let failed = 1
+    end
+    let bits[k] = bit
+    let k = k + 1
   end
-  meas tran first find v(johnson1) at=$&after
-  let first = first gt half
-  let cells = first * ones + (1 - first) * (ones gt 0) * (16 - ones)
-  meas tran level_before find v(passes) at=$&before
-  meas tran level_after find v(passes) at=$&after
-  let pass = (level_before gt half) ne (level_after gt half)
-  let reading = 16 * pass + cells
-  meas tran peak max v(tap16) from=$&before to=$&after
+  let level_before = -999
+  meas tran level_before find v(passes) at=$&window_start
+  let level_after = -999
+  meas tran level_after find v(passes) at=$&read_at
+  if (peak_time eq -999) or (back eq -999) or (level_before eq -999) or (level_after eq -999)
+    let failed = 1
+  end
+  if failed eq 1
+    echo Error: a measurement of pass $&n found no data
+    break
+  end
 
-  * the runt's true reading lies between cells 15 and 16
-  let error = abs(reading - 15.5)
-  if error gt worst
-    let worst = error
+  let widths[n] = width
+  let positions[n] = position
+  let phases[n] = phase
+  let toggles[n] = (level_before gt half) ne (level_after gt half)
+  let width_ps = width*1e12
+  let peak15 = peaks[14]
+  let peak16 = peaks[15]
+
+  * cell delay and a guess of the width a position takes, from the 5 ns pass
+  if phase eq 0
+    let rise_head = -999
+    meas tran rise_head when v(xtdc.head)=$&half rise=1 from=$&window_start to=$&window_end
+    let rise_end = -999
+    meas tran rise_end when v(xtdc.tap16)=$&half rise=1 from=$&window_start to=$&window_end
+    let fall_head = -999
+    meas tran fall_head when v(xtdc.head)=$&half fall=1 from=$&window_start to=$&window_end
+    let fall_end = -999
+    meas tran fall_end when v(xtdc.tap16)=$&half fall=1 from=$&window_start to=$&window_end
+    if (rise_head eq -999) or (rise_end eq -999) or (fall_head eq -999) or (fall_end eq -999)
+      echo Error: the 5 ns pass did not reach tap16
+      let failed = 1
+      break
+    end
+    let cell = (rise_end - rise_head)/16
+    let slope = 2*((fall_head - rise_head) - (fall_end - rise_end))/16
+    let phase = 1
+  else
+    if phase eq 1
+      if (position ge 15.4) and (position le 16.6)
+        let phase = 2
+      end
+    else
+      * a pass of the sweep counts if it ended as a runt at b8, with tap15 above three
+      * quarters of the supply and no return to a1, and is a search pass otherwise
+      if (peak15 ge 0.75*supply) and (back lt half)
+        let swept = swept + 1
+      else
+        let phases[n] = 1
+      end
+    end
   end
-  let toggled = toggled + pass
-  let runs = runs + 1
-  echo * runt peak $&peak reading $&reading
+  let shown = phases[n]
+  echo runt pass $&n phase $&shown width $&width_ps position $&position tap15 $&peak15 tap16 $&peak16 back $&back before $&level_before after $&level_after johnson $&bits
+  if swept ge sweep
+    break
+  end
+
+  * next width: the search aims at tap16 peaking at half the supply, the sweep first
+  * at a runt well below and one well above the pass flip-flop's threshold
+  let aim = 0
+  if phase eq 1
+    let aim = 1
+    let target = 16
+  end
+  if phase eq 2
+    let low = 15 + low_target*supply/half
+    let high = 15 + high_target*supply/half
+    let has_low = 0
+    let has_high = 0
+    let i = 0
+    while i le n
+      if phases[i] eq 2
+        if positions[i] le low + 0.25
+          let has_low = 1
+        end
+        if positions[i] ge high - 0.25
+          let has_high = 1
+        end
+      end
+      let i = i + 1
+    end
+    if has_high eq 0
+      let aim = 1
+      let target = high
+    end
+    if has_low eq 0
+      let aim = 1
+      let target = low
+    end
+  end
+  if aim eq 1
+    * nearest passes on either side of the target, and the next ones out
+    let lower = 0.5n
+    let lower_position = 0
+    let lower2 = 0
+    let lower2_position = -1
+    let upper = 6n
+    let upper_position = 17
+    let upper2 = 6n
+    let upper2_position = 99
+    let i = 0
+    while i le n
+      if positions[i] lt target
+        if widths[i] gt lower
+          let lower2 = lower
+          let lower2_position = lower_position
+          let lower = widths[i]
+          let lower_position = positions[i]
+        else
+          if widths[i] gt lower2
+            let lower2 = widths[i]
+            let lower2_position = positions[i]
+          end
+        end
+      else
+        if widths[i] lt upper
+          let upper2 = upper
+          let upper2_position = upper_position
+          let upper = widths[i]
+          let upper_position = positions[i]
+        else
+          if widths[i] lt upper2
+            let upper2 = widths[i]
+            let upper2_position = positions[i]
+          end
+        end
+      end
+      let i = i + 1
+    end
+    let span = upper - lower
+    let width = lower + span/2
+    if (lower_position gt 0.05) and (upper_position lt 16.95)
+      let width = lower + span*(target - lower_position)/(upper_position - lower_position)
+    end
+
+    * the position runs away below b8, so the step from the nearer side follows the
+    * last two passes on that side, or else the shrink of the 5 ns pass
+    let from_lower = (lower_position gt 0.05) and ((upper_position ge 16.95) or (target - lower_position le upper_position - target))
+    let from_upper = (upper_position lt 16.95) and (from_lower eq 0)
+    if from_lower
+      let step = slope*(target - lower_position)
+      if (lower2_position gt 0.05) and (lower_position gt lower2_position)
+        let step = (lower - lower2)*(target - lower_position)/(lower_position - lower2_position)
+      end
+      if lower + step lt width
+        let width = lower + step
+      end
+    end
+    if from_upper
+      let step = slope*(upper_position - target)
+      if (upper2_position lt 16.95) and (upper2_position gt upper_position)
+        let step = (upper2 - upper)*(upper_position - target)/(upper2_position - upper_position)
+      end
+      if upper - step gt width
+        let width = upper - step
+      end
+    end
+    if width lt lower + 0.1*span
+      let width = lower + 0.1*span
+    end
+    if width gt upper - 0.1*span
+      let width = upper - 0.1*span
+    end
+  else
+    * bisection on the pass flip-flop among the passes of the sweep
+    let held = 0
+    let flipped = 6n
+    let i = 0
+    while i le n
+      if phases[i] eq 2
+        if toggles[i] eq 0
+          if widths[i] gt held
+            let held = widths[i]
+          end
+        else
+          if widths[i] lt flipped
+            let flipped = widths[i]
+          end
+        end
+      end
+      let i = i + 1
+    end
+    if held eq 0
+      let width = flipped - slope/4
+    else
+      if flipped eq 6n
+        let width = held + slope/4
+      else
+        let width = (held + flipped)/2
+      end
+    end
+  end
+
+  * next window, long enough for a pass, the loop gates and a return to a few cells
+  let window_start = reached
+  let launch = reached + 0.5n
+  if (phase eq 2) and (raised eq 0)
+    let raised = 1
+    let run_rise = reached + 0.2n
+    alter @vhold[pulse] = [ 0 $&supply $&run_rise 100p 100p 1 2 ]
+    let launch = reached + 2n
+  end
+  let window_end = launch + 18*cell + width + 2n
+  if phase eq 2
+    let window_end = launch + 22*cell + width + 2n
+  end
+  let top = width - 100p
+  alter @vstart[pulse] = [ 0 $&supply $&launch 100p 100p $&top 1 ]
+  delete all
+  stop when time > $&window_end
+  resume
+  let n = n + 1
 end
-echo runt_error_lsb = $&worst
-echo runt_toggles = $&toggled
+
+if (failed eq 0) and (swept lt sweep)
+  echo Error: the sweep ended after $&swept passes
+end
 cputime
 .endc
 
