@@ -56,6 +56,9 @@ def read_log(path):
                 raise RuntError(f"{path}: unread line: {line.strip()} ({error})") from None
     if supply is None:
         raise RuntError(f"{path}: no supply line")
+    numbers = [entry["pass"] for entry in passes]
+    if numbers != list(range(len(numbers))):
+        raise RuntError(f"{path}: passes numbered {numbers}, not once each in order")
     return supply, passes
 
 

@@ -27,10 +27,11 @@ save v(xtdc.head) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap
 * at which the pass flip-flop toggles. each pass starts after the last one died
 let most = 24
 let sweep = 10
-let widths = vector(most)
-let positions = vector(most)
-let phases = vector(most)
-let toggles = vector(most)
+let widths = vector(most)*0
+let positions = vector(most)*0
+let phases = vector(most)*0
+let toggles = vector(most)*0
+let runs = vector(most)*0
 let peaks = vector(16)
 
 let failed = 0
@@ -115,6 +116,7 @@ while n lt most
   let widths[n] = width
   let positions[n] = position
   let phases[n] = phase
+  let runs[n] = raised
   let toggles[n] = (level_before gt half) ne (level_after gt half)
   let width_ps = width*1e12
   let peak15 = peaks[14]
@@ -142,6 +144,32 @@ while n lt most
     if phase eq 1
       if (position ge 15.4) and (position le 16.6)
         let phase = 2
+
+        * slope of the two search passes nearest the target, which serves the
+        * sweep better than the 5 ns pass
+        let nearest = 0
+        let nearest_distance = 99
+        let i = 1
+        while i le n
+          if abs(positions[i] - 16) lt nearest_distance
+            let nearest = i
+            let nearest_distance = abs(positions[i] - 16)
+          end
+          let i = i + 1
+        end
+        let second = 0
+        let second_distance = 99
+        let i = 1
+        while i le n
+          if (i ne nearest) and (abs(positions[i] - 16) lt second_distance) and (abs(positions[i] - positions[nearest]) gt 0.1)
+            let second = i
+            let second_distance = abs(positions[i] - 16)
+          end
+          let i = i + 1
+        end
+        if second gt 0
+          let slope = abs((widths[nearest] - widths[second])/(positions[nearest] - positions[second]))
+        end
       end
     else
       * a pass of the sweep counts if it ended as a runt at b8, with tap15 above three
@@ -174,10 +202,10 @@ while n lt most
     let i = 0
     while i le n
       if phases[i] eq 2
-        if positions[i] le low + 0.25
+        if positions[i] le low + 0.2
           let has_low = 1
         end
-        if positions[i] ge high - 0.25
+        if positions[i] ge high - 0.15
           let has_high = 1
         end
       end
@@ -202,30 +230,42 @@ while n lt most
     let upper_position = 17
     let upper2 = 6n
     let upper2_position = 99
+    * run high moves the position, so once the sweep has begun only its own passes count
+    let counted = 0
+    if raised eq 1
+      let i = 0
+      while i le n
+        let counted = counted + runs[i]
+        let i = i + 1
+      end
+    end
+    let need = counted gt 0
     let i = 0
     while i le n
-      if positions[i] lt target
-        if widths[i] gt lower
-          let lower2 = lower
-          let lower2_position = lower_position
-          let lower = widths[i]
-          let lower_position = positions[i]
-        else
-          if widths[i] gt lower2
-            let lower2 = widths[i]
-            let lower2_position = positions[i]
+      if runs[i] ge need
+        if positions[i] lt target
+          if widths[i] gt lower
+            let lower2 = lower
+            let lower2_position = lower_position
+            let lower = widths[i]
+            let lower_position = positions[i]
+          else
+            if widths[i] gt lower2
+              let lower2 = widths[i]
+              let lower2_position = positions[i]
+            end
           end
-        end
-      else
-        if widths[i] lt upper
-          let upper2 = upper
-          let upper2_position = upper_position
-          let upper = widths[i]
-          let upper_position = positions[i]
         else
-          if widths[i] lt upper2
-            let upper2 = widths[i]
-            let upper2_position = positions[i]
+          if widths[i] lt upper
+            let upper2 = upper
+            let upper2_position = upper_position
+            let upper = widths[i]
+            let upper_position = positions[i]
+          else
+            if widths[i] lt upper2
+              let upper2 = widths[i]
+              let upper2_position = positions[i]
+            end
           end
         end
       end
@@ -259,10 +299,10 @@ while n lt most
         let width = upper - step
       end
     end
-    if width lt lower + 0.1*span
+    if (upper lt 6n) and (width lt lower + 0.1*span)
       let width = lower + 0.1*span
     end
-    if width gt upper - 0.1*span
+    if (lower gt 0.5n) and (width gt upper - 0.1*span)
       let width = upper - 0.1*span
     end
   else
@@ -304,14 +344,25 @@ while n lt most
     alter @vhold[pulse] = [ 0 $&supply $&run_rise 100p 100p 1 2 ]
     let launch = reached + 2n
   end
+
+  * a pass that came back to a1 may still circulate, so run drops for a loop to stop
+  * it at loop_and before the next pass starts
+  if (raised eq 1) and (back gt half) and (peak16 gt half)
+    let run_fall = reached + 0.2n
+    let run_low = 22*cell
+    alter @vhold[pulse] = [ $&supply 0 $&run_fall 100p 100p $&run_low 1 ]
+    let launch = run_fall + run_low + 2n
+  end
   let window_end = launch + 18*cell + width + 2n
   if phase eq 2
     let window_end = launch + 22*cell + width + 2n
   end
   let top = width - 100p
   alter @vstart[pulse] = [ 0 $&supply $&launch 100p 100p $&top 1 ]
+  * $& prints six digits, so the stop is set a little late to fall after the window's end
+  let stop_at = window_end + 10p
   delete all
-  stop when time > $&window_end
+  stop when time > $&stop_at
   resume
   let n = n + 1
 end

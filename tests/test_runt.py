@@ -47,6 +47,7 @@ def test_one_sided_sweep_has_no_margin(tmp_path):
 
 @pytest.mark.parametrize("change", [
     lambda lines: [line for k, line in enumerate(lines) if k != sweep_line(lines, 9)],
+    lambda lines: [line for k, line in enumerate(lines) if k != sweep_line(lines, 9)] + [lines[sweep_line(lines, 8)]],
     lambda lines: [line.replace("tap16 0.8 ", "tap16 nonsense ") for line in lines],
     lambda lines: [line.replace(" back ", " ") for line in lines],
     lambda lines: [line for line in lines if not line.startswith("runt supply")],
