@@ -139,6 +139,7 @@ def main():
         print(f"{name}_transistors = {code}")
         print(f"{name}_model = {model}")
     (folder / "agreement.json").write_text(json.dumps(report, indent=1))
+    ngspice.print_deck_seconds()
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

@@ -44,6 +44,7 @@ def main():
     print(f"lsb_ps = {result['lsb_ps']:.4g}")
     print(f"death_ns = {core.death * 1e9:.4g}")
     print(f"gates_ps = {float(np.mean(core.gates[1])) * 1e12:.4g}")
+    ngspice.print_deck_seconds()
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 

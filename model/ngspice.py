@@ -3,11 +3,20 @@
 import os
 import resource
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+TIMEOUT_S = 3600
+
+# CPU seconds of each deck run so far, by path
+deck_seconds = {}
+_lock = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -52,20 +61,55 @@ def run(deck, folder, name):
     path.write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        status, usage = _wait(process)
+    with _lock:
+        deck_seconds[str(path)] = usage.ru_utime + usage.ru_stime
     text = log.read_text()
     failed = [line for line in text.splitlines()
               if "error" in line.lower() and "errors: 0" not in line.lower()]
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"{path}: ngspice failed ({result.returncode}): {failed[:3]}")
+    if status != 0 or failed:
+        raise SimulationError(f"{path}: ngspice failed ({status}): {failed[:3]}")
     return text
 
 
+def _wait(process):
+    """Exit status and resource usage of process, which is killed after TIMEOUT_S."""
+    # wait4 in place of wait, because only it returns the child's own CPU time while
+    # other threads run simulations of their own
+    deadline = time.monotonic() + TIMEOUT_S
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage
+        if time.monotonic() > deadline:
+            process.kill()
+            pid, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return f"killed after {TIMEOUT_S} s", usage
+        time.sleep(0.2)
+
+
 def side_by_side(function, arguments):
-    """function over arguments, each in a thread of its own, results in order."""
-    with ThreadPoolExecutor(max_workers=len(arguments)) as pool:
+    """function over arguments, each in a thread of its own, results in order.
+
+    MODEL_JOBS, where set, caps the threads, for runs on a shared machine.
+    """
+    workers = len(arguments)
+    if os.environ.get("MODEL_JOBS"):
+        workers = max(1, min(workers, int(os.environ["MODEL_JOBS"])))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(function, arguments))
+
+
+def print_deck_seconds():
+    """One comment line a deck with its CPU seconds, under the bench's folder."""
+    base = os.environ.get("SIGNOFF_DIR", "")
+    for path, seconds in sorted(deck_seconds.items()):
+        shown = os.path.relpath(path, base) if base else path
+        print(f"* cpu of {shown}: {seconds:.1f} s")
 
 
 def cpu_seconds():

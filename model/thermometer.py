@@ -140,6 +140,7 @@ def main():
         for name, value in figures[-7:]:
             print(f"{name} = {value:.4g}")
     (folder / "thermometer.json").write_text(json.dumps(result, indent=1))
+    ngspice.print_deck_seconds()
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
 
 
