@@ -9,7 +9,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout layout-png plots test logic-test model-test flow host-constant reading mode-change core-ratio crossings check clean
+.PHONY: all netlist rtl layout layout-png plots test logic-test model-test flow host-constant reading mode-change core-ratio agreement-record crossings check clean
 
 all: netlist rtl layout
 
@@ -92,6 +92,10 @@ mode-change: all
 
 core-ratio: all
 	signoff sim signoff/sensor.toml core_ratio --corner tt,ss_cold,ff_hot --at temp=-40,125 --out build/core_ratio
+
+# the agreement bench's conversions at two widths that no model rule was chosen on
+agreement-record: all
+	AGREEMENT_RECORD_NS=4.2,9.6 signoff sim signoff/sensor.toml agreement --corner tt,ss_cold,ff_hot --out build/agreement_record
 
 crossings: all
 	signoff sim signoff/crossings.toml shrink startup frontend pulse --corner sf,fs,ff_low,ss_bcs,ff_wcs --at temp=-40,125 --out build/crossings

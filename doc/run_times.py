@@ -2,7 +2,8 @@
 
 A deck prints the cpu_s of its ngspice run (the cputime alias of the configurations'
 spice init), and a command the cpu_s of itself and the simulations it ran. A run whose
-log holds none is listed as unread and left out of the sums.
+figure is missing or is not a plain non-negative number fails the table, unless its
+bench runs no simulation (NO_SIMULATION).
 """
 
 import re
@@ -10,21 +11,42 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CPU = re.compile(r"^cpu_s = *([0-9.eE+-]+)", re.M)
+CPU = re.compile(r"^cpu_s\s*=(.*)$", re.M)
+PLAIN = re.compile(r"^[0-9]+(\.[0-9]+)?$")
+BUDGET_MIN = 180.0
+
+# benches that print no cpu_s, because they run no ngspice, by bench name
+NO_SIMULATION = {
+    "logic": "Icarus only",
+}
+
+
+class Unread(ValueError):
+    pass
 
 
 def run_seconds(folder):
-    """CPU seconds of one run folder, or None if its log does not say."""
+    """CPU seconds of one run folder; Unread if its log holds no plain figure."""
     for name in ("run.log", "command.log"):
         log = folder / name
         if log.is_file():
-            found = CPU.findall(log.read_text(errors="replace"))
-            return float(found[-1]) if found else None
-    return None
+            found = [value.strip() for value in CPU.findall(log.read_text(errors="replace"))]
+            if not found:
+                raise Unread(f"no cpu_s in {name}")
+            garbled = [value for value in found if not PLAIN.match(value)]
+            if garbled:
+                raise Unread(f"cpu_s = {garbled[0]!r} in {name} is not a plain non-negative number")
+            return float(found[-1])
+    raise Unread("no run.log or command.log")
+
+
+def bench_name(bench):
+    """The bench of a table key, without the fault's prefix."""
+    return bench.split(": ", 1)[-1]
 
 
 def collect(root):
-    """{(configuration, bench): [(run, seconds)]} over spec and fault runs."""
+    """{(configuration, bench): [(run, seconds or Unread)]} over spec and fault runs."""
     runs = defaultdict(list)
     for config in sorted(p for p in Path(root).iterdir() if p.is_dir()):
         specs = [("", config / "spec")]
@@ -33,28 +55,45 @@ def collect(root):
         for prefix, spec in specs:
             for bench in sorted(p for p in spec.glob("*") if p.is_dir()):
                 for run in sorted(p for p in bench.iterdir() if p.is_dir()):
-                    runs[(config.name, prefix + bench.name)].append((run.name, run_seconds(run)))
+                    try:
+                        seconds = run_seconds(run)
+                    except Unread as error:
+                        seconds = error
+                    runs[(config.name, prefix + bench.name)].append((run.name, seconds))
     return runs
+
+
+def failures(runs):
+    """Runs whose CPU time could not be read, outside the benches that run no simulation."""
+    failed = []
+    for (config, bench), items in sorted(runs.items()):
+        if bench_name(bench) in NO_SIMULATION:
+            continue
+        failed += [f"{config}/{bench}/{run}: {seconds}" for run, seconds in items
+                   if isinstance(seconds, Unread)]
+    return failed
 
 
 def table(runs):
     lines = ["| Configuration | Bench | Runs | CPU (min) | Longest run (min) |",
              "|---|---|---|---|---|"]
     total = 0.0
-    unread = []
     for (config, bench), items in sorted(runs.items()):
-        read = [(run, seconds) for run, seconds in items if seconds is not None]
-        if len(read) < len(items):
-            unread.append(f"{config}/{bench} ({len(items) - len(read)})")
+        read = [(run, seconds) for run, seconds in items if not isinstance(seconds, Unread)]
         minutes = sum(seconds for _, seconds in read) / 60
         total += minutes
         longest = max(read, key=lambda item: item[1], default=None)
-        longest_text = f"{longest[1] / 60:.1f} ({longest[0]})" if longest else "none read"
+        if longest:
+            longest_text = f"{longest[1] / 60:.1f} ({longest[0]})"
+        elif bench_name(bench) in NO_SIMULATION:
+            longest_text = f"no simulation ({NO_SIMULATION[bench_name(bench)]})"
+        else:
+            longest_text = "none read"
         lines.append(f"| {config} | {bench} | {len(items)} | {minutes:.1f} | {longest_text} |")
     lines.append(f"| all | | {sum(len(i) for i in runs.values())} | {total:.1f} | |")
-    if unread:
-        lines.append("")
-        lines.append("Runs whose CPU time could not be read, by bench: " + ", ".join(unread))
+    lines.append("")
+    verdict = "within it" if total <= BUDGET_MIN else f"over it by {total - BUDGET_MIN:.1f}"
+    lines.append(f"Total {total:.1f} CPU minutes against the budget of {BUDGET_MIN:.0f}, {verdict}.")
     return "\n".join(lines)
 
 
@@ -66,6 +105,12 @@ def main():
     if not runs:
         sys.exit(f"run_times: no run folders in {root}")
     print(table(runs))
+    failed = failures(runs)
+    if failed:
+        print(f"run_times: the CPU time of {len(failed)} runs could not be read:", file=sys.stderr)
+        for line in failed:
+            print(f"  {line}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

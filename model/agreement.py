@@ -9,6 +9,7 @@ widths that the transistor run measured at the core's input.
 """
 
 import json
+import os
 import sys
 
 import numpy as np
@@ -101,12 +102,32 @@ def read_conversion(path, vdd):
     return float(width[0]), 16 * passes + measure.johnson_cells(bits) + tdc.K0
 
 
+def record_widths():
+    """Ramp pulses (ns) of the record outside CI, from AGREEMENT_RECORD_NS, or None."""
+    text = os.environ.get("AGREEMENT_RECORD_NS", "").strip()
+    if not text:
+        return None
+    widths = [float(item) for item in text.split(",")]
+    if not widths or any(not 1.0 < width < 12.0 for width in widths):
+        raise ValueError(f"AGREEMENT_RECORD_NS={text}: widths of 1 to 12 ns with commas between them")
+    return widths
+
+
 def main():
     corner = ngspice.corner()
     folder, netlist, header, vdd = corner["folder"], corner["netlist"], corner["header"], corner["vdd"]
+    record = record_widths()
 
-    front = frontend.simulate(header, [netlist], folder, vdd, [corner["temp"]])
-    ramp = front.points[0]["pulse"]
+    # the record converts its own widths in place of the reference and the front end's pulse
+    if record is None:
+        front = frontend.simulate(header, [netlist], folder, vdd, [corner["temp"]])
+        ramp = front.points[0]["pulse"]
+        jobs = [("code_ref", None), ("code_temp", ramp * 1e9)]
+        widest = max(8e-9, ramp) + 0.5e-9
+    else:
+        ramp = None
+        jobs = [(f"record_{index + 1}", width) for index, width in enumerate(record)]
+        widest = max(record) * 1e-9 + 0.5e-9
 
     def convert(job):
         name, ramp_ns = job
@@ -118,26 +139,37 @@ def main():
     def characterise(widest):
         run = folder / "core"
         run.mkdir(exist_ok=True)
-        return tdc.characterise(header, netlist, run, vdd, circulated=widest * 1e9, single=5.0)
+        return tdc.characterise(header, netlist, run, vdd, circulated=widest * 1e9,
+                                singles=(5.0, tdc.NARROWEST))
 
-    # the two conversions and the characterisation are independent, and run side by side;
-    # the circulated pulse is 0.5 ns wider than the wider of the reference and the ramp pulse
-    jobs = (("code_ref", None), ("code_temp", ramp * 1e9))
-    widest = max(8e-9, ramp) + 0.5e-9
-    results = ngspice.side_by_side(lambda job: convert(job) if job else characterise(widest), list(jobs) + [None])
-    transistor = dict(zip([name for name, _ in jobs], results[:2]))
-    core = results[2]
+    # the conversions and the characterisation are independent, and run side by side;
+    # the circulated pulse is 0.5 ns wider than the widest pulse converted
+    results = ngspice.side_by_side(lambda job: convert(job) if job else characterise(widest), jobs + [None])
+    transistor = dict(zip([name for name, _ in jobs], results[:-1]))
+    core = results[-1]
 
-    report = {"corner": corner["name"], "temp_c": corner["temp"], "ramp_pulse_ns": ramp * 1e9,
+    report = {"corner": corner["name"], "temp_c": corner["temp"],
+              "ramp_pulse_ns": None if ramp is None else ramp * 1e9,
+              "record_ns": record,
               "source": "model against transistors: pulse former and drawn core extracted (merged fingers)"}
-    for name, (width, code) in transistor.items():
+    errors = []
+    for (name, ramp_ns), (width, code) in zip(jobs, results[:-1]):
         model = int(core.convert([width])[0])
-        report[name] = {"width_ns": width * 1e9, "transistors": code, "model": model}
-        print(f"* {name}: {width * 1e9:.4f} ns, transistors {code}, model {model}")
-        print(f"code_error_lsb = {abs(model - code)}")
+        margin = core.first_pass_margin(width)
+        report[name] = {"ramp_ns": ramp_ns, "width_ns": width * 1e9, "transistors": code, "model": model,
+                        "first_pass_margin_ps": margin * 1e12}
+        errors.append(abs(model - code))
+        print(f"* {name}: {width * 1e9:.4f} ns, transistors {code}, model {model}, "
+              f"first pass {margin * 1e12:+.0f} ps over the narrowest characterised width")
         print(f"{name}_difference_lsb = {model - code}")
         print(f"{name}_transistors = {code}")
         print(f"{name}_model = {model}")
+        print(f"{name}_width_ns = {width * 1e9:.4f}")
+    if record is None:
+        for error in errors:
+            print(f"code_error_lsb = {error}")
+    else:
+        print(f"record_error_lsb = {max(errors)}")
     (folder / "agreement.json").write_text(json.dumps(report, indent=1))
     ngspice.print_deck_seconds()
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

@@ -1,11 +1,13 @@
 """DNL over inputs of 1 to 10 ns, untrimmed, from one mismatch sample of the drawn core.
 
-The sample's core passes one pulse once and then circulates another until it dies, which
-gives every cell's shrink pass by pass down to the death width with the sample's own
+The sample's core passes single pulses once and then circulates another until it dies,
+which gives every cell's shrink pass by pass down to the death width with the sample's own
 mismatch, and the loop gates' shrink a pass. Cold, where the pulse dies narrow, 2.5 ns
-circulate after a 5 ns single pass. Hot, where it dies near 1 ns and the last passes
-shrink fast, 5 ns circulate after an 8 ns single pass, so that the first passes lie where
-the shrink is flat. Above the circulated passes each cell follows its single-pass shrink.
+circulate after a 5 ns single pass, and the circulated pulse's first pass gives the rested
+cells at 2.5 ns. Hot, where it dies near 1 ns and the last passes shrink fast, 5 ns
+circulate after single passes of 8 and 2.5 ns, so that the first circulated passes lie
+where the shrink is flat and the rested cells are seen down to 2.5 ns as well. Above the
+circulated passes each cell follows its single-pass shrink.
 """
 
 import json
@@ -21,9 +23,9 @@ WIDTHS = np.linspace(1e-9, 10e-9, 19)
 def main():
     corner = ngspice.corner()
     folder = corner["folder"]
-    circulated, single = (2.5, 5.0) if corner["temp"] < 50 else (5.0, 8.0)
+    circulated, singles = (2.5, (5.0,)) if corner["temp"] < 50 else (5.0, (8.0, 2.5))
     core = tdc.characterise(corner["header"], corner["netlist"], folder, corner["vdd"],
-                            circulated=circulated, single=single)
+                            circulated=circulated, singles=singles)
     result = tdc.dnl(core)
     worst = measure.worst(result["dnl_lsb"])
     index = int(np.argmax(np.abs(result["dnl_lsb"])))

@@ -18,22 +18,36 @@ K0 = 78
 NODES = ["xtdc.head"] + [f"xtdc.tap{k}" for k in range(1, CELLS + 1)]
 
 
-def characterisation_deck(header, netlist, vdd, circulated=5.0, single=10.0):
-    """One pass of a wide pulse with the loop open, then a pulse that circulates until it dies.
+OPEN_AT = 30.0
+REST = 45.0
+NARROWEST = 3.5
+
+
+def single_starts(singles):
+    """Start of each single pass (ns), and the time at which the loop closes."""
+    starts = []
+    at = OPEN_AT
+    for width in singles:
+        starts.append(at)
+        at += width + REST
+    return starts, at if singles else OPEN_AT + REST
+
+
+def characterisation_deck(header, netlist, vdd, circulated=5.0, singles=(10.0,)):
+    """Single passes with the loop open, then a pulse that circulates until it dies.
 
     The shrink bench's own recipe: the circulated pulse gives each cell's shrink pass by pass
-    down to the death width, with the loop's own recovery time between passes, and the
-    single pass gives the shrink of a wide pulse in a cell that has rested.
+    down to the death width, with the loop's own recovery time between passes, and each
+    single pass gives the shrink of a cell that has rested, at its own width.
     """
-    open_at = 30.0
-    run_at = open_at + single + 45.0
+    starts, run_at = single_starts(singles)
     start = run_at + 5.0
     points = "0 0"
-    if single:
-        points += f" {open_at}n 0 {open_at + 0.1}n {vdd} {open_at + single}n {vdd} {open_at + single + 0.1}n 0"
+    for at, width in zip(starts, singles):
+        points += f" {at}n 0 {at + 0.1}n {vdd} {at + width}n {vdd} {at + width + 0.1}n 0"
     points += f" {start}n 0 {start + 0.1}n {vdd} {start + circulated}n {vdd} {start + circulated + 0.1}n 0"
     saved = " ".join(f"v({node})" for node in ["pulse"] + NODES)
-    return f"""tdc characterisation, one pass of a wide pulse and a pulse circulated until it dies
+    return f"""tdc characterisation, single passes and a pulse circulated until it dies
 .include {header}
 .include {ngspice.STDCELLS}
 .include {netlist}
@@ -125,10 +139,13 @@ class Core:
     A cell that rested before the pulse (the first pass) shrinks it by fresh_k(w), and a
     cell that passed the pulse one loop earlier by cycled_k(w). Both are interpolated in
     w. Above the widest circulated width, cycled_k follows fresh_k with the difference
-    that the two had at the circulated width. Below a table's narrowest width, where the
-    shrink runs away towards the death width, a cell's shrink rises as the runaway of all
-    sixteen cells together rises: the circulated pulse crosses that region in a few
-    cells only, each at another width, so one cell's own points cannot show the curve.
+    that the two had at the circulated width. Below a cycled table's narrowest width, where
+    the shrink runs away towards the death width, a cell's shrink rises as the runaway of
+    all sixteen cells' later passes together rises: the circulated pulse crosses that
+    region in a few cells only, each at another width, so one cell's own points cannot
+    show the curve. A fresh table goes on along its own two narrowest points, because the
+    later passes' runaway belongs to cells that did not rest, and the single passes of the
+    characterisation reach below the narrowest pulse that a reading converts.
     """
 
     def __init__(self, fresh, cycled, gates, entry, death):
@@ -137,9 +154,9 @@ class Core:
         self.gates = gates      # (width at B8, loop_and and loop_or's shrink) a pass
         self.entry = entry      # (width at the TDC input, loop_or's shrink to the head)
         self.death = death      # narrowest width that a cell passes (s)
-        points = [table for table in cycled if table[0].size] or fresh
+        points = [table for table in cycled if table[0].size]
         self.runaway = runaway(np.concatenate([x for x, _ in points]),
-                               np.concatenate([y for _, y in points]))
+                               np.concatenate([y for _, y in points])) if points else None
 
     def _runaway_at(self, width):
         """The pooled runaway at width, on the slope of its first step below its range."""
@@ -155,7 +172,8 @@ class Core:
         """The pooled runaway's rise from a table's narrowest width down to width."""
         return np.maximum(self._runaway_at(width) - self._runaway_at(narrowest), 0.0)
 
-    def _cell(self, table, width):
+    def _later(self, table, width):
+        """A cycled table, and below its narrowest width the rise of the pooled runaway."""
         x, y = table
         width = np.asarray(width, float)
         inside = self._table(table, np.maximum(width, x[0]))
@@ -173,15 +191,27 @@ class Core:
         return np.where(width < x[0], below, inside)
 
     def shrink(self, k, width, first):
-        fresh = self._cell(self.fresh[k], width)
+        fresh = self._table(self.fresh[k], width)
         cycled_x, cycled_y = self.cycled[k]
         if cycled_x.size == 0:
             cycled = fresh
         else:
             top = cycled_x[-1]
-            step = cycled_y[-1] - self._cell(self.fresh[k], np.array(top))
-            cycled = np.where(width > top, fresh + step, self._cell(self.cycled[k], width))
+            step = cycled_y[-1] - self._table(self.fresh[k], np.array(top))
+            cycled = np.where(width > top, fresh + step, self._later(self.cycled[k], width))
         return np.where(first, fresh, cycled)
+
+    def first_pass_margin(self, width):
+        """Least margin (s) of a first pass of input width over each cell's narrowest fresh width.
+
+        A negative margin means that the first pass left the characterised range.
+        """
+        w = float(width) - float(self._table(self.entry, np.array(width)))
+        margin = np.inf
+        for k in range(CELLS):
+            margin = min(margin, w - self.fresh[k][0][0])
+            w -= float(self.shrink(k, np.array(w), True))
+        return margin
 
     def convert(self, width, k0=K0, limit=8192):
         """Codes of input widths (s): taps reached plus K0."""
@@ -226,26 +256,28 @@ def _sorted(widths, shrinks):
     return widths[order], shrinks[order]
 
 
-def read_characterisation(path, vdd, circulated=5.0, single=10.0):
+def read_characterisation(path, vdd, circulated=5.0, singles=(10.0,)):
     """Core parameters from the waveforms of characterisation_deck."""
     waves = measure.read_waveforms(path)
     time = waves["time"]
     if waves["v(watch)"][-1] < 4:
         raise measure.WaveformError(f"{path}: the pulse still circulated at the end of the run")
     level = vdd / 2
-    run_at = (30.0 + single + 45.0) * 1e-9 if single else 75e-9
-    settle = 29e-9
+    starts, run_at = single_starts(singles)
+    run_at *= 1e-9
 
-    # single pass, loop open
-    fresh_single = []
+    # single passes, loop open, each in its own window
+    ends = [at * 1e-9 - 1e-9 for at in starts[1:]] + [run_at]
+    passes_single = []
     entry_points = []
-    if single:
-        port = measure.widths(time, waves["v(pulse)"], level, settle, run_at)
-        nodes = [measure.widths(time, waves[f"v({n})"], level, settle, run_at) for n in NODES]
+    for at, end, width in zip(starts, ends, singles):
+        begin = at * 1e-9 - 1e-9
+        port = measure.widths(time, waves["v(pulse)"], level, begin, end)
+        nodes = [measure.widths(time, waves[f"v({n})"], level, begin, end) for n in NODES]
         if port.size != 1 or any(n.size != 1 for n in nodes):
-            raise measure.WaveformError("the single pass did not reach every tap once")
+            raise measure.WaveformError(f"the single pass of {width:g} ns did not reach every tap once")
         widths = np.array([n[0] for n in nodes])
-        fresh_single = list(zip(widths[:-1], widths[:-1] - widths[1:]))
+        passes_single.append(list(zip(widths[:-1], widths[:-1] - widths[1:])))
         entry_points.append((port[0], port[0] - widths[0]))
 
     # circulated pulse, loop closed: node j sees the pulse once a pass
@@ -263,19 +295,18 @@ def read_characterisation(path, vdd, circulated=5.0, single=10.0):
             raise measure.WaveformError(f"cell {k + 1} saw {n_in} passes in and {n_out} out")
         w_in, w_out = seen[k][:n_out], seen[k + 1][:n_out]
         points = [(w_in[0], w_in[0] - w_out[0])]
-        if single:
-            points.append(fresh_single[k])
+        points += [single[k] for single in passes_single]
         fresh.append(points)
         cycled.append(_sorted(w_in[1:], (w_in - w_out)[1:]))
         passed.extend(w_in)
         died.extend(seen[k][n_out:n_in])
 
-    # the single pass ran with the loop open, where loop_and loads B8 unlike a conversion,
-    # so B8's shrink of the single pulse is its circulated first pass plus B7's difference
-    if single:
-        (w7, circulated7), (_, single7) = fresh[CELLS - 2]
-        (w8, circulated8), (single_w8, _) = fresh[CELLS - 1]
-        fresh[CELLS - 1] = [(w8, circulated8), (single_w8, circulated8 + single7 - circulated7)]
+    # the single passes ran with the loop open, where loop_and loads B8 unlike a conversion,
+    # so B8's shrink of a single pulse is B7's plus B8's difference in the circulated first pass
+    (_, circulated7), *singles7 = fresh[CELLS - 2]
+    (w8, circulated8), *singles8 = fresh[CELLS - 1]
+    fresh[CELLS - 1] = [(w8, circulated8)] + [(single_w8, single7 + circulated8 - circulated7)
+                                              for (single_w8, _), (_, single7) in zip(singles8, singles7)]
     fresh = [_sorted(*zip(*points)) for points in fresh]
 
     # gates a pass: from B8 of one pass to the loop entry of the next, where the pulse
@@ -300,10 +331,10 @@ def read_characterisation(path, vdd, circulated=5.0, single=10.0):
     return core
 
 
-def characterise(header, netlist, folder, vdd, circulated=5.0, single=10.0, name="characterisation"):
+def characterise(header, netlist, folder, vdd, circulated=5.0, singles=(10.0,), name="characterisation"):
     folder = Path(folder)
-    ngspice.run(characterisation_deck(header, netlist, vdd, circulated, single), folder, name)
-    return read_characterisation(folder / "characterisation.txt", vdd, circulated, single)
+    ngspice.run(characterisation_deck(header, netlist, vdd, circulated, singles), folder, name)
+    return read_characterisation(folder / "characterisation.txt", vdd, circulated, singles)
 
 
 def dnl(core, lowest=1e-9, highest=10e-9, step=0.2e-12):

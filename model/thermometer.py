@@ -90,12 +90,16 @@ def main():
         run.mkdir(exist_ok=True)
         corner_header = ngspice.header_at(header, run, "header.spice", temp=temp, vdd=1.2)
         widest = max(REFERENCE, max(f.pulse(temp) for f in fronts.values())) + 0.5e-9
-        core = tdc.characterise(corner_header, netlist, run, 1.2, circulated=widest * 1e9, single=5.0)
+        core = tdc.characterise(corner_header, netlist, run, 1.2, circulated=widest * 1e9,
+                                singles=(5.0, tdc.NARROWEST))
+        narrowest = min(f.pulse(temp) for f in fronts.values())
         # the cell's jitter is estimated on its schematic, which the drawn core does not list
         noise = jitter.estimate(corner_header, [netlist, ngspice.ROOT / "build/ps_cell.spice"], run, 1.2, temp)
-        return tdc.Transfer(core, 0.9e-9, widest), core.mean_cycled(4e-9), noise
+        return tdc.Transfer(core, 0.9e-9, widest), core.mean_cycled(4e-9), noise, core.first_pass_margin(narrowest)
 
-    transfers, shrinks, jitters = zip(*ngspice.side_by_side(core_at, CORE_TEMPS))
+    transfers, shrinks, jitters, margins = zip(*ngspice.side_by_side(core_at, CORE_TEMPS))
+    for temp, margin in zip(CORE_TEMPS, margins):
+        print(f"* {temp:g} C: first pass of the narrowest pulse {margin * 1e12:+.0f} ps over the characterised width")
 
     reader = Reader(CORE_TEMPS, transfers, shrinks, jitters)
     rng = np.random.default_rng(SEED)
@@ -139,6 +143,7 @@ def main():
         print(f"* {vdd:g} V: worst error at {GRID[np.argmax(np.abs(error))]:g} C")
         for name, value in figures[-7:]:
             print(f"{name} = {value:.4g}")
+    result["first_pass_margin_ps"] = [margin * 1e12 for margin in margins]
     (folder / "thermometer.json").write_text(json.dumps(result, indent=1))
     ngspice.print_deck_seconds()
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")

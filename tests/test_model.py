@@ -117,3 +117,115 @@ def test_curvature_of_an_exact_quadratic():
     got, worst = trim.fit_curvature(x, temps)
     assert got == pytest.approx(c, abs=0.15)
     assert worst < 0.05
+
+
+def test_first_pass_below_its_table_keeps_its_own_shrink():
+    core = even_core()
+    steep = (np.array([1e-9, 2e-9, 10e-9]), np.array([50e-12, 20e-12, 20e-12]))
+    narrow = (np.array([2e-9, 10e-9]), np.array([20e-12, 20e-12]))
+    rested = (np.array([3.5e-9, 10e-9]), np.array([20e-12, 20e-12]))
+    cycled = [steep] * tdc.CELLS
+    cycled[4] = narrow
+    core = tdc.Core([rested] * tdc.CELLS, cycled, core.gates, core.entry, core.death)
+    # the later passes' runaway below 2 ns is not the rested cells'
+    assert core.shrink(4, np.array(1.5e-9), True) * 1e12 == pytest.approx(20, abs=1e-6)
+    assert core.shrink(4, np.array(1.5e-9), False) * 1e12 == pytest.approx(35, abs=1e-6)
+
+
+def test_first_pass_margin():
+    rested = (np.array([3.5e-9, 10e-9]), np.array([20e-12, 20e-12]))
+    base = even_core()
+    core = tdc.Core([rested] * tdc.CELLS, base.cycled, base.gates, base.entry, base.death)
+    # 0.1 ns of entry and fifteen cells of 20 ps before the last cell
+    assert core.first_pass_margin(5.0e-9) * 1e9 == pytest.approx(5.0 - 0.1 - 0.3 - 3.5, abs=1e-6)
+    assert core.first_pass_margin(3.7e-9) < 0
+
+
+def test_single_passes_rest_before_the_loop_closes():
+    starts, run_at = tdc.single_starts((5.0, 3.5))
+    assert starts == [30.0, 80.0]
+    assert run_at == pytest.approx(128.5)
+    deck = tdc.characterisation_deck("header.spice", "core.spice", 1.2, 8.5, (5.0, 3.5))
+    assert "30.0n 0 30.1n 1.2 35.0n 1.2 35.1n 0" in deck
+    assert "80.0n 0 80.1n 1.2 83.5n 1.2 83.6n 0" in deck
+    assert "vhold hold 0 pwl(0 0 128.5n 0 128.6n 1.2)" in deck
+
+
+def synthetic_characterisation(path, singles, circulated, fresh=20e-12, later=50e-12, gates=30e-12,
+                               entry=0.1e-9, open_b8=100e-12, death=1.0e-9, delay=1e-9):
+    """Waveforms of characterisation_deck for a core whose cells shrink alike."""
+    starts, run_at = tdc.single_starts(singles)
+    edges = {name: [] for name in ["v(pulse)"] + [f"v({node})" for node in tdc.NODES]}
+
+    def pulse(name, at, width):
+        edges[name].append((at, width))
+
+    for at, width in zip(starts, singles):
+        at *= 1e-9
+        width *= 1e-9
+        pulse("v(pulse)", at, width)
+        w = width - entry
+        for node in range(tdc.CELLS + 1):
+            pulse(f"v({tdc.NODES[node]})", at + 0.5e-9 + node * delay, w)
+            # B8 shrinks more with the loop open
+            w -= open_b8 if node == tdc.CELLS - 1 else fresh
+    at = (run_at + 5.0) * 1e-9
+    pulse("v(pulse)", at, circulated * 1e-9)
+    w = circulated * 1e-9 - entry
+    t = at + 0.5e-9
+    first = True
+    while True:
+        if w < death:
+            break
+        pulse("v(xtdc.head)", t, w)
+        for cell in range(tdc.CELLS):
+            out = w - (fresh if first else later)
+            if out < death:
+                w = out
+                break
+            t += delay
+            pulse(f"v({tdc.NODES[cell + 1]})", t, out)
+            w = out
+        else:
+            first = False
+            w -= gates
+            t += delay
+            continue
+        break
+    end = t + 60e-9
+    times = sorted({0.0, end} | {x for items in edges.values() for a, b in items for x in (a, a + 20e-12, a + b, a + b + 20e-12)})
+    time = np.array(times)
+    columns = [time]
+    for name, items in edges.items():
+        level = np.zeros_like(time)
+        for a, b in items:
+            level = np.maximum(level, np.interp(time, [a, a + 20e-12, a + b, a + b + 20e-12], [0, 1.2, 1.2, 0], left=0, right=0))
+        columns.append(level)
+    columns.append(np.where(time >= end, 5.0, 0.0))
+    names = ["time"] + list(edges) + ["v(watch)"]
+    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+
+
+def test_characterisation_known_answer(tmp_path):
+    path = tmp_path / "characterisation.txt"
+    synthetic_characterisation(path, (5.0, 3.5), 3.0)
+    core = tdc.read_characterisation(path, 1.2, 3.0, (5.0, 3.5))
+    for k in range(tdc.CELLS):
+        widths, shrinks = core.fresh[k]
+        # the circulated first pass and the two single passes, B8's open-loop shrink replaced
+        assert widths.size == 3
+        assert shrinks * 1e12 == pytest.approx([20, 20, 20], abs=0.01)
+        assert widths[0] * 1e9 == pytest.approx(2.9 - 0.02 * k, abs=1e-4)
+        assert widths[1] * 1e9 == pytest.approx(3.4 - 0.02 * k, abs=1e-4)
+    assert core.cycled[0][1] * 1e12 == pytest.approx(np.full(core.cycled[0][1].size, 50), abs=0.01)
+    assert core.gates[1] * 1e12 == pytest.approx(np.full(core.gates[1].size, 30), abs=0.01)
+    assert core.entry[1] * 1e12 == pytest.approx([100, 100, 100], abs=0.01)
+    assert 0.95e-9 < core.death < 1.05e-9
+
+
+def test_characterisation_single_pass_missing_a_tap_fails(tmp_path):
+    path = tmp_path / "characterisation.txt"
+    synthetic_characterisation(path, (5.0, 3.5), 3.0)
+    # read with a second single pass that the waveforms do not hold
+    with pytest.raises(Exception):
+        tdc.read_characterisation(path, 1.2, 3.0, (5.0, 3.5, 2.0))
