@@ -93,9 +93,12 @@ mode-change: all
 core-ratio: all
 	signoff sim signoff/sensor.toml core_ratio --corner tt,ss_cold,ff_hot --at temp=-40,125 --out build/core_ratio
 
-# the agreement bench's conversions at two widths that no model rule was chosen on
+# the agreement bench's conversions at two widths that no model rule was chosen on;
+# signoff sim ends non-zero here because the record prints no code_error_lsb for
+# model_agreement, so the table, which fails on a corner without its record, decides
 agreement-record: all
-	AGREEMENT_RECORD_NS=4.2,9.6 signoff sim signoff/sensor.toml agreement --corner tt,ss_cold,ff_hot --out build/agreement_record
+	-AGREEMENT_RECORD_NS=4.2,9.6 signoff sim signoff/sensor.toml agreement --corner tt,ss_cold,ff_hot --out build/agreement_record
+	python3 -m model.agreement_record build/agreement_record/spec/agreement
 
 crossings: all
 	signoff sim signoff/crossings.toml shrink startup frontend pulse --corner sf,fs,ff_low,ss_bcs,ff_wcs --at temp=-40,125 --out build/crossings

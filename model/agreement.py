@@ -6,6 +6,10 @@ ramp pulse. The transistor run feeds the pulse former with the clock, go_ref and
 and trip W after the ramp opens, and the core converts both pulses as in a reading, with
 the codes read from the Johnson flip-flops and the pass flip-flop. The model converts the
 widths that the transistor run measured at the core's input.
+
+With AGREEMENT_RECORD_NS set (make agreement-record) the same deck converts those ramp
+pulses in place of the reference and the front end's pulse, and the bench prints
+record_error_lsb in place of code_error_lsb, because no row judges the record.
 """
 
 import json

@@ -1,3 +1,4 @@
+import json
 from pathlib import Path
 
 import numpy as np
@@ -229,3 +230,20 @@ def test_characterisation_single_pass_missing_a_tap_fails(tmp_path):
     # read with a second single pass that the waveforms do not hold
     with pytest.raises(Exception):
         tdc.read_characterisation(path, 1.2, 3.0, (5.0, 3.5, 2.0))
+
+
+def test_agreement_record_table(tmp_path):
+    from model import agreement_record
+    for corner, temp in (("tt", 27), ("ss_cold", -40), ("ff_hot", 125)):
+        (tmp_path / corner).mkdir()
+        report = {"temp_c": temp, "record_ns": [4.2, 9.6],
+                  "record_1": {"ramp_ns": 4.2, "width_ns": 3.98, "transistors": 191, "model": 190},
+                  "record_2": {"ramp_ns": 9.6, "width_ns": 9.38, "transistors": 415, "model": 417}}
+        (tmp_path / corner / "agreement.json").write_text(json.dumps(report))
+    text, missing = agreement_record.table(tmp_path)
+    assert missing == []
+    assert "| ss_cold | -40 | 4.2 | 3.9800 | 191 | 190 | -1 |" in text
+    assert "| ff_hot | 125 | 9.6 | 9.3800 | 415 | 417 | +2 |" in text
+    (tmp_path / "ff_hot" / "agreement.json").unlink()
+    (tmp_path / "tt" / "agreement.json").write_text(json.dumps({"temp_c": 27, "record_ns": [4.2, 9.6]}))
+    assert agreement_record.table(tmp_path)[1] == ["tt", "ff_hot"]
