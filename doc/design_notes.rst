@@ -63,6 +63,13 @@ Runt at B8 read 15 LSB off
 Equal load at B8 moved the reading at ff_hot and -40 C
    With the runt fix, tap16 carries the pass flip-flop's clock pin alone, one gate like every other tap, where it carried a nor2 input as well. B8 then shrinks a little less, and the readings move by up to 2 LSB: code_ref / code_temp 580 / 512 in place of 579 / 510 at ff_hot and -40 C, where the ratio error goes from 1.79 to 2.02%, 317 / 188 in place of 318 / 189 at tt and 125 C (0.92 to 0.71%), and 462 / 494 and 465 / 590 in place of 462 / 493 and 463 / 590 at tt and ss_cold at -40 C. The reading at tt and 27 C is unchanged (364 / 306, 1.80%), and so is K0 by its rule (w0_ps 1647.1 over a mean first-pass shrink of 20.96 ps at tt and 27 C, 78.6). K0 = 76 would bring ff_hot and -40 C back to 1.97% but takes ff_hot and 125 C from 4.18 to 4.75%, and a K0 picked from the readings is not the rule, so K0 stays 78 and the ratio error stays listed. model_agreement reads 1 / 1 LSB at tt and 1 / 2 LSB at ss_cold and ff_hot, in place of 1 LSB everywhere (signoff sim of the macro and agreement benches outside CI on the commit of the fix, extracted core with merged fingers). These readings are of the macro's former 100 ps step (below).
 
+Runt bench could not fail
+   The runt bench drove taps 1 to 15 from ideal sources into kit buffers and tap16 from a buf_1 into 15 fF, where loop_and's input pair is about ten times that, so with one flip-flop deciding B8 every runt read 15 or 16 and the row held by construction. A run that stopped early kept its earlier measurements. The bench now sends single passes through the macro's own tdc, so that the extracted B8 cell makes each runt and loop_and and its wire load it. It searches the entry width at which tap16 peaks at half the supply, then sweeps ten runts with run high across the pass flip-flop's threshold, bisecting on whether it toggles, and benches/runt.py judges each reading, the number that toggled and how far the runt peaks reach on both sides of the threshold (b8_runt_margin). A sentinel before each measurement and a check that each window's end was reached stop the figures where a run ends early.
+
+   Building it, one transient a width cost about 25 s of CPU, so the passes now run in one transient with stop, alter and resume between them. The window in which tap16 goes from a small runt to the rail is only 40 to 70 ps of entry width wide and lies between about 1.25 ns (ff_hot, -40 C) and 2.55 ns (ss_cold, 125 C), so it is searched in every run, and only passes with run high count, because run low moves it. A pass that overshot came round again and spoiled the next one, so run drops for one loop after any pass that returns to A1. ngspice's continue inside a nested while restarted the outer loop and printed one pass ten times, so the script also rejects repeated passes. A toggling flip-flop lifts tap16's own peak (0.675 to 0.797 V at tt and -40 C), so the sweep brackets the threshold in width, not in height.
+
+   On the present netlist the bench reads 0.5 LSB at every corner and both temperature ends, with 8 / 7, 5 / 3 and 7 / 8 of ten runts toggling and margins of 18.3 to 37.5% of the supply, at 2.6 to 3.0 CPU minutes a run (signoff sim at tt, ss_cold and ff_hot outside CI on commit fcd2132). With the former two-gate decision applied to a copy (tests/faults/b8_two_gates.patch) it read 15.5 LSB (readings of 31) at tt and 125 C, ss_cold at both ends and ff_hot and 125 C, where the flip-flop toggled and the nor2 did not reset johnson8, and 0.5 LSB at tt and ff_hot at -40 C, where tap16's peak jumps across the band between the two gates' thresholds as the flip-flop starts to toggle.
+
 Holding devices took part of the shrink (open)
    NMOS and PMOS holders of 1.0/0.15 um on p1 and n1, gated by the input, removed the memory (the second pass of a 5 ns pulse within 0.05 ps of the first on a six-cell schematic chain at every corner), but with the former sizes the hot shrink fell to 7.85 ps at tt, 1.41 ps at ff_hot and -4.0 ps at sf, all at 125 C. Re-centring with M7 at 10.08 um and M8 at 3.33 um gave 8.08 to 29.84 ps on the schematic, and on the drawn core M8 at 3.36 um gave 12.5 to 27.8 ps with ratio_r of 41 to 68. That cell read the typical reading to 0.04% (code_ref 361, code_temp 298 for 6.607 ns), but drew 522.9 uA from en to valid at tt and 27 C against the 500 uA limit. Holders of 0.5 and 0.3 um moved the charge of one pass by only 0.8% and 1.0%, so the current comes from the wider buffer that the holders need to keep the hot shrink. The holders are left out until a cell keeps its hot shrink with a lighter buffer (signoff sim outside CI, extracted core with merged fingers).
 
@@ -316,6 +323,11 @@ Model and transistors 3 LSB apart at ss_cold after the Johnson latches
    With the Johnson latches (below), the agreement bench at ss_cold and -40 C read code_temp 573 on the model against 570 on transistors, over the 2 LSB of model_agreement, and 1 and 2 LSB at tt and ff_hot (signoff sim of the agreement bench at each corner outside CI, with the latches of commit 6d3eb78 and the model before it). A rerun of the transistors' code_temp conversion with every tap saved put the model's width at B8 within 0.7 to 6.7 ps of the transistors' for all 30 passes, down to 1.20 ns. In the last pass the transistors' pulse reached tap12 and died in cell 13, where the model's passed 15 cells. The cause was the model's shrink below a cell's narrowest characterised width: it went on along the straight line through the cell's two narrowest points (cell 13: 41 ps at 0.887 ns and 31 ps at 1.461 ns), while the cells that the circulated pulse crossed at narrower widths show the runaway (49 ps at 0.846 ns, 71 ps at 0.797 ns and 262 ps at 0.725 ns). The circulated pulse crosses that region within a few cells, each at another width, so no single cell's points show it. Below a table's narrowest width a cell's shrink now rises as the fit of all sixteen cells' circulated points rises, made non-increasing in width by pooling adjacent violators. From the transistors' width at the loop entry of the last pass, the model then gives 1.155 ... 0.754 ns at taps 1 to 11 against 1.156 ... 0.750 ns, and 12 taps, as the transistors.
 
    The codes were recomputed from the stored runs of both netlists. On the latch netlist (the signoff sim runs above) the model now reads +1 and +1 LSB at tt, -1 and 0 at ss_cold and 0 and 0 at ff_hot (code_ref and code_temp), in place of +1 and +2, 0 and +3, and +1 and +2. On the flip-flop netlist (the clean-clone CI run of commit 17a7ba0) it reads +1 and 0, -1 and 0, and 0 and 0 in place of +1 and +1, +1 and +2, and +1 and +2. The rule was chosen with these agreement runs in view: pooling only the points below 1.5 ns left ff_hot at +2, and pooling those below 2, 2.5, 3 or 5 ns or all of them gave the figures above, so all are pooled. model_agreement is therefore not an independent test of this rule at these two widths. On the thirty stored dnl samples of the run of 17a7ba0 the same rule gives a worst DNL of 1.82 to 10.40 LSB in place of 2.30 to 10.92 LSB.
+
+First passes borrowed the later passes' runaway
+   Below 5 ns every first pass took its shrink from the pooled runaway of the sixteen cells' later passes, which were not rested, and that rule had been chosen with the agreement codes in view. The pooled runaway now applies only below a later-pass table's narrowest point. A single pass of 3.5 ns after 45 ns of rest characterises the first pass below the narrowest reading (3.61 ns at the core at ff_hot and 125 C), and below its narrowest point a first-pass table goes on along its own two narrowest points. The agreement codes did not move at any corner (+1 / +1 at tt, -1 / 0 at ss_cold, 0 / 0 at ff_hot), and at 4.2 and 9.6 ns, widths not used to choose either rule, the model reads 0 / -1, 0 / 0 and -1 / -1 LSB from the transistors (make agreement-record, commit eff7034, outside CI, 35.5 CPU minutes). The extra pass costs about a tenth of a characterisation.
+
+   At tt and 125 C the circulated pulse now follows a 3.5 ns pass in place of a 5 ns one, and its death width read 0.50 ns in place of 1.04 ns and its later-pass mean shrink 32.1 in place of 28.5 ps. temp_error at tt moved from 6.07 / 5.10 / 5.57 to 5.82 / 5.54 / 5.83 C at 1.14 / 1.2 / 1.26 V, of which the rule alone, on the same runs, accounts for -0.07 C. The dnl bench's inputs of 1 to 2.5 ns die in their first or second pass, and their first pass now follows the straight continuation of its own table, which has no runaway. dnl at tt rose from 1.86 to 4.88 / 3.21 to 4.49 to 4.07 to 7.49 / 6.81 to 17.27 LSB at -40 / 125 C, with the widest bins at inputs of 1.0 to 1.9 ns. A 1 ns single pass did not characterise that region, because it left loop_or 0.70 ns wide and died in cell 1 at -40 C and never reached the loop entry at 125 C (13.57 and 11.26 LSB on the first sample), so it was not kept. The former figure rested on a shrink the cells were never shown to have, so the new one stands (signoff sim of the thermometer and dnl benches at tt outside CI on commit eff7034).
 
 Short recipe, supply and trim points cost more than they saved (open)
    A round outside the project's main line characterised the core at 1.14, 1.2 and 1.26 V and at -40, 0, 35, 70, 100 and 125 C (18 points a corner), loaded the taps with kit nor2 inputs in place of the flip-flops (same 0.74 and 1.12 um input devices, shrinks within 0.57 ps, a third of the time), stopped each run 5 ns after the last tap fell, drew dnl's mismatch on the finger-by-finger extraction, and ran agreement on the whole analog chain from en with the sequencer's outputs from kit buffers. Single runs added up to about 170 CPU minutes for the 36 runs of CI, against about 160 before and an aim of 40, and agreement missed by 1 to 23 LSB, so the round was not taken in. A largest step of 50 or 100 ps in place of 20 ps saved only a quarter of a characterisation and moved the 8 ns code by 8 to 9 LSB at tt and 125 C. The present agreement bench's front-end widths are short of the macro's by the pulse former's own delays (50, 137 and 9 ps), because its trip is placed by an ideal source. The macro's reference code reads 1 to 4 LSB below that bench's, and a whole-chain run at a 20 ps step read the bench's codes, so the macro's 100 ps largest step is the likely cause (not confirmed with a 100 ps whole-chain run). With the present cell, whose shrink follows its rest, a 5 ns circulated pulse left the model 5 to 23 LSB from the transistors, so a cheap recipe needs a cell without memory (scratch runs outside CI, model on the extracted core with merged fingers).
