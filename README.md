@@ -34,9 +34,9 @@ The specification asks for the Johnson code of a chain of D flip-flops. Bits 1 t
 
 ## Model
 
-The Python model in model/ follows one reading. The front end gives the pulse W = (vref - V0)/S(T) + t_d(T), where S is the ramp's mean slope up to vref and t_d the comparator's delay (offset included), both fitted as cubics in temperature to the front-end circuit at nine temperatures. The drawn core is characterised by a pulse that circulates until it dies, 0.5 ns wider than the widest pulse to convert, and one single pass of a 5 ns pulse. Each cell then has its own shrink against width for the first pass (a rested cell) and for later passes (a cell that passed the pulse one loop earlier), the loop gates have theirs a pass, and a pulse narrower than the death width vanishes. The code is the number of taps reached plus K0. The thermometer bench interpolates the core between -40, 42.5 and 125 C, trims at 0 and 100 C with T = a + b·x + c·x² (x = code_ref/code_temp, c = -108.2 fixed, a and b from the two trim points, each the mean of 16 readings dithered by the jitter estimate) and reads the front end at 1.14, 1.2 and 1.26 V with the same coefficients. The jitter is an estimate from .noise (model/jitter.py, design notes), for the cells, the comparator and the bias.
+The Python model in model/ follows one reading. The front end gives the pulse W = (vref - V0)/S(T) + t_d(T), where S is the ramp's mean slope up to vref and t_d the comparator's delay (offset included), both fitted as cubics in temperature to the front-end circuit at nine temperatures. The drawn core is characterised by a pulse that circulates until it dies, 0.5 ns wider than the widest pulse to convert, and by single passes of 5 and 3.5 ns through the open loop, each after 45 ns of rest. Each cell then has its own shrink against width for the first pass (a rested cell) and for later passes (a cell that passed the pulse one loop earlier), the loop gates have theirs a pass, and a pulse narrower than the death width vanishes. Below the narrowest width of its later-pass table a cell's shrink rises as the runaway of all sixteen cells' later passes pooled, because the circulated pulse crosses that region in a few cells only. A reading's first pass never falls below 3.5 ns (the narrowest pulse at the core is 3.61 ns, at ff_hot and 125 C), and below its narrowest point a first-pass table goes on along its own two narrowest points. The code is the number of taps reached plus K0. The thermometer bench interpolates the core between -40, 42.5 and 125 C, trims at 0 and 100 C with T = a + b·x + c·x² (x = code_ref/code_temp, c = -108.2 fixed, a and b from the two trim points, each the mean of 16 readings dithered by the jitter estimate) and reads the front end at 1.14, 1.2 and 1.26 V with the same coefficients. The jitter is an estimate from .noise (model/jitter.py, design notes), for the cells, the comparator and the bias.
 
-Every model bench simulates its cells through signoff's header and netlists and writes no cache. The dnl bench characterises each mismatch sample of the core with a 4 ns pulse. The agreement bench converts 8 ns and the front end's pulse on transistors, with the pulse former fed by the clock and with trip placed W after the ramp opens, and compares the codes that the Johnson chain and the pass flip-flop hold with the model's codes for the widths measured at the core's input.
+Every model bench simulates its cells through signoff's header and netlists and writes no cache. The dnl bench characterises each mismatch sample of the core with a 2.5 ns pulse circulated after a 5 ns single pass at -40 C, and a 5 ns pulse circulated after single passes of 8 and 2.5 ns at 125 C, so its inputs of 1 to 2.5 ns take their first pass from the straight continuation of the first-pass tables, which has no runaway. The agreement bench converts 8 ns and the front end's pulse on transistors, with the pulse former fed by the clock and with trip placed W after the ramp opens, and compares the codes that the Johnson chain and the pass flip-flop hold with the model's codes for the widths measured at the core's input.
 
 ## Results
 
