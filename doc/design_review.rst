@@ -3,7 +3,7 @@ Design review
 
 The plan was read for faults by readers who had no part in it, working from the specification, the plan and the locked limits, by hand calculation and without simulation. Each finding below was checked and the plan was changed before design work began. A second reading of the same kind added R15 and R16, and a later reading of the plan and the specification added S1 to S4. No limit of the specification was eased.
 
-Once the first cut worked at typical, the whole macro was reviewed again from its netlists, benches and configuration, with the shrink bench rerun at tt at both temperature ends and at the sf and fs process corners (F1 to F9). The budgets that followed were read once more by hand (V1 to V5). The landed macro with its drawn core, model, flow and datasheet was reviewed from its files and a clean-clone rerun of CI (G1 to G5), and the plan that followed was read by hand for faults (W1 to W5).
+Once the first cut worked at typical, the whole macro was reviewed again from its netlists, benches and configuration, with the shrink bench rerun at tt at both temperature ends and at the sf and fs process corners (F1 to F9). The budgets that followed were read once more by hand (V1 to V5). The landed macro with its drawn core, model, flow and datasheet was reviewed from its files and a clean-clone rerun of CI (G1 to G5), and the plan that followed was read by hand for faults (W1 to W5). The Johnson latches, the B8 decision by the pass flip-flop and the model's runaway rule were reviewed from their files and a clean-clone rerun of CI (H1 to H5), and two measurements of where a reading's charge goes followed (E1, E2).
 
 The last column names the test or run that covers each finding.
 
@@ -239,3 +239,33 @@ Findings
      - serious
      - The core keeps sixteen slow cells, the macro run is capped at 25 CPU minutes and the model's benches are to be cut to one short characterisation a point. CI is budgeted at 180 CPU minutes.
      - the CI log and the README's table of run times. The Johnson chain's seven flip-flops became latches of ten devices, and the model's tail was mended; in the clean-clone CI runs of commits 17a7ba0 and 006dec2 the nine macro transients took 171 and 94.8 CPU minutes, the model's three benches 202 and 102, and the whole run 462 and 258 CPU minutes and 71.1 and 41.2 minutes of wall time, so the wall time is met (design notes). Not met, and listed in signoff/pending as ci-budget.
+   * - H1
+     - The runt bench drove taps 1 to 15 from ideal sources and tap16 from a buf_1 into 15 fF, a tenth of loop_and's input, so with one flip-flop deciding B8 every runt read 15 or 16 and the row could not fail. A run that stopped early kept its earlier figures, and the runts' peaks were not judged.
+     - serious
+     - The bench sends single passes through the macro's tdc on the extracted core, so B8 makes the runts and loop_and loads them, sweeps ten runts with run high across the pass flip-flop's threshold, sets a sentinel before each measurement, checks that each window's end was reached, judges how far the peaks reach on both sides of the threshold, runs at a 20 ps step and at both temperature ends of each corner.
+     - rows b8_runt, b8_runt_sweep and b8_runt_margin (benches/runt.sp, benches/runt.py, tests/test_runt.py). With the former two-gate decision applied to a copy (tests/faults/b8_two_gates.patch) the bench read 15.5 LSB at four of its six points, outside CI (design notes).
+   * - H2
+     - The pooled runaway of the later passes was applied to first passes too, below the 5 ns single pass, so the 4.7 and 3.8 ns readings at 125 C and dnl's inputs of 1 to 5 ns took their first pass from cells that had not rested, and the rule had been chosen with the agreement codes in view.
+     - serious
+     - The pooled runaway applies only below a later-pass table's narrowest point, a 3.5 ns single pass characterises the first pass below the narrowest reading, and a first-pass table below its range follows its own two narrowest points.
+     - tests/test_model.py, the agreement bench (row model_agreement), and make agreement-record at 4.2 and 9.6 ns, widths not used to choose the rule (outside CI, README). dnl's inputs under 2.5 ns have no first-pass runaway, which signoff/pending says under dnl.
+   * - H3
+     - function_typical was met at the former 100 ps step and stood in the pending list, so CI no longer failed on it although a met row must fail CI when missed.
+     - serious
+     - The finer step reads the truth: the typical reading is 364 / 307 (2.12%) at 20 ps and 365 / 308 (2.15%) at 10 ps on the latch netlist, so the design misses and not the bench. The row stays listed only until the cell without memory lands, which must meet it, and no later landing may list it.
+     - row function_typical, and the 10 ps run recorded in the design notes.
+   * - H4
+     - The run-time table listed a log without a CPU figure as unread, left it out of the sum and exited 0, and the cputime alias fell back to its parent's figure when its process was not ngspice.
+     - serious
+     - doc/run_times.py fails on a missing or garbled figure or a run folder without a log, except the logic bench, which runs no simulation, and prints its total against 180 CPU minutes. The alias looks for ngspice in its parent and grandparent and otherwise prints an error and no figure.
+     - tests/test_run_times.py, and the table at the end of make check.
+   * - H5
+     - The specification asks for a chain of D flip-flops for the Johnson code, while bits 1 to 7 are set-reset latches, and the change was not recorded as a departure. Several documents still named the loop level at B8.
+     - minor
+     - The README and the datasheet record the departure, its reason (ten devices in place of 32 a tap) and why the code after the pulse has died is the same (set at A_i, cleared at B_i, the clear released last). The loop level is named at B7.
+     - reading the README, the datasheet and this table.
+   * - E1
+     - A reading at tt and 27 C takes 394.8 pC in the analog macro, of which the core takes 329.9 pC (640.7 fC a cell transit over 515 transits), the comparator 20.3, the ramp 15.5 (14.4 while held in reset), the taps 11.6, the bias 8.5, the pulse former 5.5 and the clock gate 3.3.
+     - serious
+     - The core's charge a transit is budgeted at 560 fC and the comparator, ramp and bias at 30 pC. Switching the ramp's mirror off while the ramp is held in reset kicked the bias and moved the pulse unless it turned on 300 ns before the release, where it saves about 3 pC, so it was not taken (design notes).
+     - the macro bench, which prints each block's charge from en to valid with their sum and the supply's, and make check, which prints them.
