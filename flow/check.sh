@@ -6,13 +6,20 @@ flow_home=${FLOW_HOME:-/opt/orfs/flow}
 libs=$flow_home/platforms/ihp-sg13g2/lib
 cells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-flow/run.sh
+# under signoff the flow runs in the bench's own folder, which no other bench writes
+if [ -n "${SIGNOFF_DIR:-}" ]; then
+  work=$SIGNOFF_DIR/flow
+  out=$SIGNOFF_DIR
+else
+  work=build/flow
+  out=build/flow/check
+fi
+flow/run.sh "$work"
 
-out=${SIGNOFF_DIR:-build/flow/check}
 mkdir -p "$out"
 rm -f "$out"/sta_*.log "$out"/layout_checks.log "$out"/final_drc.rpt "$out"/tb_gate.vvp "$out"/gate.log
 export OUT=$out
-export RESULTS=build/flow/results/ihp-sg13g2/sequencer/base
+export RESULTS=$work/results/ihp-sg13g2/sequencer/base
 
 # timing, one corner at a time
 setup=()

@@ -20,5 +20,9 @@ export CTS_BUF_DISTANCE = 100
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 
+# the johnson lines, passes, busy and trip move while a pulse circulates, so each
+# input drives its first gate without a port buffer
+export BUFFER_PORTS_ARGS = -outputs
+
 # plain fillers, without decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

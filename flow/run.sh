@@ -2,8 +2,9 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+# the work folder is the first argument, build/flow by default
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=$PWD/build/flow
+work=$(realpath -m "${1:-build/flow}")
 rm -rf "$work"
 mkdir -p "$work"
 cp flow/config.mk flow/sequencer.sdc flow/make_tracks.tcl flow/fastroute.tcl rtl/sequencer.sv "$work"/

@@ -1,6 +1,8 @@
 read_liberty $::env(LIBERTY)
 read_verilog $::env(RESULTS)/6_final.v
 link_design sequencer
+# the code registers and the ripple counters are clocked here only (flow/sequencer.sdc)
+set sign_off_clocks 1
 read_sdc flow/sequencer.sdc
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS)/6_final.spef

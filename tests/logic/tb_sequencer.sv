@@ -26,7 +26,7 @@ module tb_sequencer;
   logic        clk;
   logic [7:0]  johnson;
   logic        passes, busy, trip;
-  logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error;
+  logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error, ramp_on;
   logic [11:0] code_ref, code_temp;
 
   integer checks = 0;
@@ -47,7 +47,7 @@ module tb_sequencer;
   sequencer #(.K0(K0)) dut (
 `endif
     .clk, .en, .johnson, .passes, .busy, .trip,
-    .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error,
+    .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error, .ramp_on,
     .code_ref, .code_temp);
 
   // pulse former
@@ -114,16 +114,48 @@ module tb_sequencer;
       if (go_ref && go_ramp) invariant_errors++;
       if (!clear_n && run) invariant_errors++;
       if (valid && error) invariant_errors++;
+      if (ramp_on && !bias_en) invariant_errors++;
     end
 
   // event times
   time en_rise, bias_rise, clear_rise, ref_rise, ramp_rise, clear_fall, ref_fall, end_time;
+  time bias_fall, ramp_on_rise, ramp_on_fall;
+  integer ramp_on_rises;
   always @(posedge bias_en) bias_rise = $time;
+  always @(negedge bias_en) bias_fall = $time;
+  always @(posedge ramp_on) begin
+    ramp_on_rise = $time;
+    ramp_on_rises++;
+  end
+  always @(negedge ramp_on) ramp_on_fall = $time;
   always @(posedge clear_n) clear_rise = $time;
   always @(negedge clear_n) clear_fall = $time;
   always @(posedge go_ref) ref_rise = $time;
   always @(negedge go_ref) ref_fall = $time;
   always @(posedge go_ramp) ramp_rise = $time;
+
+  // code registers seen mid-cycle and on every change, to check that each holds zero
+  // until its capture
+  integer ref_changes, temp_changes, early_ref_changes, early_temp_changes;
+  logic [11:0] ref_last, temp_last;
+  time ref_change_time, temp_change_time;
+
+  always @(negedge clk_free)
+    if (en === 1'b1) begin
+      if (code_ref !== ref_last) begin
+        ref_changes++;
+        ref_change_time = $time;
+        ref_last = code_ref;
+      end
+      if (code_temp !== temp_last) begin
+        temp_changes++;
+        temp_change_time = $time;
+        temp_last = code_temp;
+      end
+    end
+
+  always @(code_ref) if (en === 1'b1 && ref_rise == 0) early_ref_changes++;
+  always @(code_temp) if (en === 1'b1 && ramp_rise == 0) early_temp_changes++;
 
   integer delays[4] = '{813, 1000, 1500, 2000};
   integer shrinks[4] = '{11, 13, 19, 26};
@@ -143,6 +175,7 @@ module tb_sequencer;
     logic [30:0] outputs;
     integer n = 0;
     outputs = {bias_en, go_ref, go_ramp, run, clear_n, valid, error, code_ref, code_temp};
+    if (ramp_on !== 1'b0 && ramp_on !== 1'b1) n++;
     for (int i = 0; i < 31; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) n++;
     return n;
@@ -153,6 +186,24 @@ module tb_sequencer;
     if (w <= cell_delay) return 0;
     return (w - cell_delay + shrink - 1) / shrink;
   endfunction
+
+  task automatic clear_codes();
+    ref_changes = 0;
+    temp_changes = 0;
+    early_ref_changes = 0;
+    early_temp_changes = 0;
+    ref_last = '0;
+    temp_last = '0;
+  endtask
+
+  task automatic check_codes(input string name);
+    check($sformatf("%s code_ref zero until its capture", name),
+          early_ref_changes == 0 &&
+          (code_ref === '0 ? ref_changes == 0 : ref_changes == 1 && ref_change_time > ref_rise));
+    check($sformatf("%s code_temp zero until its capture", name),
+          early_temp_changes == 0 &&
+          (code_temp === '0 ? temp_changes == 0 : temp_changes == 1 && temp_change_time > ramp_rise));
+  endtask
 
   task automatic setup(input integer delay, input integer cell_shrink, input integer width);
     cell_delay = delay;
@@ -168,7 +219,7 @@ module tb_sequencer;
     en = 1'b0;
     #(5 * PERIOD);
     check("outputs low while en is low",
-          {bias_en, go_ref, go_ramp, run, clear_n, valid, error, code_ref, code_temp} === '0);
+          {bias_en, go_ref, go_ramp, run, clear_n, valid, error, ramp_on, code_ref, code_temp} === '0);
   endtask
 
   task automatic start_case(input integer delay, input integer cell_shrink, input integer width);
@@ -183,6 +234,10 @@ module tb_sequencer;
     invariant_errors = 0;
     ref_rise = 0;
     ramp_rise = 0;
+    ramp_on_rise = 0;
+    ramp_on_fall = 0;
+    ramp_on_rises = 0;
+    clear_codes();
     @(posedge clk_free);
     #(3000);
     en = 1'b1;
@@ -236,7 +291,13 @@ module tb_sequencer;
     check($sformatf("%s one reference pulse", name), ref_pulses == 1);
     check($sformatf("%s one ramp pulse", name), ramp_pulses == 1);
     check($sformatf("%s ramp released and bias off", name),
-          !bias_en && !go_ramp && !run && !go_ref);
+          !bias_en && !go_ramp && !run && !go_ref && !ramp_on);
+    check($sformatf("%s ramp_on rises once, 2 to 4 cycles before go_ramp", name),
+          ramp_on_rises == 1 && ramp_rise - ramp_on_rise >= 2 * PERIOD &&
+          ramp_rise - ramp_on_rise <= 4 * PERIOD);
+    check($sformatf("%s ramp_on falls with bias_en", name),
+          (ramp_on_fall > bias_fall ? ramp_on_fall - bias_fall : bias_fall - ramp_on_fall) < 1000);
+    check_codes(name);
     check($sformatf("%s invariants", name), invariant_errors == 0);
     $display("  reference m = %0d p = %0d, ramp m = %0d p = %0d, valid at %0d ns",
              (code_ref - K0) / 16, (code_ref - K0) % 16,
@@ -250,7 +311,11 @@ module tb_sequencer;
     check($sformatf("%s error", name), error === 1'b1);
     check($sformatf("%s not valid", name), valid === 1'b0);
     check($sformatf("%s run dropped", name), run === 1'b0);
-    check($sformatf("%s bias off", name), bias_en === 1'b0 && go_ref === 1'b0 && go_ramp === 1'b0);
+    check($sformatf("%s bias off", name),
+          bias_en === 1'b0 && go_ref === 1'b0 && go_ramp === 1'b0 && ramp_on === 1'b0);
+    check($sformatf("%s ramp_on only from before go_ramp", name),
+          ramp_rise > 0 ? ramp_on_rises == 1 && ramp_on_rise < ramp_rise : ramp_on_rises == 0);
+    check_codes(name);
     check($sformatf("%s ended within the deadline", name),
           end_time - (ramp_rise > 0 ? ramp_rise : ref_rise) <= 129 * PERIOD);
     check($sformatf("%s invariants", name), invariant_errors == 0);
