@@ -12,9 +12,10 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
 
-# liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# liberty's fanout limit of 8 binds the clock tree too; no delay buffers, which would
+# balance the one register on clk against the gated branches at the full clock rate
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -no_insertion_delay
 
 # tracks on the cells' grid, with more room for the global router
 export MAKE_TRACKS = $(DESIGN_DIR)/make_tracks.tcl
