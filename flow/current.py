@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
 INPUTS = ["clk", "en"] + [f"johnson[{i}]" for i in range(8)] + ["passes", "busy", "trip"]
-OUTPUTS = (["bias_en", "go_ref", "go_ramp", "run", "clear_n", "valid", "error", "ramp_on"]
+OUTPUTS = (["bias_en", "go_ref", "go_ramp", "run", "clear_n", "valid", "error"]
            + [f"code_ref[{i}]" for i in range(12)] + [f"code_temp[{i}]" for i in range(12)])
 RISE_PS = 50.0
 OUTPUT_LOAD = "10f"

@@ -20,7 +20,7 @@ module reading;
   logic        clk;
   logic [7:0]  johnson;
   logic        passes, busy, trip;
-  logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error, ramp_on;
+  logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error;
   logic [11:0] code_ref, code_temp;
   integer      events;
 
@@ -31,7 +31,7 @@ module reading;
 
   sequencer dut (
     .clk, .en, .johnson, .passes, .busy, .trip,
-    .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error, .ramp_on,
+    .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error,
     .code_ref, .code_temp);
 
   // pulse former
@@ -114,7 +114,6 @@ module reading;
     $display("code_ref = %0d", code_ref);
     $display("code_temp = %0d", code_temp);
     $display("end_ps = %.2f", $realtime);
-    $fclose(events);
     $finish;
   end
 

@@ -6,7 +6,7 @@ module sequencer #(parameter int K0 = 78) (
   input  logic        passes,
   input  logic        busy,
   input  logic        trip,
-  output logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error, ramp_on,
+  output logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error,
   output logic [11:0] code_ref, code_temp);
 
   typedef enum logic [2:0] {
@@ -177,7 +177,6 @@ module sequencer #(parameter int K0 = 78) (
       bias_en   <= 1'b0;
       go_ref    <= 1'b0;
       go_ramp   <= 1'b0;
-      ramp_on   <= 1'b0;
       run       <= 1'b0;
       clear_n   <= 1'b0;
       valid     <= 1'b0;
@@ -211,7 +210,6 @@ module sequencer #(parameter int K0 = 78) (
             bias_en <= 1'b0;
             go_ref  <= 1'b0;
             go_ramp <= 1'b0;
-            ramp_on <= 1'b0;
             run     <= 1'b0;
           end
         end
@@ -227,17 +225,16 @@ module sequencer #(parameter int K0 = 78) (
         // clear is asserted one slow cycle after the code register is loaded, to keep
         // its hold time, and kept until the synchroniser and edge detector have settled
         // with the pass flip-flop low, so that clearing a set pass flip-flop is never
-        // counted as a pass; the ramp's mirror is switched on one slow cycle before go_ramp
+        // counted as a pass; the ramp is released no earlier than the slow cycle after
+        // the bias mark
         GAP: begin
           clear_n <= 1'b0;
           if (gap != 2'd3) gap <= gap + 1'b1;
-          if (ramp_on) begin
+          if (gap == 2'd3 && aged) begin
             state   <= RAMP;
             go_ramp <= 1'b1;
             run     <= 1'b1;
             clear_n <= 1'b1;
-          end else if (gap >= 2'd2 && (aged || age_mark)) begin
-            ramp_on <= 1'b1;
           end
         end
 
@@ -247,8 +244,7 @@ module sequencer #(parameter int K0 = 78) (
           valid     <= 1'b1;
           bias_en   <= 1'b0;
           go_ramp   <= 1'b0;
-          ramp_on   <= 1'b0;
-          run       <= 1'b0;
+              run       <= 1'b0;
         end
 
         default: ;

@@ -26,7 +26,7 @@ module tb_sequencer;
   logic        clk;
   logic [7:0]  johnson;
   logic        passes, busy, trip;
-  logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error, ramp_on;
+  logic        bias_en, go_ref, go_ramp, run, clear_n, valid, error;
   logic [11:0] code_ref, code_temp;
 
   integer checks = 0;
@@ -47,7 +47,7 @@ module tb_sequencer;
   sequencer #(.K0(K0)) dut (
 `endif
     .clk, .en, .johnson, .passes, .busy, .trip,
-    .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error, .ramp_on,
+    .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error,
     .code_ref, .code_temp);
 
   // pulse former
@@ -114,20 +114,11 @@ module tb_sequencer;
       if (go_ref && go_ramp) invariant_errors++;
       if (!clear_n && run) invariant_errors++;
       if (valid && error) invariant_errors++;
-      if (ramp_on && !bias_en) invariant_errors++;
     end
 
   // event times
   time en_rise, bias_rise, clear_rise, ref_rise, ramp_rise, clear_fall, ref_fall, end_time;
-  time bias_fall, ramp_on_rise, ramp_on_fall;
-  integer ramp_on_rises;
   always @(posedge bias_en) bias_rise = $time;
-  always @(negedge bias_en) bias_fall = $time;
-  always @(posedge ramp_on) begin
-    ramp_on_rise = $time;
-    ramp_on_rises++;
-  end
-  always @(negedge ramp_on) ramp_on_fall = $time;
   always @(posedge clear_n) clear_rise = $time;
   always @(negedge clear_n) clear_fall = $time;
   always @(posedge go_ref) ref_rise = $time;
@@ -175,7 +166,6 @@ module tb_sequencer;
     logic [30:0] outputs;
     integer n = 0;
     outputs = {bias_en, go_ref, go_ramp, run, clear_n, valid, error, code_ref, code_temp};
-    if (ramp_on !== 1'b0 && ramp_on !== 1'b1) n++;
     for (int i = 0; i < 31; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) n++;
     return n;
@@ -219,7 +209,7 @@ module tb_sequencer;
     en = 1'b0;
     #(5 * PERIOD);
     check("outputs low while en is low",
-          {bias_en, go_ref, go_ramp, run, clear_n, valid, error, ramp_on, code_ref, code_temp} === '0);
+          {bias_en, go_ref, go_ramp, run, clear_n, valid, error, code_ref, code_temp} === '0);
   endtask
 
   task automatic start_case(input integer delay, input integer cell_shrink, input integer width);
@@ -234,9 +224,6 @@ module tb_sequencer;
     invariant_errors = 0;
     ref_rise = 0;
     ramp_rise = 0;
-    ramp_on_rise = 0;
-    ramp_on_fall = 0;
-    ramp_on_rises = 0;
     clear_codes();
     @(posedge clk_free);
     #(3000);
@@ -291,12 +278,7 @@ module tb_sequencer;
     check($sformatf("%s one reference pulse", name), ref_pulses == 1);
     check($sformatf("%s one ramp pulse", name), ramp_pulses == 1);
     check($sformatf("%s ramp released and bias off", name),
-          !bias_en && !go_ramp && !run && !go_ref && !ramp_on);
-    check($sformatf("%s ramp_on rises once, 2 to 4 cycles before go_ramp", name),
-          ramp_on_rises == 1 && ramp_rise - ramp_on_rise >= 2 * PERIOD &&
-          ramp_rise - ramp_on_rise <= 4 * PERIOD);
-    check($sformatf("%s ramp_on falls with bias_en", name),
-          (ramp_on_fall > bias_fall ? ramp_on_fall - bias_fall : bias_fall - ramp_on_fall) < 1000);
+          !bias_en && !go_ramp && !run && !go_ref);
     check_codes(name);
     check($sformatf("%s invariants", name), invariant_errors == 0);
     $display("  reference m = %0d p = %0d, ramp m = %0d p = %0d, valid at %0d ns",
@@ -312,9 +294,7 @@ module tb_sequencer;
     check($sformatf("%s not valid", name), valid === 1'b0);
     check($sformatf("%s run dropped", name), run === 1'b0);
     check($sformatf("%s bias off", name),
-          bias_en === 1'b0 && go_ref === 1'b0 && go_ramp === 1'b0 && ramp_on === 1'b0);
-    check($sformatf("%s ramp_on only from before go_ramp", name),
-          ramp_rise > 0 ? ramp_on_rises == 1 && ramp_on_rise < ramp_rise : ramp_on_rises == 0);
+          bias_en === 1'b0 && go_ref === 1'b0 && go_ramp === 1'b0);
     check_codes(name);
     check($sformatf("%s ended within the deadline", name),
           end_time - (ramp_rise > 0 ? ramp_rise : ref_rise) <= 129 * PERIOD);
