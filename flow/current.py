@@ -128,7 +128,7 @@ def code(bits, vdd):
     return value
 
 
-def deck(header, ports, instances, caps, changes, end_ps):
+def deck(header, ports, instances, caps, changes, end_ps, vdd):
     nets = {net.replace("\\", "") for _, pins, _ in instances for net in pins}
     unknown = sorted(nets - set(caps) - {"VDD", "VSS"} - {n for n in nets if n.startswith("_unconnected")})
     lines = ["routed sequencer in the kit's cell SPICE over one reading", "",
@@ -164,16 +164,20 @@ def deck(header, ports, instances, caps, changes, end_ps):
 
     bits = [node(f"code_ref[{i}]") for i in range(12)] + [node(f"code_temp[{i}]") for i in range(12)]
     lines += [
-        # the time step follows the edges; the default relative tolerance, because
-        # the signoff header's 1e-4 took over 40 CPU minutes for the reading
-        ".options reltol=1e-3",
+        # the time step follows the edges; a relative tolerance of 1e-3 and the trapezoidal
+        # rule, because the signoff header's 1e-4 and gear took over 40 CPU minutes for the
+        # reading; on the first 130 ns they moved the current by 1.3% (design notes)
+        ".options reltol=1e-3 method=trap",
         f".tran 500p {end_ps:.0f}p",
-        ".save v(en) v(valid) v(error) i(vlogic) " + " ".join(f"v({b})" for b in bits),
+        ".save v(en) v(run) v(valid) v(error) i(vlogic) " + " ".join(f"v({b})" for b in bits),
         "",
         ".control",
         "run",
-        "meas tran t_en when v(en)={vdd/2} rise=1",
-        "meas tran t_valid when v(valid)={vdd/2} rise=1",
+        # the supply current and run, for the current of each phase
+        "wrdata supply.txt i(vlogic) v(run)",
+        # the control section sees no .param, so the threshold is a number
+        f"meas tran t_en when v(en)={vdd / 2:g} rise=1",
+        f"meas tran t_valid when v(valid)={vdd / 2:g} rise=1",
         "meas tran active avg i(vlogic) from=$&t_en to=$&t_valid",
         f"meas tran idle avg i(vlogic) from={LEAKAGE_WINDOW[0]} to={LEAKAGE_WINDOW[1]}",
         "let t_code = t_valid + 5n",
@@ -244,7 +248,7 @@ def main():
             raise BenchError(f"input {name} is unknown after en rises")
 
     # the same reading in transistors
-    (folder / "current.sp").write_text(deck(header, ports, instances, caps, changes, gate["end_ps"] + 20000))
+    (folder / "current.sp").write_text(deck(header, ports, instances, caps, changes, gate["end_ps"] + 20000, vdd))
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = run(["ngspice", "-b", "current.sp"], folder, "current.log")
     done = resource.getrusage(resource.RUSAGE_CHILDREN)

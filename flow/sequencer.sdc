@@ -6,7 +6,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # divided clocks
-# slow halves clk and clocks the synchronisers and, through or gates, the control and
+# slow halves clk and clocks, through or gates, the synchronisers, the control and
 # the first stages of the age and deadline counters
 create_generated_clock -name slow -source [get_ports clk] -divide_by 2 [get_pins {slow*_DFF*/Q}]
 
@@ -36,6 +36,12 @@ if {[info exists ::sign_off_clocks]} {
   # stages is not checked against their clocks
   set_false_path -to [get_pins -of_objects [get_cells {deadline*_DFF*}] -filter "name == RESET_B"]
 
+  # rst_n releases the age counter at a clock edge where it still holds slow low, so the
+  # first stage is clocked a clock period later at the earliest, and a later stage cannot
+  # toggle before the first; the ripple clocks, given from the port, would time the release
+  # against an edge that does not come
+  set_false_path -to [get_pins -of_objects [get_cells {age*_DFF*}] -filter "name == RESET_B"]
+
   # the pass flip-flop's output clocks the ripple chain of the pass count, an up
   # counter whose stages toggle on falling edges; a toggle comes at most once a loop of 13 ns
   create_clock -name passes -period 26.0 [get_ports passes]
@@ -56,7 +62,7 @@ if {[info exists ::sign_off_clocks]} {
     }
     return 0
   }
-  foreach net {control_clk age_clk deadline_clk ref_clk temp_clk} {
+  foreach net {control_clk age_clk deadline_clk ref_clk temp_clk sync_clk} {
     set gate [get_cells -of_objects [get_pins -of_objects [get_nets $net] -filter "direction == output"]]
     foreach pin [get_pins -of_objects $gate -filter "direction == input"] {
       if {![from_slow $pin]} {

@@ -22,7 +22,7 @@ module sequencer #(parameter int K0 = 78) (
   state_t     state;
   logic [1:0] wake;
   logic       rst_n, wake_clk;
-  logic       slow, age_clk, deadline_clk, control_clk, control_en;
+  logic       slow, age_clk, deadline_clk, control_clk, control_en, sync_clk, sync_on;
   logic [4:0] age;
   logic [5:0] deadline;
   logic [1:0] passes_sync, busy_sync, trip_sync;
@@ -92,10 +92,15 @@ module sequencer #(parameter int K0 = 78) (
   end
 
   // input synchronisers and the idle count
+  // they are clocked only from the first conversion to the second's capture, not in
+  // the bias wait or after the reading; state changes just after slow rises, while
+  // the or gate's output is held high, so the gate passes whole slow cycles
+  assign sync_on = state != DRAIN && state != DONE && state != FAIL;
+  assign sync_clk = slow | ~sync_on;
   assign converting = run & clear_n;
   assign pass = passes_sync[1] ^ passes_last;
 
-  always_ff @(posedge slow or negedge rst_n)
+  always_ff @(posedge sync_clk or negedge rst_n)
     if (!rst_n) begin
       passes_sync <= '0;
       busy_sync   <= '0;
