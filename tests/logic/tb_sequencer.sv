@@ -125,6 +125,29 @@ module tb_sequencer;
   always @(negedge go_ref) ref_fall = $time;
   always @(posedge go_ramp) ramp_rise = $time;
 
+  // code registers seen mid-cycle and on every change, to check that each holds zero
+  // until its capture
+  integer ref_changes, temp_changes, early_ref_changes, early_temp_changes;
+  logic [11:0] ref_last, temp_last;
+  time ref_change_time, temp_change_time;
+
+  always @(negedge clk_free)
+    if (en === 1'b1) begin
+      if (code_ref !== ref_last) begin
+        ref_changes++;
+        ref_change_time = $time;
+        ref_last = code_ref;
+      end
+      if (code_temp !== temp_last) begin
+        temp_changes++;
+        temp_change_time = $time;
+        temp_last = code_temp;
+      end
+    end
+
+  always @(code_ref) if (en === 1'b1 && ref_rise == 0) early_ref_changes++;
+  always @(code_temp) if (en === 1'b1 && ramp_rise == 0) early_temp_changes++;
+
   integer delays[4] = '{813, 1000, 1500, 2000};
   integer shrinks[4] = '{11, 13, 19, 26};
   integer widths[5] = '{3000, 4500, 6300, 8900, 10500};
@@ -153,6 +176,24 @@ module tb_sequencer;
     if (w <= cell_delay) return 0;
     return (w - cell_delay + shrink - 1) / shrink;
   endfunction
+
+  task automatic clear_codes();
+    ref_changes = 0;
+    temp_changes = 0;
+    early_ref_changes = 0;
+    early_temp_changes = 0;
+    ref_last = '0;
+    temp_last = '0;
+  endtask
+
+  task automatic check_codes(input string name);
+    check($sformatf("%s code_ref zero until its capture", name),
+          early_ref_changes == 0 &&
+          (code_ref === '0 ? ref_changes == 0 : ref_changes == 1 && ref_change_time > ref_rise));
+    check($sformatf("%s code_temp zero until its capture", name),
+          early_temp_changes == 0 &&
+          (code_temp === '0 ? temp_changes == 0 : temp_changes == 1 && temp_change_time > ramp_rise));
+  endtask
 
   task automatic setup(input integer delay, input integer cell_shrink, input integer width);
     cell_delay = delay;
@@ -183,6 +224,7 @@ module tb_sequencer;
     invariant_errors = 0;
     ref_rise = 0;
     ramp_rise = 0;
+    clear_codes();
     @(posedge clk_free);
     #(3000);
     en = 1'b1;
@@ -237,6 +279,7 @@ module tb_sequencer;
     check($sformatf("%s one ramp pulse", name), ramp_pulses == 1);
     check($sformatf("%s ramp released and bias off", name),
           !bias_en && !go_ramp && !run && !go_ref);
+    check_codes(name);
     check($sformatf("%s invariants", name), invariant_errors == 0);
     $display("  reference m = %0d p = %0d, ramp m = %0d p = %0d, valid at %0d ns",
              (code_ref - K0) / 16, (code_ref - K0) % 16,
@@ -250,7 +293,9 @@ module tb_sequencer;
     check($sformatf("%s error", name), error === 1'b1);
     check($sformatf("%s not valid", name), valid === 1'b0);
     check($sformatf("%s run dropped", name), run === 1'b0);
-    check($sformatf("%s bias off", name), bias_en === 1'b0 && go_ref === 1'b0 && go_ramp === 1'b0);
+    check($sformatf("%s bias off", name),
+          bias_en === 1'b0 && go_ref === 1'b0 && go_ramp === 1'b0);
+    check_codes(name);
     check($sformatf("%s ended within the deadline", name),
           end_time - (ramp_rise > 0 ? ramp_rise : ref_rise) <= 129 * PERIOD);
     check($sformatf("%s invariants", name), invariant_errors == 0);
