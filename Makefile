@@ -9,7 +9,7 @@ RTL := rtl/sequencer_cosim.sv rtl/sequencer.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist rtl layout layout-png plots test logic-test model-test flow host-constant reading mode-change core-ratio agreement-record crossings check clean
+.PHONY: all netlist rtl layout layout-png plots test logic-test model-test flow host-constant reading mode-change core-ratio agreement-record sequencer-current crossings check clean
 
 all: netlist rtl layout
 
@@ -99,6 +99,11 @@ core-ratio: all
 agreement-record: all
 	-AGREEMENT_RECORD_NS=4.2,9.6 signoff sim signoff/sensor.toml agreement --corner tt,ss_cold,ff_hot --out build/agreement_record
 	python3 -m model.agreement_record build/agreement_record/spec/agreement
+
+# the routed sequencer's current in transistors over one reading at tt and 27 C,
+# about an hour of CPU
+sequencer-current:
+	signoff sim signoff/records/sequencer.toml sequencer_current --out build/sequencer_current
 
 crossings: all
 	signoff sim signoff/crossings.toml shrink startup frontend pulse --corner sf,fs,ff_low,ss_bcs,ff_wcs --at temp=-40,125 --out build/crossings

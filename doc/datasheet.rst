@@ -124,7 +124,7 @@ The figures below are judged at three corners, each at both temperature ends whe
 Reading sequence
 ----------------
 
-en may rise at any time. The clock then reaches the sequencer, whose reset is released through two flip-flops. The sequencer asserts bias_en and holds clear_n and run low for six cycles, so that any pulse left in the loop drains. It then asserts go_ref, and at the next clock edge the pulse former sends a pulse of one clock period into the loop. The pulse shrinks at every cell until it dies. A conversion ends once the synchronised loop level at B7 (busy) has stayed low for five cycles after the last pass, and the code is captured. The loop latches and flip-flops are cleared, and go_ramp is asserted 64 cycles (512 ns) after bias_en, which leaves the bias time to settle, or seven cycles after the capture where that is later. At the next clock edge the pulse former releases the ramp and opens the ramp pulse, which the comparator trip closes. That pulse is converted in the same way, and valid is asserted one cycle after code_temp is captured. bias_en falls with valid.
+en may rise at any time. The clock then reaches the sequencer, whose reset is released through two flip-flops. The sequencer asserts bias_en and holds clear_n and run low for six cycles, so that any pulse left in the loop drains. It then asserts go_ref, and at the next clock edge the pulse former sends a pulse of one clock period into the loop. The pulse shrinks at every cell until it dies. The sequencer steps on slow cycles of two clock periods, so its events fall on every second clock edge. A conversion ends once the synchronised loop level at B7 (busy) has stayed low for three slow cycles (six clock cycles) after the last pass; only then is the Johnson code let into the decode, and the code is captured one slow cycle later. The loop latches and flip-flops are cleared from the next slow cycle, and go_ramp is asserted 64 cycles (512 ns) after bias_en, which leaves the bias time to settle, or eight cycles after the capture where that is later. At the next clock edge the pulse former releases the ramp and opens the ramp pulse, which the comparator trip closes. That pulse is converted in the same way, and valid is asserted at the edge that captures code_temp. bias_en falls with valid.
 
 .. list-table::
    :header-rows: 1
@@ -141,19 +141,17 @@ en may rise at any time. The clock then reaches the sequencer, whose reset is re
    * - 10
      - Reference pulse of one clock period enters the loop
    * - e
-     - Reference conversion ends, code_ref captured
-   * - e+1, e+2
-     - go_ref and run deasserted, then clear_n driven low, which clears the loop latches and flip-flops
-   * - 67 or e+7, the later
+     - Reference conversion ends, code_ref captured, go_ref and run deasserted
+   * - e+2
+     - clear_n driven low, which clears the loop latches and flip-flops
+   * - 67 or e+8, the later
      - go_ramp, run and clear_n asserted
    * - next edge
      - Ramp released, ramp pulse opens, and the comparator trip closes it
    * - f
-     - Ramp conversion ends, code_temp captured
-   * - f+1
-     - valid asserted, bias_en, go_ramp and run deasserted
+     - Ramp conversion ends, code_temp captured, valid asserted, bias_en, go_ramp and run deasserted
 
-A conversion takes about (code − K0) cell delays after its pulse enters the loop, plus the five idle cycles. A conversion that reaches 128 cycles stops the loop, asserts error and powers the analog blocks down, and so does a reference conversion whose pulse dies before B8 or a ramp conversion that sees no trip. valid then stays low. The host must read the codes before en falls, because en low clears them. A fall of en for one clock period during the reference conversion is followed by a correct reading, because the six-cycle drain clears what is left in the loop. At tt and 27 C that reading gave the codes of the undisturbed reading (``make mode-change``, outside CI, commit bc5b906).
+A conversion takes about (code − K0) cell delays after its pulse enters the loop, plus the six idle cycles. A conversion that reaches 126 cycles (63 slow cycles) stops the loop, asserts error and powers the analog blocks down, and so does a reference conversion whose pulse dies before B8 or a ramp conversion that sees no trip. valid then stays low. The host must read the codes before en falls, because en low clears them. A fall of en for one clock period during the reference conversion is followed by a correct reading, because the six-cycle drain clears what is left in the loop. At tt and 27 C that reading gave the codes of the undisturbed reading (``make mode-change``, outside CI, commit bc5b906).
 
 .. figure:: timing.png
 

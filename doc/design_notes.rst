@@ -196,6 +196,12 @@ Testbench model raced at a death width
 Planted decode fault gave no value
    With the Johnson decode fault planted, the logic bench ended in $fatal, vvp exited with 1 and signoff read the run as giving no value, which is an error and not a catch. Printing the whole log with exit status 0 did not help either, because the FATAL line itself voids a run. The bench now keeps vvp's log and prints only its checks, failures and unknown_outputs lines, and fails only when they are missing. The fault then reads logic_failures 24 against 0 without it.
 
+Current bench read no figure
+   The first run of the sequencer's current bench on the routed netlist ran 55 CPU minutes and printed no current, because its measurements compared v(en) and v(valid) with {vdd/2}, and a .control section sees no .param, so every measurement failed and only the leakage, which used fixed times, was read. The bench failed as it should, on the missing figures. The thresholds are now written as numbers.
+
+Transistor run of the routed sequencer far over ten CPU minutes
+   A Newton iteration of the routed sequencer in the kit's cell SPICE takes about 35 ms of CPU (2879 transient iterations in 101 s for the first 130 ns of a reading at tt and 27 C), because each of its devices is a PSP instance, and a reading needs tens of thousands of iterations, so the whole reading takes about 45 CPU minutes against the 10 aimed at. On those 130 ns (outside CI, on the netlist of the sequencer's branch before its merge) the trapezoidal rule cut the time from 115 to 101 s and moved the current from 87.3 to 88.5 uA; a relative tolerance of 3e-3 or a trtol of 20 cut it to 95 and 91 s but moved the current by 6.1 and 4.9%; tighter vntol, abstol and chgtol took 142 s; a relative tolerance of 1e-2 stopped with a time step too small at a Johnson input. The bench runs with the trapezoidal rule and a relative tolerance of 1e-3, and its CPU time is listed in signoff/pending.
+
 Stock flow of the sequencer
 ---------------------------
 
@@ -210,6 +216,9 @@ Synchroniser false path matched nothing in OpenROAD
 
 Gate-level compile failed on the kit's models
    Icarus stopped with unknown module types (ihp_dff_r, ihp_latch_r), because the flip-flop and latch primitives of the kit's cell models are in sg13g2_udp.v beside sg13g2_stdcell.v. Both files are now compiled with the netlist. The "sorry: ifnone" messages that remain come from specify blocks, which Icarus ignores without -gspecify, and every delay in them is zero anyway.
+
+Age counter's release missed removal by 0.42 ns
+   With the bias wait on a ripple down counter, the timing of the routed sequencer missed hold by 0.416 ns at the slow corner and 0.182 ns at the fast one: OpenSTA checked the release of rst_n at each age stage's reset pin against the stage's ripple clock, which the SDC gives from the clock port and which rises with slow. rst_n is released at a clock edge while it still holds slow low, so the first stage is clocked a clock period later at the earliest and a later stage cannot toggle before the first. The release of the age stages is now a false path, as that of the deadline stages was, and hold slack is 0.123 ns (signoff sim of the flow bench outside CI on the sequencer's branch before its merge).
 
 Benches
 -------

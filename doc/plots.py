@@ -295,12 +295,14 @@ def sequencer_counts(path):
         raise InputError(f"{path}: missing")
     source = path.read_text()
     counts = {}
+    # the counters count slow cycles of two clock cycles; the age counter counts down
+    # from zero, and the ramp waits for the slow cycle after the bias mark
     patterns = {
-        "drain": r"localparam\s+int\s+DRAIN_CYCLES\s*=\s*(\d+)",
-        "idle": r"localparam\s+int\s+IDLE_CYCLES\s*=\s*(\d+)",
-        "bias": r"localparam\s+int\s+BIAS_CYCLES\s*=\s*(\d+)",
-        "deadline": r"count\s*==\s*7'd(\d+)\)\s*begin\s*state\s*<=\s*FAIL",
-        "gap": r"count\s*>=\s*7'd(\d+)",
+        "drain": r"localparam\s+logic\s*\[4:0\]\s*DRAIN_AGE\s*=\s*5'd(\d+)",
+        "idle": r"localparam\s+int\s+IDLE_SLOW\s*=\s*(\d+)",
+        "bias": r"localparam\s+logic\s*\[4:0\]\s*BIAS_AGE\s*=\s*5'd(\d+)",
+        "deadline": r"localparam\s+logic\s*\[5:0\]\s*DEADLINE\s*=\s*6'd(\d+)",
+        "gap": r"gap\s*==\s*2'd(\d+)\s*&&\s*aged",
         "wake": r"logic\s*\[(\d+):0\]\s*wake\b",
     }
     for name, pattern in patterns.items():
@@ -309,7 +311,12 @@ def sequencer_counts(path):
             raise InputError(f"{path}: cannot find the {name} count")
         counts[name] = int(match.group(1))
     counts["wake"] += 1
-    counts["deadline"] += 1
+    counts["drain"] = 2 * (32 - counts["drain"])
+    counts["idle"] = 2 * counts["idle"]
+    counts["bias"] = 2 * (32 - counts["bias"] + 1)
+    counts["deadline"] = 2 * (64 - counts["deadline"])
+    # clear falls one slow cycle after the capture, and the gap counts from there
+    counts["gap"] = 2 * (counts["gap"] + 1)
     return counts
 
 
@@ -342,15 +349,15 @@ def plot_timing(counts, path):
     width_pulse = 0.82
     waves = [
         ("en", 0, [(0.5, 1), (en_fall, 0)]),
-        ("bias_en", 0, [(bias_on, 1), (f + 1, 0)]),
-        ("go_ref", 0, [(go_ref, 1), (e + 1, 0)]),
-        ("go_ramp", 0, [(go_ramp, 1), (f + 1, 0)]),
+        ("bias_en", 0, [(bias_on, 1), (f, 0)]),
+        ("go_ref", 0, [(go_ref, 1), (e, 0)]),
+        ("go_ramp", 0, [(go_ramp, 1), (f, 0)]),
         ("loop input", 0, [(go_ref + 1, 1), (go_ref + 2, 0), (go_ramp + 1, 1),
                            (go_ramp + 1 + width_pulse, 0)]),
-        ("valid", 0, [(f + 1, 1), (en_fall, 0)]),
+        ("valid", 0, [(f, 1), (en_fall, 0)]),
     ]
     phases = [(0.5, wake, "reset"), (bias_on, go_ref, "drain"), (go_ref, e, "reference conversion"),
-              (e, go_ramp, "clear"), (go_ramp, f, "ramp conversion"), (f + 1, en_fall, "valid")]
+              (e, go_ramp, "clear"), (go_ramp, f, "ramp conversion"), (f, en_fall, "valid")]
 
     figure = new_figure()
     axes = figure.add_axes([0.13, 0.14, 0.85, 0.76])
@@ -428,7 +435,7 @@ def plot_timing(counts, path):
         "Drawn from the cycle counts of rtl/sequencer.sv and spice/pulse_former.spice, not simulated.",
         f"A conversion ends {counts['idle']} idle cycles after its last pass, and one that reaches "
         f"{counts['deadline']} cycles sets error.",
-        f"go_ramp rises at edge {go_ramp}, or at e+{counts['gap'] + 2} if that is later.",
+        f"go_ramp rises at edge {go_ramp}, or at e+{counts['gap']} if that is later.",
     ]
     for line, note in enumerate(notes):
         figure.text(0.02, 0.085 - 0.035 * line, note, fontsize=7)

@@ -109,21 +109,21 @@ Mismatch rows, with fixed seeds at tt. The core's rows are judged in signoff/tdc
 
 ### Charge of a reading
 
-The macro bench reads the charge of each block from the rise of en to the rise of valid through a zero-volt source in each block's supply (spice/thermometer.spice and spice/tdc.spice), and prints it with their sum and the supply's. The figures below are from `signoff sim` of the macro bench at tt and 27 C outside CI on commit b300ebf (extracted core with merged fingers, the other blocks as schematics, the sequencer in d_cosim). The sum of the blocks equals the supply's charge to six digits.
+The macro bench reads the charge of each block from the rise of en to the rise of valid through a zero-volt source in each block's supply (spice/thermometer.spice and spice/tdc.spice), and prints it with their sum and the supply's; `make check` prints them for every valid macro reading. The figures below are from `make reading` (signoff sim of the macro bench at tt and 27 C) outside CI on commit b861f51 (extracted core with merged fingers, the other blocks as schematics, the sequencer in d_cosim). The sum of the blocks equals the supply's charge to six digits. The reading is 72 ns longer than on commit b300ebf (858 ns), because the sequencer steps on a halved clock, so the bias, ramp and comparator take a little more.
 
 | Block | Charge (pC) |
 |---|---|
-| TDC core (loop_or, sixteen cells, loop_and) | 329.9 (640.7 fC a cell transit over 515 transits) |
-| comparator | 20.3 |
-| ramp | 15.5 |
+| TDC core (loop_or, sixteen cells, loop_and) | 329.9 (640.6 fC a cell transit over 515 transits) |
+| comparator | 21.9 |
+| ramp | 16.4 |
 | tap logic (Johnson chain and pass flip-flop) | 11.6 |
-| bias | 8.5 |
-| pulse former | 5.5 |
-| clock gate and en buffer | 3.3 |
+| bias | 9.1 |
+| pulse former | 6.0 |
+| clock gate and en buffer | 3.5 |
 | sequencer's output buffers | 0.2 |
-| all blocks, and the supply | 394.8 over 858 ns (460.0 uA) |
+| all blocks, and the supply | 398.7 over 930.2 ns (428.6 uA) |
 
-The sequencer's logic runs in d_cosim and draws nothing from the bench's supply, so its own charge is measured on its routed netlist in transistors (below).
+The sequencer's logic runs in d_cosim and draws nothing from the bench's supply, so its own current is measured on its routed netlist in transistors (Current of the sequencer, below).
 
 ### Crossings
 
