@@ -72,8 +72,8 @@ Findings
    * - R11
      - A marginal death at B8 can leave its toggle flip-flop metastable and clock a ripple counter, an error of 32 LSB.
      - minor
-     - Passes are counted inside the sequencer from the synchronised B8 flip-flop, and the ripple stages are gone.
-     - sequencer test case with a late-resolving toggle at B8 (exists, Icarus).
+     - Passes were counted inside the sequencer from the synchronised B8 flip-flop, and the ripple stages were gone. Since the review of the tap latches (E2) the passes above the first are again a ripple chain of the pass flip-flop's output, which clocked the pass counter at 125 MHz no longer: B8 is decided by that flip-flop alone (G4), so a runt there reads 16·m + 15 or 16·(m + 1), but a runt that left a glitch on its output would clock the chain and read 32 LSB high.
+     - sequencer test case with a late-resolving toggle at B8 (exists, Icarus); the runt bench reads the pass flip-flop's level before and after each runt but does not look for a glitch in between, which signoff/pending lists as pass-chain-glitch.
    * - R12
      - The sequencer and clock current was budgeted three times low.
      - minor
@@ -193,7 +193,7 @@ Findings
      - active_current leaves out the sequencer, which runs in d_cosim and draws nothing from the bench's supply, although its 48 flip-flops clocked at 125 MHz draw about 180 uA by the kit's Liberty, so the 469 uA measured would be about 650 uA.
      - serious
      - The sequencer's current is to be measured on its routed netlist in transistors and added to active_current, with its clock gated behind the static gate.
-     - not built. Listed in signoff/pending as sequencer-current.
+     - measured on the routed netlist in transistors by make sequencer-current, outside CI (E2). active_current's row still leaves it out, which signoff/pending lists as sequencer-current.
    * - G2
      - model_agreement placed trip with an ideal source and gave the model the width measured in that run, so the model's front end was never checked, and its reference code differed from the macro's by 1 to 4 LSB.
      - serious
@@ -269,3 +269,8 @@ Findings
      - serious
      - The core's charge a transit is budgeted at 560 fC and the comparator, ramp and bias at 30 pC. Switching the ramp's mirror off while the ramp is held in reset kicked the bias and moved the pulse unless it turned on 300 ns before the release, where it saves about 3 pC, so it was not taken (design notes).
      - the macro bench, which prints each block's charge from en to valid with their sum and the supply's, and make check, which prints them.
+   * - E2
+     - The routed sequencer drew 428.7 uA in transistors from en to valid, about as much as the analog macro, because the Johnson inputs reached the decode while a pulse circulated and 51 flip-flops and their clock tree ran at 125 MHz; bit 3 of both code latches was high from the release of reset until each was loaded.
+     - serious
+     - The sequencer steps on a halved clock, with the bias wait and drain on a ripple down counter, the deadline on a ripple counter that runs only with run, and the passes above the first on a ripple chain of the pass flip-flop; the control registers, the synchronisers and each code register are clocked through or gates only where they can change, and the Johnson code and pass count reach the decode only after the loop has been idle for three slow cycles. The code registers are flip-flops clocked once, on the slow edge that ends their load, so each holds zero until it is loaded.
+     - make sequencer-current, outside CI: SEQUENCER_FIGURES. The testbench checks each code before valid on the RTL and on the routed netlist (logic and flow benches). active_current's row still reads the macro bench, where the sequencer draws nothing, which signoff/pending lists as sequencer-current.

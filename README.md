@@ -60,7 +60,7 @@ The figures of the core, the macro and the model below come from `signoff sim`, 
 | model_agreement (LSB, code_ref / code_temp) | ≤ 2 | +1 / +1 (366 / 298 against 365 / 297) | | -1 / 0 (463 / 570 against 464 / 570) (ss_cold, -40 C) | 0 / 0 (414 / 176 against 414 / 176) (ff_hot, 125 C) | yes |
 | flow_setup_slack, flow_hold_slack (ns), flow_violations | ≥ 0, ≥ 0, 0 | 0.804 (slow), 0.130 (fast), 0 | | | | yes |
 
-The model's rows are on the extracted core with merged fingers and the front end on schematics. temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.81, 1.02 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. The unquantised error after trim is 2.81 to 3.47 C at tt, 5.30 to 7.17 C at ss_cold and 13.02 to 13.16 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 0.62 to 6.22 LSB. Below a cell's narrowest characterised width the model follows the runaway of all sixteen cells pooled (design notes); recomputed on the thirty stored samples of the CI run of commit 17a7ba0, this alone took the worst DNL from 2.30 to 10.92 LSB down to 1.82 to 10.40 LSB. The latches of commit 6d3eb78 changed the order of the mismatch draws, so the samples above are other samples. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson chain and the pass flip-flop; the model reads code_ref 1 LSB high at tt, 1 LSB low at ss_cold and equal at ff_hot, and code_temp 1 LSB high at tt and equal at ss_cold and ff_hot. The runaway rule was chosen with these runs in view, so model_agreement is not an independent test of it at these two widths (design notes). The flow bench's routed sequencer has 456 cells, and its testbench passes on the routed netlist (392 checks, no failure, no unknown output).
+The model's rows are on the extracted core with merged fingers and the front end on schematics. temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.81, 1.02 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. The unquantised error after trim is 2.81 to 3.47 C at tt, 5.30 to 7.17 C at ss_cold and 13.02 to 13.16 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 0.62 to 6.22 LSB. Below a cell's narrowest characterised width the model follows the runaway of all sixteen cells pooled (design notes); recomputed on the thirty stored samples of the CI run of commit 17a7ba0, this alone took the worst DNL from 2.30 to 10.92 LSB down to 1.82 to 10.40 LSB. The latches of commit 6d3eb78 changed the order of the mismatch draws, so the samples above are other samples. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson chain and the pass flip-flop; the model reads code_ref 1 LSB high at tt, 1 LSB low at ss_cold and equal at ff_hot, and code_temp 1 LSB high at tt and equal at ss_cold and ff_hot. The runaway rule was chosen with these runs in view, so model_agreement is not an independent test of it at these two widths (design notes). The flow bench's routed sequencer has 441 cells, of which 71 are flip-flops and one (the slow-clock divider) is clocked by clk, and its testbench passes on the routed netlist (450 checks, no failure, no unknown output; signoff sim of the flow bench outside CI on commit 45ba044).
 
 shrink_per_cell is met on the extracted core in both configurations: in signoff/sensor.toml by the shrink bench and in signoff/tdc_core.toml (kind analog, with DRC, LVS and extraction) by the one-pass bench. The codes of the readings are in the table below.
 
@@ -91,8 +91,9 @@ The ratio error misses at ss_cold and -40 C (3.88%, the widest pulse) and ff_hot
 | ramp_start (mV) | -1 to 1 | -0.70 / -0.62 | -0.62 / -0.57 | -0.80 / -0.69 | yes |
 | vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 (code_ref 364) | | | yes |
 | vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.84 ns pulse, code_temp 470, ratio error 4.69%) | | | no |
-| b8_runt (LSB from the true reading, 45 runts at B8) | ≤ 1 | at each corner's own temperature: 0.5 at tt 27 C, ss_cold -40 C and ff_hot 125 C | | | yes |
-| b8_runt_sweep (runts that toggle the pass flip-flop) | 1 to 44 | 20 at tt, 13 at ss_cold, 27 at ff_hot | | | yes |
+| b8_runt (LSB from the true reading, worst of ten runts at B8) | ≤ 1 | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 | yes |
+| b8_runt_sweep (runts of the ten that toggle the pass flip-flop) | 1 to 9 | 8 / 7 | 5 / 3 | 7 / 8 | yes |
+| b8_runt_margin (% of the supply, reach of the peaks below the lowest toggling runt and above the highest other) | ≥ 10 | 27.89 / 24.96 | 18.33 / 23.47 | 37.45 / 32.79 | yes |
 
 The k0_residual figure takes the shrink of a 5 ns pulse's first pass as the slope of the conversion. At 125 C the shrink keeps rising as the pulse narrows, so the codes of the macro follow a steeper mean slope than that figure assumes, and the ratio error at tt and 125 C is 0.92% although the residual reads -643 ps.
 
@@ -200,12 +201,13 @@ The project needs these tools on the PATH: `signoff` (the sign-off command of th
 | `make mode-change` | One reading at tt and 27 C with en low for one clock period during the reference conversion |
 | `make core-ratio` | Converts 3.8, 8 and 11.5 ns on the core alone at the three corners and both temperature ends and prints core_ratio_error_pct |
 | `make crossings` | Runs the shrink, startup, frontend and pulse benches at every crossing of signoff/crossings.toml and both temperature ends |
+| `make sequencer-current` | Takes the sequencer through the flow, simulates one reading on its routed netlist in the kit's cell SPICE at tt and 27 C (signoff/records/sequencer.toml) and prints sequencer_ua and leakage_ua, in about an hour of CPU |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow at the slow and fast corners into build/flow |
 | `make test` | Runs the sequencer's Icarus testbench and the pytest tests of the model's measurement code |
 | `make host-constant` | Runs the thermometer bench at tt and fits the host's quadratic term c to its unquantised ratio |
 | `make plots` | Draws the datasheet's curves in doc/ from a signoff run's thermometer and dnl folders (RUNS, default build/signoff/sensor/spec) |
 
-mode-change, core-ratio, crossings and host-constant are records outside CI. `make plots` needs matplotlib (doc/requirements.txt).
+mode-change, core-ratio, crossings, sequencer-current, agreement-record and host-constant are records outside CI. `make plots` needs matplotlib (doc/requirements.txt).
 
 `signoff run` ends with one verdict line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, which is the state of this macro until every row of the specification is met.
 
@@ -218,8 +220,8 @@ mode-change, core-ratio, crossings and host-constant are records outside CI. `ma
 | spice/ | Hand-written levels above the leaves: tdc_core, tdc, pulse_former, sequencer (the co-simulation wrapper) and thermometer, the top |
 | rtl/ | The sequencer in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice testbenches of the signoff configurations |
-| signoff/ | The configurations (sensor, the macro; tdc_core, the drawn core; crossings, the process, supply and passive crossings), the locked limits (a copy, never edited) and the pending list |
+| signoff/ | The configurations (sensor, the macro; tdc_core, the drawn core; crossings, the process, supply and passive crossings), records/sequencer.toml for the sequencer's current outside CI, the locked limits (a copy, never edited) and the pending list |
 | model/ | The Python model and its benches: measurement code (measure.py), the drawn core's characterisation and conversion (tdc.py), the front-end equation (frontend.py), the jitter estimate (jitter.py), the trim and host conversion (trim.py), and the command benches dnl, thermometer and agreement |
-| flow/ | The sequencer's stock OpenROAD flow: configuration, constraints, and the flow bench (check.sh), which times the routed design, checks it and runs the testbench on its netlist |
+| flow/ | The sequencer's stock OpenROAD flow: configuration, constraints, the flow bench (check.sh), which times the routed design, checks it and runs the testbench on its netlist, and the current bench (current.py with the reading of reading.sv), which simulates the routed netlist in transistors |
 | tests/ | The sequencer's Icarus testbench, the pytest tests of the model with their inputs in tests/cases/, and the planted faults |
 | doc/ | The datasheet and its curves (plots.py), the design review, the design notes and the layout picture |
