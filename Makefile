@@ -70,7 +70,7 @@ model-test:
 
 logic-test:
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb_sequencer.vvp tests/logic/tb_sequencer.sv rtl/sequencer.sv
+	iverilog -g2012 -o build/logic/tb_sequencer.vvp tests/logic/tb_sequencer.sv tests/logic/loop_model.sv rtl/sequencer.sv
 	vvp -n build/logic/tb_sequencer.vvp
 
 # the sequencer through the stock OpenROAD flow, into build/flow

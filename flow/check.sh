@@ -42,7 +42,7 @@ antenna=$(awk '/^antenna nets / {print $3}' "$out/layout_checks.log")
 echo "drc ${drc:-missing}, antenna nets ${antenna:-missing}"
 
 # testbench on the routed netlist
-iverilog -g2012 -DNETLIST -o "$out/tb_gate.vvp" tests/logic/tb_sequencer.sv "$RESULTS/6_final.v" \
+iverilog -g2012 -DNETLIST -o "$out/tb_gate.vvp" tests/logic/tb_sequencer.sv tests/logic/loop_model.sv "$RESULTS/6_final.v" \
   "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" > "$out/iverilog.log" 2>&1 || true
 vvp -n "$out/tb_gate.vvp" > "$out/gate.log" 2>&1 || true
 gate_failures=$(awk '/^failures = / {print $3}' "$out/gate.log")

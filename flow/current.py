@@ -236,6 +236,7 @@ def main():
     # the reading on the routed netlist, delays from the kit's Verilog
     verilog = KIT / "verilog"
     run(["iverilog", "-g2012", "-o", "reading.vvp", str(ROOT / "flow/reading.sv"),
+         str(ROOT / "tests/logic/loop_model.sv"),
          str(results / "6_final.v"), str(verilog / "sg13g2_udp.v"), str(verilog / "sg13g2_stdcell.v")],
         folder, "iverilog.log")
     gate = figures(run(["vvp", "-n", "reading.vvp"], folder, "reading.log"),

@@ -1,18 +1,18 @@
 `timescale 1ps/10fs
 
-// one reading at tt and 27 C on the routed netlist, with the loop model of
-// tests/logic/tb_sequencer.sv, writing every change of the sequencer's inputs
+// one reading at tt and 27 C on the routed netlist, with the loop model of the
+// sequencer's testbench (tests/logic/loop_model.sv), writing every change of the
+// sequencer's inputs
 module reading;
 
   localparam int PERIOD = 8000;
-  localparam int CLOCK_TO_Q = 100;
   localparam int TIMEOUT = 3_000_000;
 
-  // a loop of 17.4 ns, and a shrink that reads 8 ns as 364 and the
-  // 6.63 ns ramp pulse as 307 with K0 = 78
-  localparam realtime CELL_DELAY = 1090.0;
-  localparam realtime SHRINK = 24.2;
-  localparam realtime RAMP_WIDTH = 6630.0;
+  // a loop of 17.4 ns, and a shrink that reads 8 ns as 364 and the 6.63 ns ramp
+  // pulse as 307 with K0 = 78, in units of 10 fs
+  localparam int CELL_DELAY = 109_000;
+  localparam int SHRINK = 2_420;
+  localparam int RAMP_WIDTH = 663_000;
   localparam realtime EN_RISE = 95_000.0;
 
   logic        clk_free = 0;
@@ -34,55 +34,14 @@ module reading;
     .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error,
     .code_ref, .code_temp);
 
-  // pulse former
-  logic ref_first, ref_second, ramp_open, comparator;
-  logic ref_pulse, ramp_pulse, pulse;
+  // the analog macro as the sequencer sees it
+  logic ref_pulse, ramp_pulse;
 
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) begin
-      ref_first  <= 1'b0;
-      ref_second <= 1'b0;
-      ramp_open  <= 1'b0;
-    end else begin
-      ref_first  <= #(CLOCK_TO_Q) go_ref;
-      ref_second <= #(CLOCK_TO_Q) ref_first;
-      ramp_open  <= #(CLOCK_TO_Q) go_ramp;
-    end
-
-  initial comparator = 1'b0;
-
-  always @(ramp_open)
-    if (!ramp_open) comparator = 1'b0;
-    else            comparator <= #(RAMP_WIDTH) 1'b1;
-
-  assign ref_pulse = ref_first & ~ref_second;
-  assign ramp_pulse = ramp_open & ~comparator;
-  assign pulse = ref_pulse | ramp_pulse;
-  assign trip = comparator;
-
-  // loop of sixteen shrinking stages
-  wire [15:0] stage;
-  wire loop_in = pulse | (run & stage[15]);
-
-  assign #(CELL_DELAY, CELL_DELAY - SHRINK) stage[0] = loop_in;
-  for (genvar i = 1; i < 16; i++) begin : g_cell
-    assign #(CELL_DELAY, CELL_DELAY - SHRINK) stage[i] = stage[i - 1];
-  end
-
-  assign busy = stage[15] | ~clear_n;
-
-  // johnson chain
-  for (genvar i = 0; i < 8; i++) begin : g_johnson
-    wire reset = stage[i + 8] | ~clear_n;
-    always @(posedge stage[i] or posedge reset)
-      if (reset) johnson[i] <= 1'b0;
-      else       johnson[i] <= 1'b1;
-  end
-
-  // pass flip-flop
-  always @(posedge stage[15] or negedge clear_n)
-    if (!clear_n) passes <= 1'b0;
-    else          passes <= ~passes;
+  loop_model macro (
+    .clk, .go_ref, .go_ramp, .run, .clear_n,
+    .cell_delay(CELL_DELAY), .fall_delay(CELL_DELAY - SHRINK), .ramp_width(RAMP_WIDTH),
+    .pass_late(0), .trip_enabled(1'b1), .trip_to_sequencer(1'b1),
+    .johnson, .passes, .busy, .trip, .ref_pulse, .ramp_pulse);
 
   // input changes, one line each: time in ps, then clk, en, johnson[0] to
   // johnson[7], passes, busy and trip

@@ -50,58 +50,14 @@ module tb_sequencer;
     .bias_en, .go_ref, .go_ramp, .run, .clear_n, .valid, .error,
     .code_ref, .code_temp);
 
-  // pulse former
-  logic ref_first, ref_second, ramp_open, comparator;
-  logic ref_pulse, ramp_pulse, pulse;
+  // the analog macro as the sequencer sees it
+  logic ref_pulse, ramp_pulse;
 
-  always_ff @(posedge clk or negedge clear_n)
-    if (!clear_n) begin
-      ref_first  <= 1'b0;
-      ref_second <= 1'b0;
-      ramp_open  <= 1'b0;
-    end else begin
-      ref_first  <= #(CLOCK_TO_Q) go_ref;
-      ref_second <= #(CLOCK_TO_Q) ref_first;
-      ramp_open  <= #(CLOCK_TO_Q) go_ramp;
-    end
-
-  // ramp and comparator
-  always @(ramp_open)
-    if (!ramp_open) comparator = 1'b0;
-    else if (trip_enabled) comparator <= #(ramp_width) 1'b1;
-
-  initial comparator = 1'b0;
-
-  assign ref_pulse = ref_first & ~ref_second;
-  assign ramp_pulse = ramp_open & ~comparator;
-  assign pulse = ref_pulse | ramp_pulse;
-  assign trip = comparator & trip_to_sequencer;
-
-  // loop of sixteen shrinking stages
-  // a stage passes a pulse only if it is wider than the rise delay, because the
-  // inertial delay cancels a shorter one
-  wire [15:0] stage;
-  wire loop_in = pulse | (run & stage[15]);
-
-  assign #(cell_delay, fall_delay) stage[0] = loop_in;
-  for (genvar i = 1; i < 16; i++) begin : g_cell
-    assign #(cell_delay, fall_delay) stage[i] = stage[i - 1];
-  end
-
-  assign busy = stage[15] | ~clear_n;
-
-  // johnson chain, set by the A taps and held reset while a B tap is high
-  for (genvar i = 0; i < 8; i++) begin : g_johnson
-    wire reset = stage[i + 8] | ~clear_n;
-    always @(posedge stage[i] or posedge reset)
-      if (reset) johnson[i] <= 1'b0;
-      else       johnson[i] <= 1'b1;
-  end
-
-  // pass flip-flop
-  always @(posedge stage[15] or negedge clear_n)
-    if (!clear_n) passes <= 1'b0;
-    else          passes <= #(pass_late) ~passes;
+  loop_model #(.CLOCK_TO_Q(100 * CLOCK_TO_Q)) macro (
+    .clk, .go_ref, .go_ramp, .run, .clear_n,
+    .cell_delay(100 * cell_delay), .fall_delay(100 * fall_delay), .ramp_width(100 * ramp_width),
+    .pass_late(100 * pass_late), .trip_enabled, .trip_to_sequencer,
+    .johnson, .passes, .busy, .trip, .ref_pulse, .ramp_pulse);
 
   // reference counts
   integer ref_pulses, ramp_pulses;
