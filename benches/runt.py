@@ -36,8 +36,8 @@ def read_log(path):
             try:
                 if words[1] == "supply" and len(words) == 3:
                     supply = float(words[2])
-                elif words[1] == "pass" and len(words) == 28 and words[19] == "johnson":
-                    fields = dict(zip(words[1:19:2], words[2:19:2]))
+                elif words[1] == "pass" and len(words) == 32 and words[23] == "johnson":
+                    fields = dict(zip(words[1:23:2], words[2:23:2]))
                     passes.append({
                         "pass": int(float(fields["pass"])),
                         "phase": int(float(fields["phase"])),
@@ -48,7 +48,9 @@ def read_log(path):
                         "back": float(fields["back"]),
                         "before": float(fields["before"]),
                         "after": float(fields["after"]),
-                        "johnson": [float(value) for value in words[20:28]],
+                        "high": float(fields["high"]),
+                        "low": float(fields["low"]),
+                        "johnson": [float(value) for value in words[24:32]],
                     })
                 else:
                     raise RuntError(f"{path}: unread line: {line.strip()}")
@@ -69,11 +71,28 @@ def reading(entry, supply):
     return 16 * int(toggled) + measure.johnson_cells(bits), toggled
 
 
+def passes_glitch(entry, flipped, supply):
+    """How far the pass flip-flop's output strayed from its level, in percent of the supply.
+
+    Every fall of that output clocks the ripple chain of the pass count. The bench gives
+    the output's reach over the window, or from 100 ps after the toggle in a pass that
+    toggled it, so a bounce after a toggle counts as a glitch of a held level does.
+    """
+    if measure.logic_level(entry["after"], supply):
+        level = entry["after"] if flipped else min(entry["before"], entry["after"])
+        reach = level - entry["low"]
+    else:
+        level = entry["after"] if flipped else max(entry["before"], entry["after"])
+        reach = entry["high"] - level
+    return 100 * max(reach, 0.0) / supply
+
+
 def figures(supply, passes):
     sweep = [entry for entry in passes if entry["phase"] == 2]
     if len(sweep) != SWEEP:
         raise RuntError(f"{len(sweep)} passes in the sweep, where {SWEEP} are run")
     worst = 0.0
+    glitch = 0.0
     held, toggled = [], []
     for entry in sweep:
         if entry["tap15"] < FULL_TAP15 * supply or entry["back"] > supply / 2:
@@ -81,6 +100,7 @@ def figures(supply, passes):
         code, flipped = reading(entry, supply)
         worst = max(worst, abs(code - TRUE_READING))
         (toggled if flipped else held).append(entry["tap16"])
+        glitch = max(glitch, passes_glitch(entry, flipped, supply))
     # reach of the sweep below the lowest runt that toggled and above the highest
     # that did not, in percent of the supply; nil when one side is missing
     peaks = held + toggled
@@ -89,7 +109,8 @@ def figures(supply, passes):
         below = min(toggled) - min(peaks)
         above = max(peaks) - max(held)
         margin = 100 * min(below, above) / supply
-    return {"runt_error_lsb": worst, "runt_toggles": len(toggled), "runt_margin_pct": margin}
+    return {"runt_error_lsb": worst, "runt_toggles": len(toggled), "runt_margin_pct": margin,
+            "runt_glitch_pct": glitch}
 
 
 def main(argv):

@@ -105,7 +105,23 @@ while n lt most
   meas tran level_before find v(passes) at=$&window_start
   let level_after = -999
   meas tran level_after find v(passes) at=$&read_at
+  * the pass flip-flop's output through the window, whose every fall clocks the ripple
+  * chain of the pass count: its reach over the window, or from 100 ps after its
+  * toggle where it toggled
+  let passes_from = window_start
+  if (level_before gt half) ne (level_after gt half)
+    let toggle_at = -999
+    meas tran toggle_at when v(passes)=$&half cross=1 from=$&window_start to=$&read_at
+    let passes_from = toggle_at + 100p
+  end
+  let passes_high = -999
+  meas tran passes_high max v(passes) from=$&passes_from to=$&read_at
+  let passes_low = -999
+  meas tran passes_low min v(passes) from=$&passes_from to=$&read_at
   if (peak_time eq -999) or (back eq -999) or (level_before eq -999) or (level_after eq -999)
+    let failed = 1
+  end
+  if (passes_high eq -999) or (passes_low eq -999)
     let failed = 1
   end
   if failed eq 1
@@ -182,7 +198,7 @@ while n lt most
     end
   end
   let shown = phases[n]
-  echo runt pass $&n phase $&shown width $&width_ps position $&position tap15 $&peak15 tap16 $&peak16 back $&back before $&level_before after $&level_after johnson $&bits
+  echo runt pass $&n phase $&shown width $&width_ps position $&position tap15 $&peak15 tap16 $&peak16 back $&back before $&level_before after $&level_after high $&passes_high low $&passes_low johnson $&bits
   if swept ge sweep
     break
   end

@@ -73,7 +73,7 @@ Findings
      - A marginal death at B8 can leave its toggle flip-flop metastable and clock a ripple counter, an error of 32 LSB.
      - minor
      - Passes were counted inside the sequencer from the synchronised B8 flip-flop, and the ripple stages were gone. Since the review of the tap latches (E2) the passes above the first are again a ripple chain of the pass flip-flop's output, which clocked the pass counter at 125 MHz no longer: B8 is decided by that flip-flop alone (G4), so a runt there reads 16·m + 15 or 16·(m + 1), but a runt that left a glitch on its output would clock the chain and read 32 LSB high.
-     - sequencer test case with a late-resolving toggle at B8 (exists, Icarus); the runt bench reads the pass flip-flop's level before and after each runt but does not look for a glitch in between, which signoff/pending lists as pass-chain-glitch.
+     - sequencer test case with a late-resolving toggle at B8 (exists, Icarus), and row b8_runt_glitch, in which the runt bench judges how far the pass flip-flop's output strays in each runt of its sweep and fails a pass that crosses half the supply more often than it toggles.
    * - R12
      - The sequencer and clock current was budgeted three times low.
      - minor

@@ -92,8 +92,11 @@ The ratio error misses at ss_cold and -40 C (3.88%, the widest pulse) and ff_hot
 | vref_unreached_error, vref_unreached_valid | error 1, valid 0 | at tt 27 C: error 1, valid 0 (code_ref 364) | | | yes |
 | vref_0v6_error, vref_0v6_valid | error 1, valid 0 | at tt 27 C: error 0, valid 1 (a 10.84 ns pulse, code_temp 470, ratio error 4.69%) | | | no |
 | b8_runt (LSB from the true reading, worst of ten runts at B8) | ≤ 1 | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 | yes |
-| b8_runt_sweep (runts of the ten that toggle the pass flip-flop) | 1 to 9 | 8 / 7 | 5 / 3 | 7 / 8 | yes |
-| b8_runt_margin (% of the supply, reach of the peaks below the lowest toggling runt and above the highest other) | ≥ 10 | 27.89 / 24.96 | 18.33 / 23.47 | 37.45 / 32.79 | yes |
+| b8_runt_sweep (runts of the ten that toggle the pass flip-flop) | 1 to 9 | 4 / 7 | 5 / 3 | 7 / 8 | yes |
+| b8_runt_margin (% of the supply, reach of the peaks below the lowest toggling runt and above the highest other) | ≥ 10 | 20.18 / 24.99 | 19.15 / 23.70 | 18.16 / 32.82 | yes |
+| b8_runt_glitch (% of the supply, the pass flip-flop's output away from its level in a runt) | ≤ 20 | 12.76 / 0.85 | 1.25 / 1.00 | 0.80 / 0.72 | yes |
+
+The runt rows are from signoff sim of the runt bench at each corner outside CI on the commit that added b8_runt_glitch (extracted core with merged fingers). Every fall of the pass flip-flop's output clocks the ripple chain of the pass count, so b8_runt_glitch judges how far that output strays in a runt. At tt and -40 C the runt nearest the threshold (0.753 V at tap16) left the output low but lifted it to 0.153 V.
 
 The k0_residual figure takes the shrink of a 5 ns pulse's first pass as the slope of the conversion. At 125 C the shrink keeps rising as the pulse narrows, so the codes of the macro follow a steeper mean slope than that figure assumes, and the ratio error at tt and 125 C is 0.92% although the residual reads -643 ps.
 
@@ -125,6 +128,14 @@ The macro bench reads the charge of each block from the rise of en to the rise o
 | all blocks, and the supply | 398.7 over 930.2 ns (428.6 uA) |
 
 The sequencer's logic runs in d_cosim and draws nothing from the bench's supply, so its own current is measured on its routed netlist in transistors (Current of the sequencer, below).
+
+### Current of the sequencer
+
+The sequencer steps on a slow clock at half the clock's rate, the only register on clk. The drain and the bias wait count on a ripple down counter of slow cycles, the conversion deadline on a second ripple counter that runs only while run is high, and the passes above the first on a ripple chain of the pass flip-flop's output. The control registers are clocked through an or gate only on the slow cycles where they can change, the input synchronisers only from the first conversion to the second's capture, and each code register once, on the slow edge that ends its load, so each holds zero from en until it is loaded (the testbench checks this on the RTL and on the routed netlist). The Johnson code and the pass count reach the decode only after the loop has been idle for three slow cycles, so nothing behind the tap inputs' first gates toggles while a pulse circulates. The static gate at en stops the clock while en is low.
+
+`make sequencer-current` (flow/current.py, signoff/records/sequencer.toml) takes the sequencer through the stock flow into its own folder, writes the routed netlist as CDL with OpenROAD's write_cdl, lumps each net's SPEF capacitance to ground, and simulates one reading on the routed netlist in Icarus with the kit's Verilog models and the testbench's loop model set to read 364 / 307 (flow/reading.sv). It records every change of the sequencer's thirteen inputs and drives the same changes through kit buffers into the netlist in the kit's cell SPICE at tt and 27 C, with 10 fF on each output. It prints the sequencer's supply current from en to valid and with en low and the clock stopped, and fails unless the codes at valid equal the Icarus run's.
+
+SEQUENCER_TABLE
 
 ### Crossings
 
