@@ -202,6 +202,9 @@ Current bench read no figure
 Transistor run of the routed sequencer far over ten CPU minutes
    A Newton iteration of the routed sequencer in the kit's cell SPICE takes about 35 ms of CPU (2879 transient iterations in 101 s for the first 130 ns of a reading at tt and 27 C), because each of its devices is a PSP instance, and a reading needs tens of thousands of iterations, so the whole reading takes about 45 CPU minutes against the 10 aimed at. On those 130 ns (outside CI, on the netlist of the sequencer's branch before its merge) the trapezoidal rule cut the time from 115 to 101 s and moved the current from 87.3 to 88.5 uA; a relative tolerance of 3e-3 or a trtol of 20 cut it to 95 and 91 s but moved the current by 6.1 and 4.9%; tighter vntol, abstol and chgtol took 142 s; a relative tolerance of 1e-2 stopped with a time step too small at a Johnson input. The bench runs with the trapezoidal rule and a relative tolerance of 1e-3, and its CPU time is listed in signoff/pending.
 
+Sequencer drew 194.9 uA with the decode still moving (open)
+   The sequencer on a halved clock, with ripple counters and gated clocks, drew 194.9 uA from en to valid at tt and 27 C in transistors against 428.7 uA before (make sequencer-current's bench, outside CI, on the tree that became commit 23368a9; 74.7 uA in the drain and 216.3 and 201.3 uA in the two conversions), against a budget of 60 uA. The routed netlist showed why the conversions draw three times the drain: the Johnson inputs drove the xor and xnor tree of the popcount through fanout buffers, and only the decoded result was gated by read, because synthesis moves logic across the and gates and the (* keep *) attribute keeps nets, not the order of the gates. Registers that take the Johnson code and the pass count on the rise of read, so that the ports reach nothing but their D pins, were tried on the tree of commit d9d6319: the logic bench passed and the planted decode fault read 24 failures, but in the sign-off timing the synchroniser clock's gate was mapped to an a21oi into an o21ai with the state bits, which the SDC's search for slow does not follow, so the synchronisers and read went unclocked; with the gate's enable as a register the control registers saw two clocks and hold missed by 0.414 ns. The registers did not land, and the current stays listed with this cause.
+
 Stock flow of the sequencer
 ---------------------------
 
@@ -222,6 +225,9 @@ Age counter's release missed removal by 0.42 ns
 
 Benches
 -------
+
+Crossing count voided the runt bench
+   The first cut of b8_runt_glitch counted the pass flip-flop's crossings of half the supply with a second measurement that finds nothing in a pass without a glitch, and signoff voids a run in which a measurement finds nothing, so both runs at tt gave no value. The bench now reads the output's highest and lowest level over the window, or from 100 ps after the toggle where the runt toggled it, and benches/runt.py takes the reach away from the output's level.
 
 Settle time read falsely short
    Inside a .control block, ">" is output redirection, so a comparison silently wrote a file and settle_ns read 12.5 ns while the current was still 13% off. Comparisons use gt and lt.

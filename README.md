@@ -96,7 +96,7 @@ The ratio error misses at ss_cold and -40 C (3.88%, the widest pulse) and ff_hot
 | b8_runt_margin (% of the supply, reach of the peaks below the lowest toggling runt and above the highest other) | ≥ 10 | 20.18 / 24.99 | 19.15 / 23.70 | 18.16 / 32.82 | yes |
 | b8_runt_glitch (% of the supply, the pass flip-flop's output away from its level in a runt) | ≤ 20 | 12.76 / 0.85 | 1.25 / 1.00 | 0.80 / 0.72 | yes |
 
-The runt rows are from signoff sim of the runt bench at each corner outside CI on the commit that added b8_runt_glitch (extracted core with merged fingers). Every fall of the pass flip-flop's output clocks the ripple chain of the pass count, so b8_runt_glitch judges how far that output strays in a runt. At tt and -40 C the runt nearest the threshold (0.753 V at tap16) left the output low but lifted it to 0.153 V.
+The runt rows are from signoff sim of the runt bench at each corner outside CI on the tree of commit d9d6319, which added b8_runt_glitch (extracted core with merged fingers). Every fall of the pass flip-flop's output clocks the ripple chain of the pass count, so b8_runt_glitch judges how far that output strays in a runt. At tt and -40 C the runt nearest the threshold (0.753 V at tap16) left the output low but lifted it to 0.153 V.
 
 The k0_residual figure takes the shrink of a 5 ns pulse's first pass as the slope of the conversion. At 125 C the shrink keeps rising as the pulse narrows, so the codes of the macro follow a steeper mean slope than that figure assumes, and the ratio error at tt and 125 C is 0.92% although the residual reads -643 ps.
 
@@ -135,7 +135,18 @@ The sequencer steps on a slow clock at half the clock's rate, the only register 
 
 `make sequencer-current` (flow/current.py, signoff/records/sequencer.toml) takes the sequencer through the stock flow into its own folder, writes the routed netlist as CDL with OpenROAD's write_cdl, lumps each net's SPEF capacitance to ground, and simulates one reading on the routed netlist in Icarus with the kit's Verilog models and the testbench's loop model set to read 364 / 307 (flow/reading.sv). It records every change of the sequencer's thirteen inputs and drives the same changes through kit buffers into the netlist in the kit's cell SPICE at tt and 27 C, with 10 fF on each output. It prints the sequencer's supply current from en to valid and with en low and the clock stopped, and fails unless the codes at valid equal the Icarus run's.
 
-SEQUENCER_TABLE
+| Figure at tt and 27 C | Value |
+|---|---|
+| sequencer_ua, en to valid (926.1 ns) | 194.9 uA (180.5 pC) |
+| drain, from en to the reference conversion (62 ns) | 74.7 uA |
+| reference conversion (432 ns) | 216.3 uA |
+| gap between the conversions (64 ns) | 130.7 uA |
+| ramp conversion, to valid (368 ns) | 201.3 uA |
+| leakage_ua, en low and the clock stopped | 0.0709 uA |
+| the analog macro (active_current's figure, macro bench) | 428.6 uA |
+| sum | 623.5 uA |
+
+The figures are from make sequencer-current's bench outside CI, on the routed netlist of the sequencer's branch at the tree that became commit 23368a9, before the SDC's false path at the age counter; the run passed the bench's 60-minute limit, so its deck was finished directly, in 55.4 CPU minutes; the codes at valid were 364 and 307, as in Icarus, and the phases are read from the run's supply current. The reviewed sequencer drew 428.7 uA in the same kind of run (design review E2). The budget is 60 uA (row sequencer_current of signoff/records/sequencer.toml), and most of the rest is the Johnson decode: the (* keep *) attribute kept the gates that hold the code back until read, but synthesis built the popcount from the raw Johnson inputs and gated its result, so its tree still toggles with every Johnson input while a pulse circulates (the conversions draw about three times the drain's current). Capture registers clocked once by read remove that in the routed netlist, but did not yet close sign-off timing (design notes). active_current's row reads the macro bench, where the sequencer runs in d_cosim and draws nothing, so it still leaves the sequencer out; with it the sum is over the 500 uA limit, and signoff/pending lists this as sequencer-current. The transistor run takes about 55 CPU minutes against the 10 aimed at, which is why it runs outside CI and make check does not print sequencer_ua.
 
 ### Crossings
 
