@@ -226,6 +226,9 @@ Age counter's release missed removal by 0.42 ns
 Benches
 -------
 
+Narrow single pass died within the line at ss_cold and 125 C
+   The clean-clone CI run of commit 00407b0 ended with two dnl runs without a value, at ss_cold and 125 C, samples 1 and 4: the 2.5 ns single pass that characterises the rested cells at hot corners ran away in the line's last cells (1.09 ns at tap14, 0.24 ns at tap15, dead before tap16 in sample 1), and the characterisation required it to pass every tap, so the run failed and the run-time table failed make check on its missing CPU figure. The characterisation now keeps the points of the cells that such a pass crossed and gives the rest none, so those cells follow their other single passes; read again from that run's stored waveforms the two samples give 14.4 and 6.5 LSB. A pulse that passes a tap twice, or comes back after it died, still fails.
+
 Crossing count voided the runt bench
    The first cut of b8_runt_glitch counted the pass flip-flop's crossings of half the supply with a second measurement that finds nothing in a pass without a glitch, and signoff voids a run in which a measurement finds nothing, so both runs at tt gave no value. The bench now reads the output's highest and lowest level over the window, or from 100 ps after the toggle where the runt toggled it, and benches/runt.py takes the reach away from the output's level.
 

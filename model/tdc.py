@@ -274,10 +274,16 @@ def read_characterisation(path, vdd, circulated=5.0, singles=(10.0,)):
         begin = at * 1e-9 - 1e-9
         port = measure.widths(time, waves["v(pulse)"], level, begin, end)
         nodes = [measure.widths(time, waves[f"v({n})"], level, begin, end) for n in NODES]
-        if port.size != 1 or any(n.size != 1 for n in nodes):
-            raise measure.WaveformError(f"the single pass of {width:g} ns did not reach every tap once")
-        widths = np.array([n[0] for n in nodes])
-        passes_single.append(list(zip(widths[:-1], widths[:-1] - widths[1:])))
+        # a narrow single pass may die in the line's last cells at a hot corner with
+        # mismatch; the cells that it crossed keep their points, the rest have none
+        reached = next((j for j, n in enumerate(nodes) if n.size == 0), len(nodes))
+        if port.size != 1 or reached == 0 or any(n.size != 1 for n in nodes[:reached]) \
+                or any(n.size != 0 for n in nodes[reached:]):
+            raise measure.WaveformError(f"the single pass of {width:g} ns did not pass each tap "
+                                        "once up to where it died")
+        widths = [n[0] for n in nodes[:reached]]
+        passes_single.append([(widths[j], widths[j] - widths[j + 1]) if j + 1 < reached else None
+                              for j in range(CELLS)])
         entry_points.append((port[0], port[0] - widths[0]))
 
     # circulated pulse, loop closed: node j sees the pulse once a pass
@@ -305,9 +311,10 @@ def read_characterisation(path, vdd, circulated=5.0, singles=(10.0,)):
     # so B8's shrink of a single pulse is B7's plus B8's difference in the circulated first pass
     (_, circulated7), *singles7 = fresh[CELLS - 2]
     (w8, circulated8), *singles8 = fresh[CELLS - 1]
-    fresh[CELLS - 1] = [(w8, circulated8)] + [(single_w8, single7 + circulated8 - circulated7)
-                                              for (single_w8, _), (_, single7) in zip(singles8, singles7)]
-    fresh = [_sorted(*zip(*points)) for points in fresh]
+    fresh[CELLS - 1] = [(w8, circulated8)] + [
+        None if single8 is None else (single8[0], single7[1] + circulated8 - circulated7)
+        for single8, single7 in zip(singles8, singles7)]
+    fresh = [_sorted(*zip(*[point for point in points if point is not None])) for points in fresh]
 
     # gates a pass: from B8 of one pass to the loop entry of the next, where the pulse
     # may die as well
