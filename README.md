@@ -40,7 +40,7 @@ Every model bench simulates its cells through signoff's header and netlists and 
 
 ## Results
 
-The figures of the core, the macro and the model below come from `signoff sim`, one bench at one corner, outside CI on commit 6d3eb78 (the Johnson latches and the model's runaway rule) on an eight-core machine; the bias, front-end, offset, flow and logic figures, which that commit does not touch, come from the clean-clone run of `.ci/run` (which runs `make check`) on commit 730f2b0, unless a line says otherwise. The clean-clone CI run of commit 006dec2 read the same figures. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
+The figures below come from the clean-clone run of `.ci/run` (which runs `make check`) on commit 34e7992 on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
 
 ### Rows of the specification
 
@@ -49,32 +49,32 @@ The figures of the core, the macro and the model below come from `signoff sim`, 
 | function_typical (ratio error, %) | ≤ 2 | 2.12 | | | | no |
 | ratio_error (%) | ≤ 2 | | 0.70 / 1.11 | 3.88 / 0.19 | 1.79 / 3.81 | no |
 | shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.4 / 18.4 to 22.8 | 16.2 to 21.0 / 22.3 to 29.5 | 10.9 to 15.7 / 10.6 to 15.8 | yes |
-| wake_time (ns) | ≤ 2000 | 858 | 994 / 778 | 1210 / 802 | 1010 / 834 | yes |
-| active_current (uA) | ≤ 500 | 460 | | | | yes |
+| wake_time (ns) | ≤ 2000 | 930 | 1106 / 882 | 1314 / 866 | 1074 / 946 | yes |
+| active_current (uA, the analog macro; the sequencer is not counted, see Current of the sequencer) | ≤ 500 | 428.6 | | | | yes |
 | powerdown_current (uA) | ≤ 1 | 0.127 | | | | yes |
 | bias_startup (ns) | ≤ 500 | | 328 / 228 | 346 / 248 | 307 / 241 | yes |
 | bias_loop_gain | ≤ 0.8 | | 0.45 / 0.61 | 0.30 / 0.57 | 0.55 / 0.64 | yes |
-| logic_failures, logic_checks, logic_reset | 0, ≥ 100, 0 | 0, 392, 0 | | | | yes |
-| dnl (LSB, 5 samples, model) | ≤ 0.5 | | 1.86 to 4.88 / 3.21 to 4.49 | 1.95 to 16.78 / 3.78 to 6.39 | 2.07 to 3.62 / 4.16 to 5.02 | no |
-| temp_error (C, model, trim at 1.2 V, read at 1.14 / 1.2 / 1.26 V) | ≤ 3 (stretch 1.5) | 6.07 / 5.10 / 5.57 (3.75 / 2.81 / 3.25 without jitter) | | 9.57 / 7.68 / 8.35 (7.28 / 5.18 / 5.93) (ss_cold) | 13.77 at each supply (13.09) (ff_hot) | no |
+| logic_failures, logic_checks, logic_reset | 0, ≥ 100, 0 | 0, 450, 0 | | | | yes |
+| dnl (LSB, 5 samples, model) | ≤ 0.5 | | 4.03 to 7.24 / 6.80 to 16.89 | 4.30 to 24.80 / 6.35 to 13.42 | 3.02 to 3.64 / 6.11 to 12.28 | no |
+| temp_error (C, model, trim at 1.2 V, read at 1.14 / 1.2 / 1.26 V) | ≤ 3 (stretch 1.5) | 6.29 / 5.29 / 5.58 (4.00 / 3.00 / 3.30 without jitter) | | 9.52 / 7.65 / 8.31 (7.10 / 5.14 / 5.89) (ss_cold) | 13.82 at each supply (13.15) (ff_hot) | no |
 | model_agreement (LSB, code_ref / code_temp) | ≤ 2 | +1 / +1 (366 / 298 against 365 / 297) | | -1 / 0 (463 / 570 against 464 / 570) (ss_cold, -40 C) | 0 / 0 (414 / 176 against 414 / 176) (ff_hot, 125 C) | yes |
-| flow_setup_slack, flow_hold_slack (ns), flow_violations | ≥ 0, ≥ 0, 0 | 0.804 (slow), 0.130 (fast), 0 | | | | yes |
+| flow_setup_slack, flow_hold_slack (ns), flow_violations | ≥ 0, ≥ 0, 0 | 3.874, 0.123, 0 | | | | yes |
 
-The model's rows are on the extracted core with merged fingers and the front end on schematics. temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.81, 1.02 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. The unquantised error after trim is 2.81 to 3.47 C at tt, 5.30 to 7.17 C at ss_cold and 13.02 to 13.16 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 0.62 to 6.22 LSB. Below a cell's narrowest characterised width the model follows the runaway of all sixteen cells pooled (design notes); recomputed on the thirty stored samples of the CI run of commit 17a7ba0, this alone took the worst DNL from 2.30 to 10.92 LSB down to 1.82 to 10.40 LSB. The latches of commit 6d3eb78 changed the order of the mismatch draws, so the samples above are other samples. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson chain and the pass flip-flop; the model reads code_ref 1 LSB high at tt, 1 LSB low at ss_cold and equal at ff_hot, and code_temp 1 LSB high at tt and equal at ss_cold and ff_hot. The runaway rule was chosen with these runs in view, so model_agreement is not an independent test of it at these two widths (design notes). The flow bench's routed sequencer has 441 cells, of which 71 are flip-flops and one (the slow-clock divider) is clocked by clk, and its testbench passes on the routed netlist (450 checks, no failure, no unknown output; signoff sim of the flow bench outside CI on commit 45ba044).
+The model's rows are on the extracted core with merged fingers and the front end on schematics. temp_error_c adds three sigma of the jitter estimate from .noise, which is 0.81, 1.02 and 0.77 C one sigma at tt, ss_cold and ff_hot, and the bench also prints its terms. The unquantised error after trim is 3.11 to 3.84 C at tt, 5.24 to 7.12 C at ss_cold and 13.07 to 13.21 C at ff_hot. The rest is the core's conversion, which departs from proportion (shrink_flatness, k0_residual) unevenly over temperature and corner, so that one host curvature c cannot follow it. The DNL's widest bins lie where a pulse dies and at the pass boundaries; over inputs from 2 ns upward it is still 0.63 to 13.42 LSB. Since the pooled runaway applies only below a later-pass table's narrowest point (design review H2), the first passes below their narrowest single pass follow their own two narrowest points, which widened the worst bins against the 1.86 to 16.78 LSB of commit 6d3eb78. Below a cell's narrowest characterised width the model follows the runaway of all sixteen cells pooled (design notes); recomputed on the thirty stored samples of the CI run of commit 17a7ba0, this alone took the worst DNL from 2.30 to 10.92 LSB down to 1.82 to 10.40 LSB. The latches of commit 6d3eb78 changed the order of the mismatch draws, so the samples above are other samples. The merged netlist overstates the cells' mismatch in the dnl bench (design notes). The agreement bench converts 8 ns and the front end's pulse on the pulse former and the drawn core and reads the codes from the Johnson chain and the pass flip-flop; the model reads code_ref 1 LSB high at tt, 1 LSB low at ss_cold and equal at ff_hot, and code_temp 1 LSB high at tt and equal at ss_cold and ff_hot. The runaway rule was chosen with these runs in view, so model_agreement is not an independent test of it at these two widths (design notes). The flow bench's routed sequencer has 441 cells, of which 71 are flip-flops and one (the slow-clock divider) is clocked by clk, and its testbench passes on the routed netlist (450 checks, no failure, no unknown output).
 
 shrink_per_cell is met on the extracted core in both configurations: in signoff/sensor.toml by the shrink bench and in signoff/tdc_core.toml (kind analog, with DRC, LVS and extraction) by the one-pass bench. The codes of the readings are in the table below.
 
 | Reading | code_ref | code_temp | ramp pulse (ns) | wake (ns) |
 |---|---|---|---|---|
-| tt 27 C | 364 | 307 | 6.607 | 858 |
-| tt -40 C | 462 | 493 | 8.598 | 994 |
-| tt 125 C | 319 | 190 | 4.713 | 778 |
-| ss_cold -40 C | 463 | 589 | 10.588 | 1210 |
-| ss_cold 125 C | 269 | 198 | 5.878 | 802 |
-| ff_hot -40 C | 579 | 510 | 6.923 | 1010 |
-| ff_hot 125 C | 414 | 188 | 3.777 | 834 |
+| tt 27 C | 364 | 307 | 6.607 | 930 |
+| tt -40 C | 462 | 493 | 8.598 | 1106 |
+| tt 125 C | 319 | 190 | 4.713 | 882 |
+| ss_cold -40 C | 463 | 589 | 10.588 | 1314 |
+| ss_cold 125 C | 269 | 198 | 5.878 | 866 |
+| ff_hot -40 C | 579 | 510 | 6.923 | 1074 |
+| ff_hot 125 C | 414 | 188 | 3.777 | 946 |
 
-The ratio error misses at ss_cold and -40 C (3.88%, the widest pulse) and ff_hot and 125 C (3.81%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 266% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The reading at tt and 27 C misses by 1 LSB: code_temp 306 would read 1.80%. The macro runs at a 20 ps largest step, which reads as 10 ps does. At the former 100 ps step the codes were up to 5 LSB off, and the typical reading showed 1.80% (design notes). The stretch row wake_time_stretch (1 us) is missed at ss_cold and -40 C (1210 ns) and ff_hot and -40 C (1010 ns).
+The ratio error misses at ss_cold and -40 C (3.88%, the widest pulse) and ff_hot and 125 C (3.81%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 266% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The reading at tt and 27 C misses by 1 LSB: code_temp 306 would read 1.80%. The macro runs at a 20 ps largest step, which reads as 10 ps does. At the former 100 ps step the codes were up to 5 LSB off, and the typical reading showed 1.80% (design notes). The stretch row wake_time_stretch (1 us) is missed at tt and -40 C (1106 ns), ss_cold and -40 C (1314 ns) and ff_hot and -40 C (1074 ns); the sequencer's halved clock made every reading 64 to 112 ns longer than on commit 006dec2.
 
 ### Rows of the project
 
@@ -191,24 +191,32 @@ The core is 16 ps_cell instances in two lines of eight, identically oriented, wi
 
 `make check` ends with a table of the CPU time of every bench, which doc/run_times.py reads from the run folders. Each deck prints the CPU seconds of its own ngspice run (the cputime alias of each configuration's spice init), and the model's benches and the flow bench print theirs with that of the simulations they ran. The logic benches, which run Icarus, print none, and signoff's own builds, DRC, LVS and extraction are not counted either.
 
-The clean-clone run of `.ci/run` on commit 006dec2 (the Johnson latches and the model's runaway rule), alone on the eight-core machine with the three configurations side by side, took 41.2 minutes of wall time and 257.7 CPU minutes (user time), against 45 and 180. crossings ended SIGNOFF PASS, tdc_core SIGNOFF OPEN with its two mismatch rows, and sensor SIGNOFF OPEN with 23 of 35 items passed and every failure a listed row. Its table:
+The clean-clone run of `.ci/run` on commit 34e7992, alone on the eight-core machine with the three configurations side by side, took 40.6 minutes of wall time and 269.0 CPU minutes (267.4 user and 1.6 system), against 45 and 180. crossings ended SIGNOFF PASS, tdc_core SIGNOFF OPEN with its two mismatch rows, and sensor SIGNOFF OPEN with 25 of 37 items passed and every failure a listed row. Its table, which make check prints:
 
 | Configuration | Bench | Runs | CPU (min) | Longest run (min) |
 |---|---|---|---|---|
-| sensor | macro | 9 | 94.8 | 14.2 (ff_hot, -40 C) |
-| sensor | dnl | 30 | 37.8 | 1.8 |
-| sensor | thermometer | 3 | 33.1 | 12.4 (ss_cold) |
-| sensor | agreement | 3 | 31.5 | 14.7 (ss_cold) |
-| tdc_core | shrink (one pass) | 16 | 14.6 | 1.3 |
-| sensor | shrink | 6 | 10.9 | 2.7 |
-| tdc_core | planted cell fault, shrink | 6 | 4.7 | 1.1 |
-| crossings | shrink (one pass) | 4 | 2.3 | 0.7 |
-| sensor | flow | 1 | 1.6 | 1.6 |
-| sensor | runt | 3 | 1.5 | 0.5 |
-| sensor | startup, bias_loop | 22 | 0.8 | 0.1 |
-| all that printed its time | | 103 | 233.4 | |
+| crossings | pulse | 4 | 2.8 | 0.7 (ff_low_temp_125) |
+| crossings | shrink_pass | 4 | 2.4 | 0.7 (sf_temp_-40) |
+| sensor | agreement | 3 | 32.4 | 15.2 (ss_cold) |
+| sensor | bias_loop | 6 | 0.0 | 0.0 (ff_hot_temp_-40) |
+| sensor | dnl | 30 | 36.1 | 2.0 (ff_hot_temp_125_sample_5) |
+| sensor | fault sequencer_line_b_decode: logic | 1 | 0.0 | no simulation (Icarus only) |
+| sensor | flow | 1 | 1.9 | 1.9 (tt) |
+| sensor | frontend | 6 | 4.6 | 0.8 (tt_temp_-40) |
+| sensor | logic | 1 | 0.0 | no simulation (Icarus only) |
+| sensor | macro | 9 | 94.3 | 15.2 (ss_cold_temp_-40) |
+| sensor | offset | 60 | 3.0 | 0.1 (tt_temp_-40_sample_25) |
+| sensor | powerdown | 1 | 2.5 | 2.5 (tt) |
+| sensor | pulse | 16 | 8.1 | 0.6 (tt_temp_125) |
+| sensor | runt | 6 | 13.8 | 2.4 (ss_cold_temp_-40) |
+| sensor | shrink | 6 | 10.7 | 2.7 (ff_hot_temp_-40) |
+| sensor | startup | 16 | 0.5 | 0.0 (ff_hot_temp_-40) |
+| sensor | thermometer | 3 | 34.4 | 12.8 (ss_cold) |
+| tdc_core | fault ps_cell_buffer_length: shrink | 6 | 4.6 | 1.1 (ff_hot_temp_-40) |
+| tdc_core | shrink | 16 | 15.1 | 1.2 (ff_hot_temp_-40) |
+| all | | 195 | 267.2 | |
 
-The 89 runs without a figure in that run were the frontend, pulse, offset and powerdown decks and the logic benches. Those four decks now end in a control block that runs their transient and prints its CPU seconds, with the same figures: at tt alone (signoff sim outside CI) the pulse bench took 47 s a run, the frontend bench 76 s, the offset bench 4.5 s and the powerdown bench 171 s, about 27 CPU minutes for their 87 runs in CI. The earlier clean-clone runs, with the tap flip-flops, took 71.1 minutes and 462 CPU minutes (commit 17a7ba0; macro 170.7 with the longest run 28.4, dnl 75.2, thermometer 63.8, agreement 62.9) and 63.5 and 413 (commit 730f2b0, the same circuits); the same runs cost up to 17% more from one run to the next on this machine. The seven latches took 154 of the macro's 692 devices away (design notes), which is most of the difference. The wall time now meets 45 minutes, while the CPU time is still 78 minutes over, so ci-budget stays listed; the model's three benches take 102 minutes, against the 40 that the budget leaves them, because each characterisation must circulate a pulse until it dies while the cell has memory.
+Total 267.2 CPU minutes against the budget of 180, over it by 87.2. The logic benches run Icarus only. The run before it, of commit 00407b0, took 40.4 minutes and 264.1 CPU minutes and failed make check, because two dnl runs gave no value and so no CPU figure (design notes). The sequencer's current bench is not in CI: its transistor run takes about 55 CPU minutes (make sequencer-current). The wall time meets 45 minutes, while the CPU time is 87 minutes over, so ci-budget stays listed; the macro's nine runs take 94 minutes and the model's three benches 103, against the 40 that the budget leaves them, because each characterisation must circulate a pulse until it dies while the cell has memory.
 
 ## Use
 
