@@ -258,7 +258,7 @@ Findings
      - The run-time table listed a log without a CPU figure as unread, left it out of the sum and exited 0, and the cputime alias fell back to its parent's figure when its process was not ngspice.
      - serious
      - doc/run_times.py fails on a missing or garbled figure or a run folder without a log, except the logic bench, which runs no simulation, and prints its total against 180 CPU minutes. The alias looks for ngspice in its parent and grandparent and otherwise prints an error and no figure.
-     - tests/test_run_times.py, and the table at the end of make check.
+     - tests/test_run_times.py, and the table at the end of make check, which failed the clean-clone CI run of commit 00407b0 on two dnl runs without a CPU figure (design notes).
    * - H5
      - The specification asks for a chain of D flip-flops for the Johnson code, while bits 1 to 7 are set-reset latches, and the change was not recorded as a departure. Several documents still named the loop level at B8.
      - minor
