@@ -50,7 +50,7 @@ Pins
      - High from the capture of code_temp until en falls
    * - error
      - output
-     - High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip
+     - High when a conversion reached its deadline of 126 cycles (63 slow cycles), or the ramp conversion saw no comparator trip
 
 In a code, m is the number of whole passes of the pulse round the loop and p the number of cells it passed after the last whole pass. K0 = 78 restores proportionality for the width at which the straight part of the conversion would reach zero. p is read from the 8-bit Johnson code of a chain of eight bits, which the A taps set and the B taps hold reset (bits 1 to 7 are latches of an inv_1 and two nand2_1, set while their A tap is high), and a flip-flop toggled at B8 gives the sequencer the passes. Bit 8 is the stored pass parity at A8 against the pass flip-flop, so B8 is decided by one flip-flop alone.
 
@@ -181,7 +181,7 @@ The figures of the core, the macro and the model below are from ``signoff sim``,
      - 3.88 / 0.19
      - 1.79 / 3.81
      - Whole macro, extracted core
-     - No, at tt 27 C, ss_cold -40 C and ff_hot 125 C
+     - No, at tt 27 C, ss_cold -40 C and ff_hot at both ends (see Limitations)
    * - Shrink per cell, 5 ns input, sixteen cells (ps)
      - 8 to 30
      -
@@ -208,20 +208,20 @@ The figures of the core, the macro and the model below are from ``signoff sim``,
      - No
    * - Wake time, en to valid, bias from zero (ns)
      - ≤ 2000 (stretch 1000)
-     - 858
-     - 994 / 778
-     - 1210 / 802
-     - 1010 / 834
-     - Whole macro, extracted core
-     - Yes. Stretch missed at ss_cold -40 C and ff_hot -40 C
+     - 930
+     - 1106 / 882
+     - 1314 / 866
+     - 1074 / 946
+     - Whole macro, extracted core (clean-clone CI run of commit 34e7992)
+     - Yes. Stretch missed at every -40 C point
    * - Average supply current, en to valid (uA)
      - ≤ 500
-     - 460
+     - 623.5 (428.6 analog macro + 194.9 sequencer)
      -
      -
      -
-     - Whole macro, extracted core
-     - Yes
+     - Whole macro, extracted core (macro bench, commit b861f51), and the routed sequencer in transistors (make sequencer-current)
+     - No
    * - Power-down current, clk running (uA)
      - ≤ 1
      - 0.127
@@ -273,7 +273,7 @@ The figures of the core, the macro and the model below are from ``signoff sim``,
 
 The shrink per cell is also judged in the drawn core's own configuration (signoff/tdc_core.toml, with DRC, LVS and Magic's extraction finger by finger), where it read 15.3 to 20.2 / 18.4 to 22.9 ps at tt, 16.1 to 20.9 / 22.3 to 29.5 ps at ss_cold and 10.6 to 15.6 / 10.9 to 15.9 ps at ff_hot (-40 / 125 C, run of 730f2b0 with the former tap flip-flops), and 15.2 to 20.3 / 18.5 to 23.0 ps at tt with the latches (signoff sim, commit 6d3eb78).
 
-.. list-table:: Readings of the whole macro (extracted core)
+.. list-table:: Readings of the whole macro (extracted core, wake times from the clean-clone CI run of commit 34e7992)
    :header-rows: 1
    :widths: 20 16 16 24 24
 
@@ -286,37 +286,37 @@ The shrink per cell is also judged in the drawn core's own configuration (signof
      - 364
      - 307
      - 6.607
-     - 858
+     - 930
    * - tt -40 C
      - 462
      - 493
      - 8.598
-     - 994
+     - 1106
    * - tt 125 C
      - 319
      - 190
      - 4.713
-     - 778
+     - 882
    * - ss_cold -40 C
      - 463
      - 589
      - 10.588
-     - 1210
+     - 1314
    * - ss_cold 125 C
      - 269
      - 198
      - 5.878
-     - 802
+     - 866
    * - ff_hot -40 C
      - 579
      - 510
      - 6.923
-     - 1010
+     - 1074
    * - ff_hot 125 C
      - 414
      - 188
      - 3.777
-     - 834
+     - 946
 
 .. list-table:: Rows of the project
    :header-rows: 1
@@ -519,7 +519,8 @@ Limitations
 
 The macro does not yet meet every row of its specification. Every miss below except the stretch row is listed in signoff/pending with its reason, and the design notes record the attempts made.
 
-* The untrimmed code ratio misses 2% at ss_cold and -40 C (3.88%, the widest pulse) and at ff_hot and 125 C (3.81%, the narrowest pulse). The shrink of the last passes rises by 80 to 266% over the first pass there, so K0, set at tt and 27 C, does not cancel the tail. The reading at tt and 27 C misses by 1 LSB of code_temp (2.12%).
+* The average supply current from en to valid at tt and 27 C is 623.5 uA against 500 uA: 428.6 uA in the analog macro (macro bench, commit b861f51) and 194.9 uA in the routed sequencer in transistors (``make sequencer-current``, outside CI). The macro bench leaves out the sequencer, which runs in d_cosim there, so the row's figure in CI is the analog part alone.
+* The untrimmed code ratio misses 2% at ss_cold and -40 C (3.88%, the widest pulse) and at ff_hot and 125 C (3.81%, the narrowest pulse). It also misses at ff_hot and -40 C, where the deck's 1.79% lies within 2 LSB of code_ref of the limit and a supply fed through a source resistance with the clock from a kit buffer moves it over, and at ff, 1.14 V and 125 C with bcs passives, where the pulse is as narrow as at ff_hot and 125 C. The shrink of the last passes rises by 80 to 266% over the first pass there, so K0, set at tt and 27 C, does not cancel the tail. The reading at tt and 27 C misses by 1 LSB of code_temp (2.12%).
 * The core's own conversion is not proportional. Converting 3.8, 8 and 11.5 ns on the core alone (``make core-ratio``, outside CI, commit aca23e8) gave errors of up to 7.81% at 3.8 ns and -9.01% at 11.5 ns against the 1% aimed at. The flatness and K0 residual rows miss for the same reason.
 * The loop gates shrink a pass by -1.19 to -0.12 LSB against a limit of ±0.1 LSB, because the turn and return wires (about 42 and 46 fF) load them unlike the cells.
 * The loop at ff_hot and -40 C is 12.63 ns, under the 13 ns that leaves room for the widest pulse.
@@ -527,7 +528,7 @@ The macro does not yet meet every row of its specification. Every miss below exc
 * With mismatch the cells shrink 6.78 to 35.66 ps, outside 8 to 30 ps, and their spread is 19.3 to 29.6% against 8%.
 * With vref at 0.6 V the reading is valid rather than flagged (see above).
 * At the sf crossing and -40 C the cell ratio R reaches 80.3, over 80 (``make crossings``, outside CI, commit bc5b906).
-* The wake time misses the 1 us stretch at ss_cold and ff_hot, both at -40 C.
+* The wake time misses the 1 us stretch at every -40 C point: 1106 ns at tt, 1314 ns at ss_cold and 1074 ns at ff_hot (clean-clone CI run of commit 34e7992).
 * The DNL over 1 to 10 ns is several LSB, not 0.5. The widest bins lie where a pulse dies, because the shrink runs away below about 2 ns, and at the pass boundaries, where the loop gates add their shrink. Cell mismatch adds the rest.
 * The temperature error after trim exceeds 3 C at every corner once three sigma of the jitter estimate is added, and at ss_cold and ff_hot even without it. The core's conversion departs from proportion differently at each corner and temperature, which one fixed curvature c cannot follow.
 * Without the jitter term the temperature error is 2.81 to 3.75 C at tt, 5.18 to 7.28 C at ss_cold and 13.09 C at ff_hot, and the jitter estimate is 0.77 to 1.02 C one sigma.

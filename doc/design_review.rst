@@ -274,3 +274,8 @@ Findings
      - serious
      - The sequencer steps on a halved clock, with the bias wait and drain on a ripple down counter, the deadline on a ripple counter that runs only with run, and the passes above the first on a ripple chain of the pass flip-flop; the control registers, the synchronisers and each code register are clocked through or gates only where they can change, and the Johnson code and pass count reach the decode only after the loop has been idle for three slow cycles. The code registers are flip-flops clocked once, on the slow edge that ends their load, so each holds zero until it is loaded.
      - make sequencer-current, outside CI: 194.9 uA from en to valid at tt and 27 C (74.7 uA in the drain, 216.3 and 201.3 uA in the conversions) and 70.9 nA with en low, against the 60 uA budget, because synthesis built the Johnson popcount from the raw inputs and gated only its result; capture registers clocked by read were tried and did not close sign-off timing (design notes), and signoff/pending lists the figure as sequencer-current. The testbench checks each code before valid on the RTL and on the routed netlist (logic and flow benches). active_current's row still reads the macro bench, where the sequencer draws nothing, which signoff/pending lists as sequencer-current.
+   * - D1
+     - The documents counted active_current met without the sequencer, called the ratio met at ff_hot and -40 C, two LSB from its limit, and gave two deadlines and stale wake times.
+     - minor
+     - Corrected in the README and datasheet.
+     - reading both.

@@ -26,7 +26,7 @@ A weak-inversion beta multiplier makes a current proportional to absolute temper
 | code_ref[11:0] | output | Code of one clock period, 16·m + p + K0 |
 | code_temp[11:0] | output | Code of the ramp pulse, same format |
 | valid | output | High from the capture of code_temp until en falls |
-| error | output | High when a conversion reached its deadline of 128 cycles, or the ramp conversion saw no comparator trip |
+| error | output | High when a conversion reached its deadline of 126 cycles (63 slow cycles), or the ramp conversion saw no comparator trip |
 
 m is the number of whole passes of the loop, p the number of cells passed after the last whole pass, and K0 = 78 restores proportionality for the intercept W0 of the straight part of the conversion (the shrink bench's w0_ps over the mean shrink of the first pass at tt and 27 C). p is read from the 8-bit Johnson code of a chain of eight bits: the pulse at A_i sets bit i, and B_i holds it reset while the pulse is there, so a pulse that died three cells into line A leaves 11100000 and one that died three cells into line B leaves 00011111. Bits 1 to 7 are latches of three kit cells (an inv_1 at the tap into two nand2_1), set while A_i is high and cleared while B_i or clear is high; a pulse leaves A_i about eight cell delays before it leaves B_i, so the reset is released last, and the sequencer reads the chain only after the pulse has died. A flip-flop toggles at B8 and gives the sequencer the passes. Bit 8 is not reset by B8. Its flip-flop stores the inverted pass parity when the pulse passes A8, and an xor2 with the pass flip-flop gives johnson8, which is high until the pass flip-flop toggles. The pass flip-flop alone therefore decides B8, so a runt there reads 16·m + 15 or 16·(m + 1) and never a code 15 LSB off. Every tap carries one gate of the same input size (an inv_1 on A1 to A7, a flip-flop's clock pin at A8 and B8, a nor2 input on B1 to B7). The loop level that the sequencer watches (busy) is taken at B7.
 
@@ -50,7 +50,7 @@ The figures below come from the clean-clone run of `.ci/run` (which runs `make c
 | ratio_error (%) | ≤ 2 | | 0.70 / 1.11 | 3.88 / 0.19 | 1.79 / 3.81 | no |
 | shrink_per_cell (ps, sixteen cells) | 8 to 30 | | 15.4 to 20.4 / 18.4 to 22.8 | 16.2 to 21.0 / 22.3 to 29.5 | 10.9 to 15.7 / 10.6 to 15.8 | yes |
 | wake_time (ns) | ≤ 2000 | 930 | 1106 / 882 | 1314 / 866 | 1074 / 946 | yes |
-| active_current (uA, the analog macro; the sequencer is not counted, see Current of the sequencer) | ≤ 500 | 428.6 | | | | yes |
+| active_current (uA, the analog macro and the sequencer) | ≤ 500 | 623.5 (428.6 + 194.9) | | | | no |
 | powerdown_current (uA) | ≤ 1 | 0.127 | | | | yes |
 | bias_startup (ns) | ≤ 500 | | 328 / 228 | 346 / 248 | 307 / 241 | yes |
 | bias_loop_gain | ≤ 0.8 | | 0.45 / 0.61 | 0.30 / 0.57 | 0.55 / 0.64 | yes |
@@ -74,7 +74,9 @@ shrink_per_cell is met on the extracted core in both configurations: in signoff/
 | ff_hot -40 C | 579 | 510 | 6.923 | 1074 |
 | ff_hot 125 C | 414 | 188 | 3.777 | 946 |
 
-The ratio error misses at ss_cold and -40 C (3.88%, the widest pulse) and ff_hot and 125 C (3.81%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 266% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. The reading at tt and 27 C misses by 1 LSB: code_temp 306 would read 1.80%. The macro runs at a 20 ps largest step, which reads as 10 ps does. At the former 100 ps step the codes were up to 5 LSB off, and the typical reading showed 1.80% (design notes). The stretch row wake_time_stretch (1 us) is missed at tt and -40 C (1106 ns), ss_cold and -40 C (1314 ns) and ff_hot and -40 C (1074 ns); the sequencer's halved clock made every reading 64 to 112 ns longer than on commit 006dec2.
+active_current is not met. The specification counts the whole supply, and the macro bench, whose active_ua passes the row in CI at 428.6 uA, leaves out the sequencer, which runs in d_cosim and draws nothing from the bench's supply. With the routed sequencer's 194.9 uA in transistors (make sequencer-current, outside CI, see Current of the sequencer) the reading draws 623.5 uA at tt and 27 C, and signoff/pending lists this as sequencer-current.
+
+The ratio error misses at ss_cold and -40 C (3.88%, the widest pulse) and ff_hot and 125 C (3.81%, the narrowest pulse). These are the points where the conversion is least straight: the shrink of the last passes rises by 80% to 266% over the first pass, so the offset K0 = 78, set at tt and 27 C, no longer matches. At ff_hot and -40 C the macro deck reads 1.79%, within 2 LSB of code_ref of the limit, and the ratio misses 2% there once the supply comes from its operating point through a source resistance and the clock through a kit buffer with real edges; it also misses at ff, 1.14 V and 125 C with bcs passives, where the pulse is as narrow as at ff_hot and 125 C. The reading at tt and 27 C misses by 1 LSB: code_temp 306 would read 1.80%. The macro runs at a 20 ps largest step, which reads as 10 ps does. At the former 100 ps step the codes were up to 5 LSB off, and the typical reading showed 1.80% (design notes). The stretch row wake_time_stretch (1 us) is missed at every -40 C point: tt (1106 ns), ss_cold (1314 ns) and ff_hot (1074 ns); the sequencer's halved clock made every reading 64 to 112 ns longer than on commit 006dec2.
 
 ### Rows of the project
 
@@ -143,7 +145,7 @@ The sequencer steps on a slow clock at half the clock's rate, the only register 
 | gap between the conversions (64 ns) | 130.7 uA |
 | ramp conversion, to valid (368 ns) | 201.3 uA |
 | leakage_ua, en low and the clock stopped | 0.0709 uA |
-| the analog macro (active_current's figure, macro bench) | 428.6 uA |
+| the analog macro (macro bench) | 428.6 uA |
 | sum | 623.5 uA |
 
 The figures are from make sequencer-current's bench outside CI, on the routed netlist of the sequencer's branch at the tree that became commit 23368a9, before the SDC's false path at the age counter; the run passed the bench's 60-minute limit, so its deck was finished directly, in 55.4 CPU minutes; the codes at valid were 364 and 307, as in Icarus, and the phases are read from the run's supply current. The reviewed sequencer drew 428.7 uA in the same kind of run (design review E2). The budget is 60 uA (row sequencer_current of signoff/records/sequencer.toml), and most of the rest is the Johnson decode: the (* keep *) attribute kept the gates that hold the code back until read, but synthesis built the popcount from the raw Johnson inputs and gated its result, so its tree still toggles with every Johnson input while a pulse circulates (the conversions draw about three times the drain's current). Capture registers clocked once by read remove that in the routed netlist, but did not yet close sign-off timing (design notes). active_current's row reads the macro bench, where the sequencer runs in d_cosim and draws nothing, so it still leaves the sequencer out; with it the sum is over the 500 uA limit, and signoff/pending lists this as sequencer-current. The transistor run takes about 55 CPU minutes against the 10 aimed at, which is why it runs outside CI and make check does not print sequencer_ua.
@@ -166,7 +168,7 @@ The passives do not reach the core or the pulse former, so their figures at the 
 
 ### Mode change record
 
-`make mode-change` (commit bc5b906, outside CI, 20 minutes, at the macro's former 100 ps step) runs one reading at tt and 27 C in which en falls for one clock period at 240 ns, during the reference conversion, and rises again. The reading that follows is valid with error low, code_ref 364 and code_temp 306 as in the undisturbed reading, a 6.607 ns ramp pulse and a ratio error of 1.79%, within the 2% asked.
+`make mode-change` (commit bc5b906, outside CI, 20 minutes, at the macro's former 100 ps step) runs one reading at tt and 27 C in which en falls for one clock period at 240 ns, during the reference conversion, and rises again. The reading that follows is valid with error low, with code_ref 364 and code_temp 306 and a 6.607 ns ramp pulse, the codes of the undisturbed reading at the same step. That undisturbed reading misses 2% (function_typical, listed).
 
 ### Core ratio record
 
