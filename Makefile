@@ -106,7 +106,7 @@ sequencer-current:
 	signoff sim signoff/records/sequencer.toml sequencer_current --out build/sequencer_current
 
 crossings: all
-	signoff sim signoff/crossings.toml shrink startup frontend pulse --corner sf,fs,ff_low,ss_bcs,ff_wcs --at temp=-40,125 --out build/crossings
+	signoff sim signoff/crossings.toml shrink startup frontend pulse --corner sf,fs,ff_low,ss_bcs,ss_high,ff_wcs --at temp=-40,125 --out build/crossings
 
 # the configurations run side by side, each with its own log, which is printed whole
 check: all test
