@@ -94,7 +94,7 @@ Operating conditions
      - V
      - Driven through 1 kΩ in the testbenches
 
-At slow process, 1.26 V and -40 C the macro gives no reading. The cell's shrink falls to 6.4 to 9.5 ps there, so the reference conversion reaches code 1072 and the ramp conversion outlasts its deadline of 126 cycles, and valid stays low (signoff sim of the macro bench at that crossing outside CI on the design of commit 86e188d, extracted core). At slow process, 1.2 V and -40 C the reading is valid.
+At slow process, 1.26 V and -40 C the macro gives no reading. The cell's shrink falls to 6.4 to 9.5 ps there, so the reference conversion reaches code 1072 and the ramp conversion outlasts its deadline of 126 cycles, and valid stays low (signoff sim of the macro bench at that crossing outside CI on the design of commit 86e188d, extracted core). At slow process, 1.2 V and -40 C the reading is valid 1666 ns after en (code_ref 654, code_temp 816, the same kind of run).
 
 The figures below are judged at three corners, each at both temperature ends where a row asks for them.
 
