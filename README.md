@@ -40,7 +40,7 @@ Every model bench simulates its cells through signoff's header and netlists and 
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` (which runs `make check`) on commit 34e7992 on an eight-core machine, unless a line says otherwise. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
+The figures below come from the clean-clone run of `.ci/run` (which runs `make check`) on commit 34e7992 on an eight-core machine, unless a line says otherwise. The clean-clone run of commit cc51834, whose design is the same, read the same figures for every row below. The TDC core is drawn (layout/tdc_core.tcl). The benches of signoff/sensor.toml simulate its C-only extraction with each device's fingers merged, and signoff/tdc_core.toml simulates Magic's extraction finger by finger, so the shrink, pulse, macro and powerdown figures are from the extracted core with the other blocks as schematics with estimated wire loads. The front-end figures (frontend, startup, bias_loop, offset) are from schematics. The corners are tt (27 C, 1.2 V), ss_cold (ss, 1.14 V, wcs resistor and capacitor) and ff_hot (ff, 1.26 V, bcs resistor and capacitor), each run at -40 and 125 C where a row asks for both temperature ends. A row that is not met is listed in signoff/pending with its reason.
 
 ### Rows of the specification
 
@@ -193,32 +193,34 @@ The core is 16 ps_cell instances in two lines of eight, identically oriented, wi
 
 `make check` ends with a table of the CPU time of every bench, which doc/run_times.py reads from the run folders. Each deck prints the CPU seconds of its own ngspice run (the cputime alias of each configuration's spice init), and the model's benches and the flow bench print theirs with that of the simulations they ran. The logic benches, which run Icarus, print none, and signoff's own builds, DRC, LVS and extraction are not counted either.
 
-The clean-clone run of `.ci/run` on commit 34e7992, alone on the eight-core machine with the three configurations side by side, took 40.6 minutes of wall time and 269.0 CPU minutes (267.4 user and 1.6 system), against 45 and 180. crossings ended SIGNOFF PASS, tdc_core SIGNOFF OPEN with its two mismatch rows, and sensor SIGNOFF OPEN with 25 of 37 items passed and every failure a listed row. Its table, which make check prints:
+The clean-clone run of `.ci/run` on commit cc51834, alone on the eight-core machine with the three configurations side by side and an empty HOME, took 67.5 minutes of wall time and 457.8 CPU minutes (455.4 user and 2.4 system), against 45 and 180. tdc_core ended SIGNOFF OPEN with its two mismatch rows, sensor SIGNOFF OPEN with every failure a listed row, and crossings SIGNOFF OPEN with the three failing rows of ss_high listed. Its table, which make check prints:
 
 | Configuration | Bench | Runs | CPU (min) | Longest run (min) |
 |---|---|---|---|---|
-| crossings | pulse | 4 | 2.8 | 0.7 (ff_low_temp_125) |
-| crossings | shrink_pass | 4 | 2.4 | 0.7 (sf_temp_-40) |
-| sensor | agreement | 3 | 32.4 | 15.2 (ss_cold) |
-| sensor | bias_loop | 6 | 0.0 | 0.0 (ff_hot_temp_-40) |
-| sensor | dnl | 30 | 36.1 | 2.0 (ff_hot_temp_125_sample_5) |
+| crossings | macro | 1 | 45.3 | 45.3 (ss_high) |
+| crossings | pulse | 4 | 3.0 | 0.8 (ff_low_temp_125) |
+| crossings | shrink | 1 | 6.3 | 6.3 (ss_high) |
+| crossings | shrink_pass | 4 | 2.6 | 0.8 (sf_temp_-40) |
+| sensor | agreement | 3 | 55.3 | 25.6 (ss_cold) |
+| sensor | bias_loop | 6 | 0.1 | 0.0 (ff_hot_temp_-40) |
+| sensor | dnl | 30 | 54.2 | 3.1 (ff_hot_temp_125_sample_5) |
 | sensor | fault sequencer_line_b_decode: logic | 1 | 0.0 | no simulation (Icarus only) |
-| sensor | flow | 1 | 1.9 | 1.9 (tt) |
-| sensor | frontend | 6 | 4.6 | 0.8 (tt_temp_-40) |
+| sensor | flow | 1 | 2.8 | 2.8 (tt) |
+| sensor | frontend | 6 | 7.7 | 1.4 (tt_temp_-40) |
 | sensor | logic | 1 | 0.0 | no simulation (Icarus only) |
-| sensor | macro | 9 | 94.3 | 15.2 (ss_cold_temp_-40) |
-| sensor | offset | 60 | 3.0 | 0.1 (tt_temp_-40_sample_25) |
-| sensor | powerdown | 1 | 2.5 | 2.5 (tt) |
-| sensor | pulse | 16 | 8.1 | 0.6 (tt_temp_125) |
-| sensor | runt | 6 | 13.8 | 2.4 (ss_cold_temp_-40) |
-| sensor | shrink | 6 | 10.7 | 2.7 (ff_hot_temp_-40) |
-| sensor | startup | 16 | 0.5 | 0.0 (ff_hot_temp_-40) |
-| sensor | thermometer | 3 | 34.4 | 12.8 (ss_cold) |
-| tdc_core | fault ps_cell_buffer_length: shrink | 6 | 4.6 | 1.1 (ff_hot_temp_-40) |
-| tdc_core | shrink | 16 | 15.1 | 1.2 (ff_hot_temp_-40) |
-| all | | 195 | 267.2 | |
+| sensor | macro | 9 | 137.8 | 21.5 (ss_cold_temp_-40) |
+| sensor | offset | 60 | 4.2 | 0.1 (tt_temp_-40_sample_12) |
+| sensor | powerdown | 1 | 4.0 | 4.0 (tt) |
+| sensor | pulse | 16 | 13.1 | 1.0 (tt_temp_125) |
+| sensor | runt | 6 | 23.3 | 4.0 (tt_temp_-40) |
+| sensor | shrink | 6 | 12.8 | 3.3 (ff_hot_temp_-40) |
+| sensor | startup | 16 | 0.8 | 0.1 (tt_temp_-40) |
+| sensor | thermometer | 3 | 58.8 | 22.2 (ss_cold) |
+| tdc_core | fault ps_cell_buffer_length: shrink | 6 | 5.8 | 1.2 (ff_hot_temp_-40) |
+| tdc_core | shrink | 16 | 17.5 | 1.4 (ff_hot_temp_-40) |
+| all | | 197 | 455.2 | |
 
-Total 267.2 CPU minutes against the budget of 180, over it by 87.2. The logic benches run Icarus only. The run before it, of commit 00407b0, took 40.4 minutes and 264.1 CPU minutes and failed make check, because two dnl runs gave no value and so no CPU figure (design notes). The sequencer's current bench is not in CI: its transistor run takes about 55 CPU minutes (make sequencer-current). The wall time meets 45 minutes, while the CPU time is 87 minutes over, so ci-budget stays listed; the macro's nine runs take 94 minutes and the model's three benches 103, against the 40 that the budget leaves them, because each characterisation must circulate a pulse until it dies while the cell has memory.
+Total 455.2 CPU minutes against the budget of 180, over it by 275.2. The logic benches run Icarus only. The crossings' macro run at ss_high (45.3 CPU minutes) runs to the bench's stop, because that reading never becomes valid, and it ran for most of the 67.5 minutes. Every other bench took 30 to 70% more CPU than in the run of commit 34e7992 (40.6 minutes, 269.0 CPU minutes, the same benches without the two at ss_high), for example 137.8 against 94.3 CPU minutes for the sensor's nine macro runs, with the same figures; the machine's load average reached 13 to 15 on eight cores during this run, where that run kept 6.6 cores busy on average (its CPU time over its wall time), so the CPU time of one run is not a fixed cost of the bench. The sequencer's current bench is not in CI: its transistor run takes about 55 CPU minutes (make sequencer-current). Both the wall time and the CPU time are over their budgets, so ci-budget stays listed; the macro's runs and the model's three benches take most of it, because each characterisation must circulate a pulse until it dies while the cell has memory.
 
 ## Use
 
