@@ -83,14 +83,15 @@ Folded drawing with equal taps (open)
    A layout script with every device at a fixed position and line B running back under line A gave taps of 14.6 to 15.2 fF in place of 13 fF with 42 and 46 fF on tap8 and the return wire, zero DRC errors and an LVS match. On it the cell without holders read 11.7 to 28.2 ps over the three corners, within 2.3 ps over the sixteen cells of a point, with ratio_r of 46 to 76 and gates_lsb of -1.28 to +0.26. In a clean-clone run of that branch (commit 480712f, not landed) the seven readings gave ratio errors of 0.62 to 4.40% with K0 of 77 from the shrink bench, 2.19% of it at tt and 27 C, and model_agreement read 4 LSB on code_temp at ss_cold and ff_hot against 2, where the present drawing reads 1 LSB. No K0 met 2% at every point, because the cell's memory makes a wide pulse shrink 24.5 ps a cell where a 5 ns pulse shrinks 20.9 ps, and the cause of the model's 4 LSB was not traced, so the drawing did not land. On the same branch the stock flow aborted in timing-driven global placement (signal 6 in the resizer's slack pass) for two values of K0, and wirelength-driven placement (GPL_TIMING_DRIVEN = 0) went through with 0.212 ns of setup slack.
 
 No reading at slow process, 1.26 V and -40 C (open)
-   The corners pair slow transistors with 1.14 V only, where the shrink is largest. At ss, 1.26 V and -40 C with wcs passives the one-pass bench reads 6.37 to 9.52 ps (mean 7.62 ps) on the extracted core, against 16.2 to 21.0 ps at 1.14 V, and on the shrink bench the pulse still circulates after 600 ns with ratio_r 103.9. The macro reads code_ref 1072 and gives no valid code pair by 2060 ns after en, so the reading is lost (signoff sim of the crossings' shrink and macro benches at ss_high outside CI, 7 and 57 CPU minutes, extracted core with merged fingers). Split into its stages on the extracted core, the Schmitt stage's two edges scale by 0.860 and 0.856 from 1.14 to 1.26 V there, while the buffer's rising edge (M7) speeds up by 15.3% and its falling edge (M8, l=0.62u) by 12.8%. The buffer's skew falls from 62.7 to 44.3 ps, which takes about 9 ps from the shrink. Four attempts on the extracted core, each run with the one-pass bench at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 125 C and at sf and fs, did not close it.
+   The corners pair slow transistors with 1.14 V only, where the shrink is largest. At ss, 1.26 V and -40 C with wcs passives the one-pass bench reads 6.37 to 9.52 ps (mean 7.62 ps) on the extracted core, against 16.2 to 21.0 ps at 1.14 V, and on the shrink bench the pulse still circulates after 600 ns with ratio_r 103.9. The macro reads code_ref 1072 and gives no valid code pair by 2060 ns after en, so the reading is lost (signoff sim of the crossings' shrink and macro benches at ss_high outside CI, 7 and 57 CPU minutes, extracted core with merged fingers). Split into its stages on the extracted core, the Schmitt stage's two edges scale by 0.860 and 0.856 from 1.14 to 1.26 V there, while the buffer's rising edge (M7) speeds up by 15.3% and its falling edge (M8, l=0.62u) by 12.8%. The buffer's skew falls from 62.7 to 44.3 ps, which takes about 9 ps from the shrink. Five attempts on the extracted core, each run with the one-pass bench at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 125 C and at sf and fs, did not close it.
 
    * Attempt 1, the Schmitt stage re-centred (M1 l=0.57u, M2 16.6u, M4 4.46u, M5 6.97/1.5u, M3 l=8.8u, M6 l=6.8u, M8 2.925u, the same stage in both loop gates). The fault point read 9.73 to 13.13 ps with ratio_r 70.7, but A8 read 30.72 ps at fs and -40 C and the loop at ff, 1.26 V and -40 C fell to 12.61 ns. No Schmitt step moved the buffer's supply term, so the stage can only trade shrink between corners. On the macro bench at ss_high this cell read code_ref 728 and code_temp 916, valid 1714 ns after en with error low (K0 kept at 78, 33 CPU minutes).
    * Attempt 2, a longer M8 (M7 9.96/0.39u, M8 3.69/0.75u), so that the falling edge gains as much with supply as the rising one. Inner cells read 10.1 to 10.4 ps at the fault point with ratio_r 74.0, but ss, 1.14 V and 125 C rose to 31.9 ps and ff, 1.26 V and -40 C fell to 7.5 ps, with 2.9% more gate area. M8's width moves all three points the same way.
    * Attempt 3, hysteresis from stronger feedback (M3 and M6 1.8/4.44u, the buffers 5% narrower, the same in both loop gates). The fault point read 15.23 to 18.20 ps with ratio_r 48.9 and the loop at ff, 1.26 V and -40 C grew to 12.85 ns, but tt, ss and ff at 1.14 V and fs, all at -40 C, read up to 31.8 to 37.5 ps, and ss, 1.14 V and 125 C 31.55 ps. The feedback adds shrink at every cold point, not only at 1.26 V. On the macro bench at ss_high this cell read 522 / 658, valid 1314 ns after en (26 CPU minutes).
    * Attempt 4, attempt 1's Schmitt stage with a longer buffer (M7 9.44/0.39u, M8 3.53/0.75u, M6 l=6.6u, M3 as before, the gates' M8 at the same length and ratio). The fault point read 14.47 to 17.45 ps with ratio_r 50.5, and every -40 C point stayed within 30 ps (29.12 ps at most), but five of the eight 125 C points fell under 8 ps, down to -0.05 ps in A8 at ff, 1.26 V and 125 C, and the loop at ff, 1.26 V and -40 C fell to 12.54 ns. The longer M8 takes the shrink away at fast NMOS and high temperature.
+   * Attempt 5, attempt 1 trimmed (M1 16.31/0.57u, M4 4.31u, M3 l=9.3u, the same in both loop gates, W*L of the cell 48.20 um2 against 48.21 um2). Every cell at the sixteen points read within 8 to 30 ps, with A8 at fs and -40 C at 29.00 ps and B8 at ss, 1.14 V and 125 C at 29.86 ps, the loop at ff, 1.26 V and -40 C was 12.64 ns, and ratio_r at sf and -40 C fell from 80.3 to 61.9. The fault point lost part of attempt 1's gain (9.35 to 12.65 ps, ratio_r 74.2, the pulse dying within the shrink bench's 600 ns), and at tt and 27 C the offset rule gives K0 = 70 (w0_ps 1566.4 over 22.30 ps) in place of 78. Its macro run at ss_high, on a step that differed only in M3 (8.8u), was stopped unfinished after 29 CPU minutes, so its reading there is not known.
 
-   Attempts 1 and 3 give a valid reading at the fault point, and attempt 4 holds every -40 C point within 8 to 30 ps, but each puts another crossing outside that range, at fs or 1.14 V and -40 C, or at the fast 125 C points. A8's turn wire (42 fF) sits at those extremes, 4 to 7 ps above the other cells cold and 5 to 6 ps below them hot, which takes about 10 ps of the window (equal-taps). Attempt 1 is 0.72 ps over in A8 at fs and -40 C and is the nearest, but a trim of its level was not run, nor K0, the rows of the macro and the model, DRC and LVS for any attempt. The present cell at ss, 1.2 V and -40 C reads 654 / 816, valid 1666 ns after en. The case stays listed with the present cell's figures (scratch runs outside the project's main line on the design of commit 86e188d, extracted core with merged fingers, 99, 92, 84 and 28 CPU minutes for the four attempts in turn' shrink benches).
+   Attempts 1 and 3 give a valid reading at the fault point, and attempt 4 holds every -40 C point within 8 to 30 ps, but each puts another crossing outside that range, at fs or 1.14 V and -40 C, or at the fast 125 C points. Attempt 5 holds all sixteen points, with 0.14 ps to spare, but its reading at the fault point was not run to the end. A8's turn wire (42 fF) sits at those extremes, 4 to 7 ps above the other cells cold and 5 to 6 ps below them hot, which takes about 10 ps of the window (equal-taps). Attempt 5 is the nearest. Its reading at ss_high, its K0 of 70, the rows of the macro and the model at the locked corners, the wake time at the twelve crossings, its charge, DRC and LVS were not run, so it did not land. The present cell at ss, 1.2 V and -40 C reads 654 / 816, valid 1666 ns after en. The case stays listed with the present cell's figures (scratch runs outside the project's main line on the design of commit 86e188d, extracted core with merged fingers, 99, 92, 84, 28 and 57 CPU minutes of shrink benches for the five attempts in turn).
 
 Drawn core
 ----------
