@@ -94,7 +94,7 @@ Operating conditions
      - V
      - Driven through 1 kΩ in the testbenches
 
-At slow process, 1.26 V and -40 C the macro gives no reading. The cell's shrink falls to 6.4 to 9.5 ps there, so the reference conversion reaches code 1072 and the ramp conversion outlasts its deadline of 126 cycles, and valid stays low (signoff sim of the macro bench at that crossing outside CI on the design of commit 86e188d, extracted core). At slow process, 1.2 V and -40 C the reading is valid 1666 ns after en (code_ref 654, code_temp 816, the same kind of run).
+At slow process, 1.26 V and -40 C the macro gives no reading. The cell's shrink falls to 6.4 to 9.5 ps there, so the reference conversion reads code 1072 and the ramp conversion is still running when the bench stops 2060 ns after en, and valid stays low (signoff sim of the macro bench at that crossing outside CI on the design of commit 86e188d, extracted core). At slow process, 1.2 V and -40 C the reading is valid 1666 ns after en (code_ref 654, code_temp 816, the same kind of run).
 
 The figures below are judged at three corners, each at both temperature ends where a row asks for them.
 
@@ -529,7 +529,7 @@ The macro does not yet meet every row of its specification. Every miss below exc
 * The comparator is slower than its 0.5 ns budget (0.67 to 1.33 ns), and its offset is 18.2 to 19.0 mV one sigma against 3 mV. The offset is a gain error of the pulse, which the two-point trim removes where it holds over temperature.
 * With mismatch the cells shrink 6.78 to 35.66 ps, outside 8 to 30 ps, and their spread is 19.3 to 29.6% against 8%.
 * With vref at 0.6 V the reading is valid rather than flagged (see above).
-* At slow process, 1.26 V and -40 C the macro gives no reading, because the cells shrink only 6.4 to 9.5 ps there and both conversions outlast their deadline (see Operating conditions).
+* At slow process, 1.26 V and -40 C the macro gives no reading, because the cells shrink only 6.4 to 9.5 ps there, the reference conversion reads 1072 and the ramp conversion runs past 2 us (see Operating conditions).
 * At the sf crossing and -40 C the cell ratio R reaches 80.3, over 80 (``make crossings``, outside CI, commit bc5b906).
 * The wake time misses the 1 us stretch at every -40 C point: 1106 ns at tt, 1314 ns at ss_cold and 1074 ns at ff_hot (clean-clone CI run of commit 34e7992).
 * The DNL over 1 to 10 ns is several LSB, not 0.5. The widest bins lie where a pulse dies, because the shrink runs away below about 2 ns, and at the pass boundaries, where the loop gates add their shrink. Cell mismatch adds the rest.

@@ -280,7 +280,7 @@ Findings
      - Corrected in the README and datasheet.
      - reading both.
    * - D2
-     - At ss, 1.26 V and -40 C the cells shrink 6.4 to 9.5 ps, so both conversions outlast their deadline and no reading comes.
+     - At ss, 1.26 V and -40 C the cells shrink 6.4 to 9.5 ps, so the ramp conversion runs past 2 us and no reading comes.
      - serious
      - None yet, after five cell attempts (design notes).
      - crossings rows reading_valid_ss_high, wake_time_ss_high and cell_ratio_ss_high.
