@@ -83,15 +83,19 @@ Folded drawing with equal taps (open)
    A layout script with every device at a fixed position and line B running back under line A gave taps of 14.6 to 15.2 fF in place of 13 fF with 42 and 46 fF on tap8 and the return wire, zero DRC errors and an LVS match. On it the cell without holders read 11.7 to 28.2 ps over the three corners, within 2.3 ps over the sixteen cells of a point, with ratio_r of 46 to 76 and gates_lsb of -1.28 to +0.26. In a clean-clone run of that branch (commit 480712f, not landed) the seven readings gave ratio errors of 0.62 to 4.40% with K0 of 77 from the shrink bench, 2.19% of it at tt and 27 C, and model_agreement read 4 LSB on code_temp at ss_cold and ff_hot against 2, where the present drawing reads 1 LSB. No K0 met 2% at every point, because the cell's memory makes a wide pulse shrink 24.5 ps a cell where a 5 ns pulse shrinks 20.9 ps, and the cause of the model's 4 LSB was not traced, so the drawing did not land. On the same branch the stock flow aborted in timing-driven global placement (signal 6 in the resizer's slack pass) for two values of K0, and wirelength-driven placement (GPL_TIMING_DRIVEN = 0) went through with 0.212 ns of setup slack.
 
 No reading at slow process, 1.26 V and -40 C (open)
-   The corners pair slow transistors with 1.14 V only, where the shrink is largest. At ss, 1.26 V and -40 C with wcs passives the one-pass bench reads 6.37 to 9.52 ps (mean 7.62 ps) on the extracted core, against 16.2 to 21.0 ps at 1.14 V, and on the shrink bench the pulse still circulates after 600 ns with ratio_r 103.9. The macro reads code_ref 1072 and gives no valid code pair by 2060 ns after en, so the reading is lost (signoff sim of the crossings' shrink and macro benches at ss_high outside CI, 7 and 57 CPU minutes, extracted core with merged fingers). Split into its stages on the extracted core, the Schmitt stage's two edges scale by 0.860 and 0.856 from 1.14 to 1.26 V there, while the buffer's rising edge (M7) speeds up by 15.3% and its falling edge (M8, l=0.62u) by 12.8%. The buffer's skew falls from 62.7 to 44.3 ps, which takes about 9 ps from the shrink. Five attempts on the extracted core, each run with the one-pass bench at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 125 C and at sf and fs, did not close it.
+   The corners pair slow transistors with 1.14 V only, where the shrink is largest. At ss, 1.26 V and -40 C with wcs passives the one-pass bench reads 6.37 to 9.52 ps (mean 7.62 ps) on the extracted core, against 16.2 to 21.0 ps at 1.14 V, and on the shrink bench the pulse still circulates after 600 ns with ratio_r 103.9. The macro reads code_ref 1072 and gives no valid code pair by 2060 ns after en, so the reading is lost (signoff sim of the crossings' shrink and macro benches at ss_high outside CI, 7 and 57 CPU minutes, extracted core with merged fingers). Split into its stages on the extracted core, the Schmitt stage's two edges scale by 0.860 and 0.856 from 1.14 to 1.26 V there, while the buffer's rising edge (M7) speeds up by 15.3% and its falling edge (M8, l=0.62u) by 12.8%. The buffer's skew falls from 62.7 to 44.3 ps, which takes about 9 ps from the shrink. Six attempts on the extracted core, each run with the one-pass bench at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 125 C and at sf and fs, did not close it.
 
    * Attempt 1, the Schmitt stage re-centred (M1 l=0.57u, M2 16.6u, M4 4.46u, M5 6.97/1.5u, M3 l=8.8u, M6 l=6.8u, M8 2.925u, the same stage in both loop gates). The fault point read 9.73 to 13.13 ps with ratio_r 70.7, but A8 read 30.72 ps at fs and -40 C and the loop at ff, 1.26 V and -40 C fell to 12.61 ns. No Schmitt step moved the buffer's supply term, so the stage can only trade shrink between corners. On the macro bench at ss_high this cell read code_ref 728 and code_temp 916, valid 1714 ns after en with error low (K0 kept at 78, 33 CPU minutes).
    * Attempt 2, a longer M8 (M7 9.96/0.39u, M8 3.69/0.75u), so that the falling edge gains as much with supply as the rising one. Inner cells read 10.1 to 10.4 ps at the fault point with ratio_r 74.0, but ss, 1.14 V and 125 C rose to 31.9 ps and ff, 1.26 V and -40 C fell to 7.5 ps, with 2.9% more gate area. M8's width moves all three points the same way.
    * Attempt 3, hysteresis from stronger feedback (M3 and M6 1.8/4.44u, the buffers 5% narrower, the same in both loop gates). The fault point read 15.23 to 18.20 ps with ratio_r 48.9 and the loop at ff, 1.26 V and -40 C grew to 12.85 ns, but tt, ss and ff at 1.14 V and fs, all at -40 C, read up to 31.8 to 37.5 ps, and ss, 1.14 V and 125 C 31.55 ps. The feedback adds shrink at every cold point, not only at 1.26 V. On the macro bench at ss_high this cell read 522 / 658, valid 1314 ns after en (26 CPU minutes).
    * Attempt 4, attempt 1's Schmitt stage with a longer buffer (M7 9.44/0.39u, M8 3.53/0.75u, M6 l=6.6u, M3 as before, the gates' M8 at the same length and ratio). The fault point read 14.47 to 17.45 ps with ratio_r 50.5, and every -40 C point stayed within 30 ps (29.12 ps at most), but five of the eight 125 C points fell under 8 ps, down to -0.05 ps in A8 at ff, 1.26 V and 125 C, and the loop at ff, 1.26 V and -40 C fell to 12.54 ns. The longer M8 takes the shrink away at fast NMOS and high temperature.
-   * Attempt 5, attempt 1 trimmed (M1 16.31/0.57u, M4 4.31u, M3 l=9.3u, the same in both loop gates, W*L of the cell 48.20 um2 against 48.21 um2). Every cell at the sixteen points read within 8 to 30 ps, with A8 at fs and -40 C at 29.00 ps and B8 at ss, 1.14 V and 125 C at 29.86 ps, the loop at ff, 1.26 V and -40 C was 12.64 ns, and ratio_r at sf and -40 C fell from 80.3 to 61.9. The fault point lost part of attempt 1's gain (9.35 to 12.65 ps, ratio_r 74.2, the pulse dying within the shrink bench's 600 ns), and at tt and 27 C the offset rule gives K0 = 70 (w0_ps 1566.4 over 22.30 ps) in place of 78. Its macro run at ss_high, on a step that differed only in M3 (8.8u), was stopped unfinished after 29 CPU minutes, so its reading there is not known.
+   * Attempt 5, attempt 1 trimmed (M1 16.31/0.57u, M4 4.31u, M3 l=9.3u, the same in both loop gates, W*L of the cell 48.20 um2 against 48.21 um2). Every cell at the sixteen points read within 8 to 30 ps on the merged extraction, with A8 at fs and -40 C at 29.00 ps and B8 at ss, 1.14 V and 125 C at 29.86 ps, the loop at ff, 1.26 V and -40 C was 12.64 ns, and ratio_r at sf and -40 C fell from 80.3 to 61.9. The fault point lost part of attempt 1's gain (9.35 to 12.65 ps, ratio_r 74.2), and at tt and 27 C the offset rule gives K0 = 70 (w0_ps 1566.4 over 22.30 ps) in place of 78. With K0 = 70 in the sequencer and the model, `make check` was run on it in a scratch clone of commit 7da756f; the macro, shrink and tdc_core figures below come from that run, whose model benches were stopped unfinished once the macro's rows were known. At ss_high the macro read 749 / 943, valid 1778 ns after en with error low (42 CPU minutes), and at tt and 27 C 348 / 293, a ratio error of 1.94%, which meets function_typical. It did not land, because it breaks met rows and worsens the ratio error. At ff_hot and 125 C the ratio error rose from 3.81 to 11.66% (470 / 196), ratio_r from 74.8 to 82.3 (over cell_ratio's 80) and shrink_flatness from 266 to 319%, because the hot, fast cells shrink only 9.02 to 14.37 ps on their first pass, so the 8 ns pulse crosses 400 taps against 336 today, and the ideal offset there rises (below). At tt and 125 C the ratio error rose from 1.11 to 3.59%. It fell at ss_cold and -40 C (3.88 to 2.97%) and at ff_hot and -40 C (1.79 to 1.43%). The tdc_core configuration, finger by finger, read B8 at ss_cold and 125 C at 30.08 ps, over shrink_per_cell's 30 ps, and its planted cell fault no longer applied to the new schematic. DRC and LVS passed. The core took 664.4 fC a cell transit at tt and 27 C against 640.6 fC today, with both over the 560 fC budget. Wake times were 1026 / 914 ns at tt, 1186 / 898 ns at ss_cold and 1042 / 1026 ns at ff_hot (-40 / 125 C). A trim with M3 at 9.0u (one-pass bench) took B8 at ss_cold and 125 C to 29.38 ps, with A8 at 29.04 ps at fs and -40 C, 8.92 ps at sf and 125 C and 8.80 ps at ff_hot and 125 C, and the fault point at 9.23 to 12.57 ps. That trim lowers the hot, fast shrink further, so it cannot mend the ratio error at ff_hot and 125 C. One more grid step of M4 (2.17 um a finger instead of 2.15 um) took ff_hot and 125 C to 7.29 ps and the fault point to a mean of 9.38 ps.
 
-   Attempts 1 and 3 give a valid reading at the fault point, and attempt 4 holds every -40 C point within 8 to 30 ps, but each puts another crossing outside that range, at fs or 1.14 V and -40 C, or at the fast 125 C points. Attempt 5 holds all sixteen points, with 0.14 ps to spare, but its reading at the fault point was not run to the end. A8's turn wire (42 fF) sits at those extremes, 4 to 7 ps above the other cells cold and 5 to 6 ps below them hot, which takes about 10 ps of the window (equal-taps). Attempt 5 is the nearest. Its reading at ss_high, its K0 of 70, the rows of the macro and the model at the locked corners, the wake time at the twelve crossings, its charge, DRC and LVS were not run, so it did not land. The present cell at ss, 1.2 V and -40 C reads 654 / 816, valid 1666 ns after en. The case stays listed with the present cell's figures (scratch runs outside the project's main line on the design of commit 86e188d, extracted core with merged fingers, 99, 92, 84, 28 and 57 CPU minutes of shrink benches for the five attempts in turn).
+   * Attempt 6, a linear fit from attempt 5. The one-pass bench was run at seven points (ss, 1.26 V, -40 C; ff, 1.26 V, at -40 and 125 C; ss, 1.14 V, 125 C; fs, -40 C; tt, 1.14 V, -40 C; sf, 125 C) with each of ten sizes stepped once from attempt 5. A search over the resulting linear model kept every cell within 8.5 to 29.5 ps and ff, 1.26 V and 125 C at a mean of 14.8 ps, and it chose M3 l=8.4u, M5 6.78/1.41u and the buffers' M8 0.025u wider (2.95u, loop_or 3.01u, loop_and 2.88u). Built and extracted, the cell read within 9.84 to 29.28 ps at all sixteen points, with the fault point at 10.14 to 13.33 ps (mean 11.39) and ff, 1.26 V and 125 C at a mean of 14.29 ps, where the model had predicted 11.89 and 14.8. A second fit (M2 16.88u, M3 l=8.55u, M5 6.78/1.42u) put A8 at fs and -40 C at 30.26 ps and B8 at ss, 1.14 V and 125 C at 30.23 ps, so it was not taken further. Finger by finger, the highest cell at ss_cold and 125 C read 28.34 ps. ratio_r at ff_hot and 125 C was 74.7, with shrink_flatness 130%. The offset rule gives K0 = 68 (w0_ps 1520.7 over 22.30 ps at tt and 27 C). With that K0 the macro reads the typical reading at 2.13% (345 / 291). The ratio error is 8.13% at ff_hot and 125 C, 3.69% at ss_cold and -40 C, 2.26% at tt and 125 C and 2.14% at ss_cold and 125 C, all worse than today's except at ss_cold and -40 C. The wake time is at most 1154 ns at the six locked points, and the core takes 646.7 fC a cell transit at tt and 27 C. At ss_high it read 687 / 855 with K0 = 68, valid 1602 ns after en with error low (33 CPU minutes). It did not land, because the ratio error is worse. (signoff sim of the one-pass, shrink and macro benches in scratch clones of commit 7da756f outside the project's main line, extracted core with merged fingers, the macro with K0 = 70 and its codes read back with 68. The round took 13 builds and about 100 one-pass runs of about one CPU minute each.)
+
+   The ideal offset of each reading, the K0 that would make code_temp/code_ref equal W/8 ns, shows why. For today's cell (codes of the clean-clone CI run of commit cc51834) it is 4 at ss_cold and -40 C, 11 at ff_hot and -40 C, 31 and 73 at tt at -40 and 125 C, 41 at tt and 27 C, 77 at ss_cold and 125 C and 92 at ff_hot and 125 C. K0 = 78 sits between the two ends, which miss by 3.88 and 3.81%. Attempt 5's cell spans 6 to 119 and attempt 6's 1 to 100, while the rule at tt and 27 C gives them 70 and 68. In both cells the ideal offset at ff_hot and 125 C rose above today's 92, while the rule at tt and 27 C fell below today's 78, so K0 lies farther from it. The spread of the ideal offset across corners comes from the cell's memory and runaway (design review H2 and V1). None of the sizings tried narrowed it, so the ratio error bounds every move of the shrink between corners.
+
+   Attempts 1, 3, 5 and 6 give a valid reading at the fault point, and attempts 4, 5 and 6 hold every -40 C point within 8 to 30 ps. Attempts 1 to 4 each put another crossing outside 8 to 30 ps. Attempt 5 takes the hot, fast corner over cell_ratio and its ratio error to 11.66%, and attempt 6 takes that ratio error to 8.13%. The window is squeezed from two sides. On slow transistors at -40 C, attempt 5's cells shrink 1.9 times as much at 1.14 V as at 1.26 V (means of 20.36 and 10.68 ps), and the present cell's about 2.2 times. At 125 C attempt 5 shrinks 2.07 times as much at ss_cold as at ff_hot (means of 28.09 and 13.57 ps, finger by finger), against 1.86 times for the present cell. Attempt 5's mean of 10.68 ps at the fault point gave a valid reading at 1778 ns of the 2000 ns allowed. cell_ratio at ff_hot and 125 C needs about 14 ps there, since a cell there takes about 1.12 ns. A8 must also stay under 30 ps at fs and at 1.14 V, -40 C. The Schmitt stage and the buffer's lengths move shrink between those points, but no sizing tried holds all of them. A8's turn wire (42 fF) sits at those extremes, 4 to 7 ps above the other cells cold and 5 to 6 ps below them hot, which takes about 10 ps of the window (equal-taps). A buffer whose skew does not fall with supply is a change of topology, for example a current-limited buffer, and no such cell has been drawn. The present cell at ss, 1.2 V and -40 C reads 654 / 816, valid 1666 ns after en. The case stays listed with the present cell's figures (scratch runs outside the project's main line on the design of commit 86e188d, extracted core with merged fingers, 99, 92, 84, 28 and 57 CPU minutes of shrink benches for the first five attempts in turn, for attempt 5 the scratch `make check` above, whose eight macro runs took 171 CPU minutes, and for attempt 6 the runs given with it).
 
 Drawn core
 ----------

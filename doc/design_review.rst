@@ -282,5 +282,5 @@ Findings
    * - D2
      - At ss, 1.26 V and -40 C the cells shrink 6.4 to 9.5 ps, so the ramp conversion runs past 2 us and no reading comes.
      - serious
-     - None yet, after five cell attempts (design notes).
+     - None yet, after six cell attempts (design notes). The fifth and sixth give a reading there, but they take the ratio error at ff_hot and 125 C to 11.66 and 8.13%, so they did not land.
      - crossings rows reading_valid_ss_high, wake_time_ss_high and cell_ratio_ss_high.

@@ -152,7 +152,7 @@ The figures are from make sequencer-current's bench outside CI, on the routed ne
 
 ### Crossings
 
-signoff/crossings.toml holds six rows. reading_valid_ss_high, reading_error_ss_high and wake_time_ss_high run the macro bench at ss, 1.26 V and -40 C with wcs passives (corner ss_high), and cell_ratio_ss_high runs the shrink bench there. The corners pair slow transistors with 1.14 V only, where the shrink is largest, while at 1.26 V the one-pass bench reads 6.37 to 9.52 ps, the shrink bench's pulse still circulates after 600 ns (ratio_r 103.9 from its first pass), and the macro reads code_ref 1072 and no valid code pair by 2060 ns after en (signoff sim of each bench at ss_high outside CI, on the design of commit 86e188d). The error row holds only because the bench stops before the deadline of the ramp conversion. The three other rows fail and are listed in signoff/pending, and the datasheet states that the macro gives no reading there. shrink_skew runs the one-pass shrink bench at sf and fs (1.2 V) at both temperature ends, where the first cut's shrink followed the n/p skew. ref_pulse_skew runs the pulse bench at sf and at ff with 1.14 V, both at -40 and 125 C, where the reference pulse was 32.2 and 20.4 ps long before the pulse former was made symmetric.
+signoff/crossings.toml holds six rows. reading_valid_ss_high, reading_error_ss_high and wake_time_ss_high run the macro bench at ss, 1.26 V and -40 C with wcs passives (corner ss_high), and cell_ratio_ss_high runs the shrink bench there. The corners pair slow transistors with 1.14 V only, where the shrink is largest, while at 1.26 V the one-pass bench reads 6.37 to 9.52 ps, the shrink bench's pulse still circulates after 600 ns (ratio_r 103.9 from its first pass), and the macro reads code_ref 1072 and no valid code pair by 2060 ns after en (signoff sim of each bench at ss_high outside CI, on the design of commit 86e188d). The error row holds only because the bench stops before the deadline of the ramp conversion. The three other rows fail and are listed in signoff/pending, and the datasheet states that the macro gives no reading there. Of the six recorded cell attempts (design notes), the fifth reads 749 / 943 there, valid at 1778 ns, and meets function_typical at 1.94%. It takes the ratio error at ff_hot and 125 C from 3.81 to 11.66% and ratio_r there to 82.3, so it did not land. The sixth, a linear fit from the fifth, keeps all sixteen crossings within 9.84 to 29.28 ps, but it reads that ratio error at 8.13%. The fifth's figures come from a make check, and the sixth's from signoff sim of the one-pass, shrink and macro benches, both in scratch clones of commit 7da756f outside the project's main line, on the extracted core. shrink_skew runs the one-pass shrink bench at sf and fs (1.2 V) at both temperature ends, where the first cut's shrink followed the n/p skew. ref_pulse_skew runs the pulse bench at sf and at ff with 1.14 V, both at -40 and 125 C, where the reference pulse was 32.2 and 20.4 ps long before the pulse former was made symmetric.
 
 `make crossings` ran every short bench at every crossing and both temperature ends once, outside CI, on commit bc5b906 (56 CPU minutes). The core's figures are from its extraction with merged fingers, the rest from schematics.
 
