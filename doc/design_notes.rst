@@ -89,9 +89,9 @@ No reading at slow process, 1.26 V and -40 C (open)
    * Attempt 2, a longer M8 (M7 9.96/0.39u, M8 3.69/0.75u), so that the falling edge gains as much with supply as the rising one. Inner cells read 10.1 to 10.4 ps at the fault point with ratio_r 74.0, but ss, 1.14 V and 125 C rose to 31.9 ps and ff, 1.26 V and -40 C fell to 7.5 ps, with 2.9% more gate area. M8's width moves all three points the same way.
    * Attempt 3, hysteresis from stronger feedback (M3 and M6 1.8/4.44u, the buffers 5% narrower, the same in both loop gates). The fault point read 15.23 to 18.20 ps with ratio_r 48.9 and the loop at ff, 1.26 V and -40 C grew to 12.85 ns, but tt, ss and ff at 1.14 V and fs, all at -40 C, read up to 31.8 to 37.5 ps, and ss, 1.14 V and 125 C 31.55 ps. The feedback adds shrink at every cold point, not only at 1.26 V. On the macro bench at ss_high this cell read 522 / 658, valid 1314 ns after en (26 CPU minutes).
    * Attempt 4, attempt 1's Schmitt stage with a longer buffer (M7 9.44/0.39u, M8 3.53/0.75u, M6 l=6.6u, M3 as before, the gates' M8 at the same length and ratio). The fault point read 14.47 to 17.45 ps with ratio_r 50.5, and every -40 C point stayed within 30 ps (29.12 ps at most), but five of the eight 125 C points fell under 8 ps, down to -0.05 ps in A8 at ff, 1.26 V and 125 C, and the loop at ff, 1.26 V and -40 C fell to 12.54 ns. The longer M8 takes the shrink away at fast NMOS and high temperature.
-   * Attempt 5, attempt 1 trimmed (M1 16.31/0.57u, M4 4.31u, M3 l=9.3u, the same in both loop gates, W*L of the cell 48.20 um2 against 48.21 um2). Every cell at the sixteen points read within 8 to 30 ps on the merged extraction, with A8 at fs and -40 C at 29.00 ps and B8 at ss, 1.14 V and 125 C at 29.86 ps, the loop at ff, 1.26 V and -40 C was 12.64 ns, and ratio_r at sf and -40 C fell from 80.3 to 61.9. The fault point lost part of attempt 1's gain (9.35 to 12.65 ps, ratio_r 74.2), and at tt and 27 C the offset rule gives K0 = 70 (w0_ps 1566.4 over 22.30 ps) in place of 78. With K0 = 70 in the sequencer and the model, `make check` was run on it in a scratch clone of commit 7da756f; the macro, shrink and tdc_core figures below come from that run, whose model benches were stopped unfinished once the macro's rows were known. At ss_high the macro read 749 / 943, valid 1778 ns after en with error low (42 CPU minutes), and at tt and 27 C 348 / 293, a ratio error of 1.94%, which meets function_typical. It did not land, because it breaks met rows and worsens the ratio error. At ff_hot and 125 C the ratio error rose from 3.81 to 11.66% (470 / 196), ratio_r from 74.8 to 82.3 (over cell_ratio's 80) and shrink_flatness from 266 to 319%, because the hot, fast cells shrink only 9.02 to 14.37 ps on their first pass, so the 8 ns pulse crosses 400 taps against 336 today, and the ideal offset there rises (below). At tt and 125 C the ratio error rose from 1.11 to 3.59%. It fell at ss_cold and -40 C (3.88 to 2.97%) and at ff_hot and -40 C (1.79 to 1.43%). The tdc_core configuration, finger by finger, read B8 at ss_cold and 125 C at 30.08 ps, over shrink_per_cell's 30 ps, and its planted cell fault no longer applied to the new schematic. DRC and LVS passed. The core took 664.4 fC a cell transit at tt and 27 C against 640.6 fC today, with both over the 560 fC budget. Wake times were 1026 / 914 ns at tt, 1186 / 898 ns at ss_cold and 1042 / 1026 ns at ff_hot (-40 / 125 C). A trim with M3 at 9.0u (one-pass bench) took B8 at ss_cold and 125 C to 29.38 ps, with A8 at 29.04 ps at fs and -40 C, 8.92 ps at sf and 125 C and 8.80 ps at ff_hot and 125 C, and the fault point at 9.23 to 12.57 ps. That trim lowers the hot, fast shrink further, so it cannot mend the ratio error at ff_hot and 125 C. One more grid step of M4 (2.17 um a finger instead of 2.15 um) took ff_hot and 125 C to 7.29 ps and the fault point to a mean of 9.38 ps.
+   * Attempt 5, attempt 1 trimmed (M1 16.31/0.57u, M4 4.31u, M3 l=9.3u, the same in both loop gates, W*L of the cell 48.20 um2 against 48.21 um2). Every cell at the sixteen points read within 8 to 30 ps on the merged extraction, with A8 at fs and -40 C at 29.00 ps and B8 at ss, 1.14 V and 125 C at 29.86 ps, the loop at ff, 1.26 V and -40 C was 12.64 ns, and ratio_r at sf and -40 C fell from 80.3 to 61.9. The fault point lost part of attempt 1's gain (9.35 to 12.65 ps, ratio_r 74.2), and at tt and 27 C the offset rule gives K0 = 70 (w0_ps 1566.4 over 22.30 ps) in place of 78. With K0 = 70 in the sequencer and the model, `make check` was run on it in a scratch clone of commit 7da756f; the macro, shrink and tdc_core figures below come from that run, whose model benches were stopped unfinished once the macro's rows were known. At ss_high the macro read 749 / 943, valid 1778 ns after en with error low (42 CPU minutes), and at tt and 27 C 348 / 293, a ratio error of 1.94%, which meets function_typical. It did not land, because it breaks met rows and worsens the ratio error. At ff_hot and 125 C the ratio error rose from 3.81 to 11.66% (470 / 196), ratio_r from 74.8 to 82.3 (over cell_ratio's 80) and shrink_flatness from 266 to 319%, because the hot, fast cells shrink only 9.02 to 14.37 ps on their first pass, so the 8 ns pulse crosses 400 taps against 336 today, and the ideal offset there rises (below). At tt and 125 C the ratio error rose from 1.11 to 3.59%. It fell at ss_cold and -40 C (3.88 to 2.97%) and at ff_hot and -40 C (1.79 to 1.43%). The tdc_core configuration, finger by finger, read B8 at ss_cold and 125 C at 30.08 ps, over shrink_per_cell's 30 ps, and its planted cell fault no longer applied to the new schematic. DRC and LVS passed. The core took 664.4 fC a cell transit at tt and 27 C against 640.6 fC today, with both over the 560 fC budget. Wake times were 1026 / 914 ns at tt, 1186 / 898 ns at ss_cold and 1042 / 1026 ns at ff_hot (-40 / 125 C). A trim with M3 at 9.0u (one-pass bench and the tdc_core bench, in separate scratch clones, not that run) took B8 at ss_cold and 125 C to 29.38 ps, with A8 at 29.04 ps at fs and -40 C, 8.92 ps at sf and 125 C and 8.80 ps at ff_hot and 125 C, and the fault point at 9.23 to 12.57 ps. That trim lowers the hot, fast shrink further, so it cannot mend the ratio error at ff_hot and 125 C. One more grid step of M4 (2.17 um a finger instead of 2.15 um) took ff_hot and 125 C to 7.29 ps and the fault point to a mean of 9.38 ps.
 
-   * Attempt 6, a linear fit from attempt 5. The one-pass bench was run at seven points (ss, 1.26 V, -40 C; ff, 1.26 V, at -40 and 125 C; ss, 1.14 V, 125 C; fs, -40 C; tt, 1.14 V, -40 C; sf, 125 C) with each of ten sizes stepped once from attempt 5. A search over the resulting linear model kept every cell within 8.5 to 29.5 ps and ff, 1.26 V and 125 C at a mean of 14.8 ps, and it chose M3 l=8.4u, M5 6.78/1.41u and the buffers' M8 0.025u wider (2.95u, loop_or 3.01u, loop_and 2.88u). Built and extracted, the cell read within 9.84 to 29.28 ps at all sixteen points, with the fault point at 10.14 to 13.33 ps (mean 11.39) and ff, 1.26 V and 125 C at a mean of 14.29 ps, where the model had predicted 11.89 and 14.8. A second fit (M2 16.88u, M3 l=8.55u, M5 6.78/1.42u) put A8 at fs and -40 C at 30.26 ps and B8 at ss, 1.14 V and 125 C at 30.23 ps, so it was not taken further. Finger by finger, the highest cell at ss_cold and 125 C read 28.34 ps. ratio_r at ff_hot and 125 C was 74.7, with shrink_flatness 130%. The offset rule gives K0 = 68 (w0_ps 1520.7 over 22.30 ps at tt and 27 C). With that K0 the macro reads the typical reading at 2.13% (345 / 291). The ratio error is 8.13% at ff_hot and 125 C, 3.69% at ss_cold and -40 C, 2.26% at tt and 125 C and 2.14% at ss_cold and 125 C, all worse than today's except at ss_cold and -40 C. The wake time is at most 1154 ns at the six locked points, and the core takes 646.7 fC a cell transit at tt and 27 C. At ss_high it read 687 / 855 with K0 = 68, valid 1602 ns after en with error low (33 CPU minutes). It did not land, because the ratio error is worse. (signoff sim of the one-pass, shrink and macro benches in scratch clones of commit 7da756f outside the project's main line, extracted core with merged fingers, the macro with K0 = 70 and its codes read back with 68. The round took 13 builds and about 100 one-pass runs of about one CPU minute each.)
+   * Attempt 6, a linear fit from attempt 5. The one-pass bench was run at seven points (ss, 1.26 V, -40 C; ff, 1.26 V, at -40 and 125 C; ss, 1.14 V, 125 C; fs, -40 C; tt, 1.14 V, -40 C; sf, 125 C) with each of ten sizes stepped once from attempt 5. A random search over the resulting linear model, four sizes at a time, kept every cell of the model within 9 to 29.4 ps (29.2 ps at ss, 1.14 V and 125 C), ff, 1.26 V and 125 C at a mean of at least 14.8 ps and the gate area no more than 0.2 um2 above attempt 5's, and it chose M3 l=8.4u, M5 6.78/1.41u and the buffers' M8 0.025u wider (2.95u, loop_or 3.01u, loop_and 2.88u). Built and extracted, the cell read within 9.84 to 29.28 ps at all sixteen points, with the fault point at 10.14 to 13.33 ps (mean 11.39) and ff, 1.26 V and 125 C at a mean of 14.29 ps, where the model had predicted 11.89 and at least 14.8. A second fit (M2 16.88u, M3 l=8.55u, M5 6.78/1.42u) put A8 at fs and -40 C at 30.26 ps and B8 at ss, 1.14 V and 125 C at 30.23 ps, so it was not taken further. Finger by finger, the highest cell at ss_cold and 125 C read 28.34 ps. ratio_r at ff_hot and 125 C was 74.7, with shrink_flatness 130%. The offset rule gives K0 = 68 (w0_ps 1520.7 over 22.30 ps at tt and 27 C). With that K0 the macro reads the typical reading at 2.13% (345 / 291). The ratio error is 8.13% at ff_hot and 125 C, 3.69% at ss_cold and -40 C, 2.26% at tt and 125 C, 2.14% at ss_cold and 125 C, 1.44% at ff_hot and -40 C and 1.16% at tt and -40 C, worse than today's except at ss_cold and -40 C and at ff_hot and -40 C. The wake time is at most 1154 ns at the six locked points, and the core takes 646.7 fC a cell transit at tt and 27 C. At ss_high it read 687 / 855 with K0 = 68, valid 1602 ns after en with error low (33 CPU minutes). It did not land, because the ratio error is worse. (signoff sim of the one-pass, shrink and macro benches in scratch clones of commit 7da756f outside the project's main line, extracted core with merged fingers, the macro with K0 = 70 and its codes read back with 68. The round took 13 builds and about 100 one-pass runs of about one CPU minute each.)
 
    The ideal offset of each reading, the K0 that would make code_temp/code_ref equal W/8 ns, shows why. For today's cell (codes of the clean-clone CI run of commit cc51834) it is 4 at ss_cold and -40 C, 11 at ff_hot and -40 C, 31 and 73 at tt at -40 and 125 C, 41 at tt and 27 C, 77 at ss_cold and 125 C and 92 at ff_hot and 125 C. K0 = 78 sits between the two ends, which miss by 3.88 and 3.81%. Attempt 5's cell spans 6 to 119 and attempt 6's 1 to 100, while the rule at tt and 27 C gives them 70 and 68. In both cells the ideal offset at ff_hot and 125 C rose above today's 92, while the rule at tt and 27 C fell below today's 78, so K0 lies farther from it. The spread of the ideal offset across corners comes from the cell's memory and runaway (design review H2 and V1). None of the sizings tried narrowed it, so the ratio error bounds every move of the shrink between corners.
 
